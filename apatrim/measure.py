@@ -1,0 +1,143 @@
+"""Figures of the converter from its code stream and its bench waveforms."""
+
+import numpy as np
+
+LEVELS = 8
+SPAN_V = 12.6e-3
+TRIM_STEP_V = 126e-6
+
+
+class MeasurementError(ValueError):
+    """The input cannot give the figure."""
+
+
+def _finite(name, values, least=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < least:
+        raise MeasurementError(f"{name} needs at least {least} values in one dimension, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def triangular_weights(count):
+    if count < 2 or count % 2:
+        raise MeasurementError(f"triangular weights need an even count of 2 or more, got {count}")
+    rising = np.arange(1, count // 2 + 1, dtype=float)
+    return np.concatenate([rising, rising[::-1]])
+
+
+def codes_to_levels(codes):
+    codes = _finite("codes", codes)
+    if np.any((codes < 0) | (codes > LEVELS - 1) | (codes != np.round(codes))):
+        raise MeasurementError("a code is not a whole number from 0 to 7")
+    return (2 * codes - (LEVELS - 1)) / (LEVELS - 1)
+
+
+def triangular_mean(codes, span=SPAN_V):
+    """Input-referred mean of a window of codes, weighted 1, 2, ... N/2, N/2, ... 1 (a sinc-squared filter)."""
+    levels = codes_to_levels(codes)
+    weights = triangular_weights(levels.size)
+    return float(np.dot(weights, levels) / weights.sum() * span)
+
+
+def offset_before(codes, trim_code=64, span=SPAN_V, step=TRIM_STEP_V):
+    """Input offset with the trim held at trim_code, its nominal value removed."""
+    correction = (trim_code - 63.5) * step
+    return triangular_mean(codes, span) + correction
+
+
+def gain_error(codes_at_zero, codes_at_input, applied, span=SPAN_V):
+    """Fractional gain error of the offset-corrected reading at the applied input."""
+    if applied == 0:
+        raise MeasurementError("the applied input must not be zero")
+    reading = triangular_mean(codes_at_input, span) - triangular_mean(codes_at_zero, span)
+    return reading / applied - 1
+
+
+def sndr(codes, sample_rate, band, tone):
+    """SNDR in dB of a coherent tone in a record of codes."""
+    return sndr_of_levels(codes_to_levels(codes), sample_rate, band, tone)
+
+
+def sndr_of_levels(levels, sample_rate, band, tone):
+    """SNDR in dB of a coherent tone, Hann window, noise read from the clean in-band bins."""
+    levels = _finite("levels", levels)
+    count = levels.size
+    if count < 64:
+        raise MeasurementError(f"an SNDR record needs 64 codes or more, got {count}")
+    resolution = sample_rate / count
+    tone_bin = tone / resolution
+    if abs(tone_bin - round(tone_bin)) > 1e-6:
+        raise MeasurementError(f"the tone at {tone} Hz is not on a bin of {resolution} Hz")
+    tone_bin, band_bins = int(round(tone_bin)), int(np.floor(band / resolution))
+    if not 3 <= tone_bin <= band_bins - 2:
+        raise MeasurementError("the tone must lie at least 3 bins above DC and 2 below the band edge")
+    window = np.hanning(count + 1)[:count]
+    power = np.abs(np.fft.rfft((levels - levels.mean()) * window)) ** 2
+    signal_bins = range(tone_bin - 1, tone_bin + 2)
+    # dc leaks into bin 1 through the window, so the band's noise is scaled up from the bins clear of dc and tone
+    noise_bins = [k for k in range(2, band_bins + 1) if k not in signal_bins]
+    signal = power[list(signal_bins)].sum()
+    noise = power[noise_bins].mean() * band_bins
+    if signal <= 0 or noise <= 0:
+        raise MeasurementError("the record has no tone or no noise")
+    return float(10 * np.log10(signal / noise))
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a negative-feedback loop gain, positive at DC."""
+    frequency = _finite("frequency", frequency, 2)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != frequency.shape or not np.all(np.isfinite(loop_gain)):
+        raise MeasurementError("the loop gain needs one finite value for each frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the frequencies must rise")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, so there is no crossing to judge")
+    if loop_gain[0].real <= 0:
+        raise MeasurementError("the loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasurementError("the loop gain never falls to unity in the swept range")
+    upper = below[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    ratio = np.log(magnitude[upper - 1]) / (np.log(magnitude[upper - 1]) - np.log(magnitude[upper]))
+    crossing = phase[upper - 1] + ratio * (phase[upper] - phase[upper - 1])
+    return float(180 + np.degrees(crossing))
+
+
+def average_power(time, currents, volts):
+    """Mean power delivered by supplies over a record: currents out of each source's positive terminal, in A."""
+    time = _finite("time", time, 2)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the times must rise")
+    if len(currents) != len(volts) or not currents:
+        raise MeasurementError("give one current record for each supply voltage")
+    total = np.zeros_like(time)
+    for current, level in zip(currents, volts):
+        current = _finite("current", current, 2)
+        if current.shape != time.shape:
+            raise MeasurementError("each current record needs one value for each time")
+        total += current * level
+    return float(np.trapezoid(total, time) / (time[-1] - time[0]))
+
+
+def edges(time, wave, threshold, rising=True):
+    """Times at which the wave crosses the threshold, linearly interpolated."""
+    time, wave = _finite("time", time, 2), _finite("wave", wave, 2)
+    if time.shape != wave.shape:
+        raise MeasurementError("the wave needs one value for each time")
+    above = wave > threshold
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    part = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + part * (time[index + 1] - time[index])
+
+
+def sample(time, wave, instants):
+    time, wave = _finite("time", time, 2), _finite("wave", wave, 2)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError("an instant lies outside the record")
+    return np.interp(instants, time, wave)

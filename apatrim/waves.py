@@ -1,0 +1,61 @@
+"""Reading the waveforms that a bench wrote with wrdata."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError, edges, sample
+
+
+def load(name, wanted):
+    """Columns of $SIGNOFF_DIR/name by vector name (wr_singlescale, wr_vecnames), with time first."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / name
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing: the deck wrote no waveforms")
+    with open(path) as stream:
+        header = stream.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} has a line that is not numbers: {error}") from None
+    if data.shape[1] != len(header):
+        raise MeasurementError(f"{path} has {data.shape[1]} columns for {len(header)} names")
+    columns = {word.lower(): data[:, index] for index, word in enumerate(header)}
+    missing = [vector for vector in ["time", *wanted] if vector.lower() not in columns]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    time = columns["time"]
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return {vector: columns[vector.lower()][keep] for vector in ["time", *wanted]}
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasurementError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
+    return float(value)
+
+
+def codes_at(waves, instants, bits, threshold):
+    code = np.zeros(len(instants), dtype=int)
+    for bit in bits:
+        code = 2 * code + (sample(waves["time"], waves[bit], instants) > threshold)
+    return code
+
+
+def window(instants, start, skip, count):
+    """count instants after skipping skip of those after start."""
+    later = instants[instants > start]
+    if later.size < skip + count:
+        raise MeasurementError(f"only {later.size} clock edges follow {start * 1e6:.2f} us, and {skip + count} are needed")
+    return later[skip:skip + count]
+
+
+def rising(waves, name, threshold):
+    return edges(waves["time"], waves[name], threshold, rising=True)
+
+
+def falling(waves, name, threshold):
+    return edges(waves["time"], waves[name], threshold, rising=False)

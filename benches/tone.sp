@@ -1,0 +1,42 @@
+Apatrim tone bench
+.include ../top/apatrim.spice
+
+.param vdd=1.8 refp=1.025 refn=0.775 vcm=0.9
+.param period=7.8125u ramp=10u
+.param release={ramp + 16*period}
+.param amplitude=8.9m tone=1k
+
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vbench vbench 0 pwl(0 0 {ramp} {vdd})
+vrefp refp 0 pwl(0 0 {ramp} {refp})
+vrefn refn 0 pwl(0 0 {ramp} {refn})
+
+* -1 dbfs tone through the bridge arms
+vinp sp 0 sin({vcm} {amplitude/2} {tone} {release})
+vinn sn 0 sin({vcm} {-amplitude/2} {tone} {release})
+rinp sp inp 1k
+rinn sn inn 1k
+
+vclock clocksource 0 pulse(0 {vdd} {ramp + period/2} 2n 2n {period/2 - 2n} {period})
+xclock clocksource 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+vreset resetsource 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
+xreset resetsource 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+vtrimhigh trimhigh 0 {vdd}
+
+* calibration bypassed, trim at code 64
+xdut inp inn refp refn clk rst_n trimhigh trimhigh 0 0 0 0 0 0 code2 code1 code0 cal_done vdd 0 apatrim
+
+ccode2 code2 0 50f
+ccode1 code1 0 50f
+ccode0 code0 0 50f
+cdone cal_done 0 50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn)
+* stop is release plus 546 periods, 4400.6 us
+tran 20n 4.401m 0 100n
+wrdata tone.txt v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn)
+.endc
+.end
