@@ -86,7 +86,8 @@ def sndr_of_levels(levels, sample_rate, band, tone):
 
 
 def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the first unity crossing of a negative-feedback loop gain, positive at DC."""
+    """Phase margin in degrees at the first unity crossing, with the phase taken from 0 at DC for
+    negative feedback and from -180 for positive feedback, so a positive-feedback loop reads at most 0."""
     frequency = _finite("frequency", frequency, 2)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if loop_gain.shape != frequency.shape or not np.all(np.isfinite(loop_gain)):
@@ -96,13 +97,13 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise MeasurementError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, so there is no crossing to judge")
-    if loop_gain[0].real <= 0:
-        raise MeasurementError("the loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
     below = np.nonzero(magnitude <= 1)[0]
     if below.size == 0:
         raise MeasurementError("the loop gain never falls to unity in the swept range")
     upper = below[0]
+    reference = -np.pi if loop_gain[0].real < 0 else 0.0
     phase = np.unwrap(np.angle(loop_gain))
+    phase -= 2 * np.pi * np.round((phase[0] - reference) / (2 * np.pi))
     ratio = np.log(magnitude[upper - 1]) / (np.log(magnitude[upper - 1]) - np.log(magnitude[upper]))
     crossing = phase[upper - 1] + ratio * (phase[upper] - phase[upper - 1])
     return float(180 + np.degrees(crossing))

@@ -8,8 +8,8 @@ import numpy as np
 from .measure import MeasurementError, edges, sample
 
 
-def load(name, wanted):
-    """Columns of $SIGNOFF_DIR/name by vector name (wr_singlescale, wr_vecnames), with time first."""
+def load(name, wanted, scale="time"):
+    """Columns of $SIGNOFF_DIR/name by vector name (wr_singlescale, wr_vecnames), with the scale first."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / name
     if not path.is_file():
@@ -23,12 +23,11 @@ def load(name, wanted):
     if data.shape[1] != len(header):
         raise MeasurementError(f"{path} has {data.shape[1]} columns for {len(header)} names")
     columns = {word.lower(): data[:, index] for index, word in enumerate(header)}
-    missing = [vector for vector in ["time", *wanted] if vector.lower() not in columns]
+    missing = [vector for vector in [scale, *wanted] if vector.lower() not in columns]
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    time = columns["time"]
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    return {vector: columns[vector.lower()][keep] for vector in ["time", *wanted]}
+    keep = np.concatenate([[True], np.diff(columns[scale]) > 0])
+    return {vector: columns[vector.lower()][keep] for vector in [scale, *wanted]}
 
 
 def supply():

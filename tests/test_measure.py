@@ -102,10 +102,17 @@ def test_phase_margin_of_two_poles():
     assert 45 < measure.phase_margin(frequency, gain) < 60
 
 
-def test_phase_margin_refuses_positive_feedback_and_no_crossing():
+def test_phase_margin_of_positive_feedback_is_negative():
+    frequency = np.logspace(0, 6, 601)
+    single = 100 / (1 + 1j * frequency / 10)
+    assert measure.phase_margin(frequency, single) == pytest.approx(90.6, abs=0.5)
+    assert measure.phase_margin(frequency, -single) == pytest.approx(-89.4, abs=0.5)
+
+
+def test_phase_margin_refuses_no_crossing():
     frequency = np.logspace(0, 6, 100)
     with pytest.raises(measure.MeasurementError):
-        measure.phase_margin(frequency, -100 / (1 + 1j * frequency / 10))
+        measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 10))
     with pytest.raises(measure.MeasurementError):
         measure.phase_margin(frequency, 100 / (1 + 1j * frequency / 1e9))
     with pytest.raises(measure.MeasurementError):

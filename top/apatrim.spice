@@ -6,7 +6,7 @@ xladder REFP REFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS ladder
 
 * front end and first integrator
 xinput INP INN GP GN SHORT SHORT_B VDD VSS in_switch
-xgm1 GP GN X1P X1N TAP4 IGM1 VDD VSS gm1
+xgm1 GP GN X1P X1N X1P X1N TAP4 IGM1 VDD VSS gm1
 * each capacitor is two halves with crossed plates, so both nodes see the same bottom-plate load
 xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
 xc1b X1N X1P sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
@@ -17,7 +17,7 @@ xreset1p X1P RESET_B X1N VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1 as=0.29 ad=0.29 p
 xgm3 X2N X2P X1P X1N IGM3 VDD VSS gm3
 
 * second integrator
-xgm2 X1P X1N X2P X2N TAP4 IGM2 VDD VSS gm2
+xgm2 X1P X1N X2P X2N X2P X2N TAP4 IGM2 VDD VSS gm2
 xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 xc2b X2N X2P sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 xreset2n X2P RESET X2N VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -39,7 +39,7 @@ xdac1 X1N X1P TAP4 P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 N0 N1 N2 N3 
 xdac2 X2N X2P TAP4 P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 N0 N1 N2 N3 N4 N5 N6 NB0 NB1 NB2 NB3 NB4 NB5 NB6 CK CKB IDAC2 VDD VSS dac
 
 * offset trim: a higher code pulls node 1 down
-xtrim X1N X1P S6 S5 S4 S3 S2 S1 S0 ITRIM VDD VSS trimdac
+xtrim X1N X1P S0 S1 S2 S3 S4 S5 S6 ITRIM VDD VSS trimdac
 
 * clock and reset buffers
 xclock CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_2

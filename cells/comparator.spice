@@ -1,0 +1,39 @@
+.subckt comparator INP INN REFP REFN CLK Q QB VBN VDD VSS
+
+* difference-difference preamplifier
+XTA TA VBN VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.5 uA tail, same unit as the vbn diode
+XTB TB VBN VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.5 uA tail
+XA1 ON INP TA VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ vov near 0.3 v keeps gain at 187 mv of imbalance
+XA2 OP INN TA VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ lvt leaves tail headroom at ss and 0.9 v
+XB1 OP REFP TB VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matched to the input pair
+XB2 ON REFN TB VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matched to the input pair
+XLP OP OP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load, lvt keeps the pair saturated at 1.62 v
+XLN ON ON VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load
+XXP OP ON VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.75 as=0.22 ad=0.22 ps=2.08 pd=2.08 $ cross-coupled at 0.75 of the diode, gain without hysteresis
+XXN ON OP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.75 as=0.22 ad=0.22 ps=2.08 pd=2.08 $ cross-coupled
+XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF: the latch's kickback flipped 2 mV decisions with the bare node
+XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against kickback
+
+* strongarm latch
+XST TS CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clocked tail
+XS1 D1 OP TS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair, small to limit kickback
+XS2 D2 ON TS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair
+XS3 SN SP D1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
+XS4 SP SN D2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
+XS5 SN SP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
+XS6 SP SN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
+XR1 SN CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ precharge
+XR2 SP CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ precharge
+XR3 D1 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ precharge
+XR4 D2 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ precharge
+
+* sr latch, holds while both latch outputs are precharged high
+XQN1 Q SN QX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, drives about four gates
+XQN2 QX QB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XQP1 Q SN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XQP2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBN1 QB SP BX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, drives about four gates
+XBN2 BX Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBP1 QB SP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends

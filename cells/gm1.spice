@@ -1,0 +1,49 @@
+.subckt gm1 INP INN OUTP OUTN SENSEP SENSEN VCMREF IBIAS VDD VSS
+
+* bias mirror, 1 uA in
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ reference diode, 1 uA unit
+XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=120 nf=8 as=34.8 ad=34.8 ps=241 pd=241 $ 30 uA tail, 30 units
+XMA1 TA1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ 2 uA cmfb tail, split for degeneration
+XMA2 TA2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ 2 uA
+XMB1 TB1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ 2 uA
+XMB2 TB2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ 2 uA
+XMK VCASP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1 uA for the pmos cascode bias
+XMP PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1 uA for the nmos cascode bias
+
+* nmos cascode bias, a replica of the cascode on a diode
+XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA unit
+XPN VCASN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA unit
+XNR VCASN VCASN NB VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=6.7 as=1.94 ad=1.94 ps=14 pd=14 $ cascode density at 1 uA
+XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sets the pair's drain near 0.65 v
+
+* degenerated input pair
+XM1 DN INP SP VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=500 nf=20 as=145 ad=145 ps=1001 pd=1001 $ w/l 250, weak inversion so 2/gm stays near a tenth of 1/gm1
+XM2 DP INN SN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=500 nf=20 as=145 ad=145 ps=1001 pd=1001 $ w/l 250, weak inversion
+XRP SP TAIL VSS sky130_fd_pr__res_high_po w=1 l=45 $ r/2 = 17.5 kohm, sets gm1 = 25 us
+XRN SN TAIL VSS sky130_fd_pr__res_high_po w=1 l=45 $ r/2, shared tail keeps its noise common-mode
+XKN OUTN VCASN DN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=100 nf=5 as=29 ad=29 ps=201 pd=201 $ cascode, integrator leak below 100 hz
+XKP OUTP VCASN DP VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=100 nf=5 as=29 ad=29 ps=201 pd=201 $ cascode
+
+* degenerated cascoded pmos loads
+XRLP VDD LP VSS sky130_fd_pr__res_high_po w=1 l=26 $ 10 kohm, 0.15 v drop, load noise near 4kt/r
+XRLN VDD LN VSS sky130_fd_pr__res_high_po w=1 l=26 $ 10 kohm
+XLP CP LOADG LP VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=100 nf=4 as=29 ad=29 ps=201 pd=201 $ 15 uA, vdsat near 0.12 v for headroom at 1.62 v
+XLN CN LOADG LN VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=100 nf=4 as=29 ad=29 ps=201 pd=201 $ 15 uA, low vdsat
+XCP OUTP VCASP CP VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=100 nf=4 as=29 ad=29 ps=201 pd=201 $ cascode, l for gm*ro
+XCN OUTN VCASP CN VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=100 nf=4 as=29 ad=29 ps=201 pd=201 $ cascode
+XPK VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.4 as=0.41 ad=0.41 ps=3.38 pd=3.38 $ weak diode, leaves the loads 0.2 v
+
+* common-mode feedback, reference-side drains into the load replica
+XRD VDD LD VSS sky130_fd_pr__res_high_po w=1 l=97.5 $ 3.75 x rl, so the replica carries 4 uA at balance
+XLD LOADG LOADG LD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=26.7 as=7.74 ad=7.74 ps=54.0 pd=54.0 $ 1/3.75 of a load, low impedance for the second pole
+XCA1 VDD SENSEP TA1 VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long, linear over the output swing
+XCA2 LOADG VCMREF TA2 VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the sense device
+XCB1 VDD SENSEN TB1 VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long, linear over the output swing
+XCB2 LOADG VCMREF TB2 VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the sense device
+XRA TA1 TA2 VSS sky130_fd_pr__res_high_po w=0.5 l=650 $ about 500 kohm, cuts the loop gain so the second pole sits above unity
+XRB TB1 TB2 VSS sky130_fd_pr__res_high_po w=0.5 l=650 $ about 500 kohm
+
+* common-mode compensation
+XCCP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, dominant common-mode pole
+XCCN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf
+.ends
