@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named.
+The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the sign-off run of commit 64f2308.
 
 Departures from the plan
 ------------------------
@@ -49,6 +49,9 @@ Design failures
    * - The trim DAC read 4 LSB of DNL at the major carry with widths scaled by the bit weight.
      - The kit's narrow-width effect makes 1 um devices carry more current per micron than wide ones.
      - Every element and reference is built from one 1 um unit with the kit device's multiplier. A first check then read a unit near 2 nA against 1.58 nA and a carry step that is not yet one step; the transfer bench is listed as not built.
+   * - Noise reads 6.27 uV at ff against 6 uV (4.20 uV at tt).
+     - Not analysed yet.
+     - Listed in ``signoff/pending``.
    * - The start-up bench reads 266 us against 100 us.
      - Not found yet; the integrators are held by their reset switches as in use.
      - Listed in ``signoff/pending``.
@@ -56,4 +59,4 @@ Design failures
 CPU time
 --------
 
-A short tone run of 77 clocks of the whole circuit (every block as transistors, the logic in Icarus through d_cosim) took 298 s of CPU at tt, which is 3.9 s a clock against the target of 1.0 s. The convert bench of 498 clocks therefore takes about 32 minutes and the tone bench about 37, so both have a 50-minute limit. The cost is in the clocked edges of seven StrongARM comparators, the DAC units and their drivers, all at transistor level; it is listed in ``signoff/pending``.
+A short tone run of 77 clocks of the whole circuit (every block as transistors, the logic in Icarus through d_cosim) took 298 s of CPU at tt. That run used the committed DAC and drivers with first scratch versions of the trim DAC and input switch, which are not the committed ones; the figure is 3.9 s a clock against the target of 1.0 s. The convert bench of 498 clocks therefore takes about 32 minutes and the tone bench about 37, so both have a 50-minute limit. The cost is in the clocked edges of seven StrongARM comparators, the DAC units and their drivers, all at transistor level; it is listed in ``signoff/pending``.

@@ -22,7 +22,7 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
    * - Steering one current between the outputs moves the differential current by I, not 2I, which halves the trim span to 4 mV.
      - serious
      - Each trim element is a source-and-sink pair, so flipping element 0 moves 3.15 nA (126 uV) and the span is 8.0 mV.
-     - ``offset_before`` and ``offset_after`` at every corner; the trim transfer run of ``benches/trim_transfer.sp`` (step, span, DNL), outside CI.
+     - ``offset_before`` and ``offset_after`` at every corner. The trim transfer bench (step, span, DNL over 128 codes) is not built yet and is listed in ``signoff/pending``.
    * - Node 2 keeps integrating after the decision, so its waveform peaks near twice the sampled value and leaves DAC2 and Gm2 out of saturation.
      - serious
      - ``loop_stable`` reads node 2 at the sampling edges. The quantiser LSB is 62.5 mV (REFP - REFN = 0.25 V) and C2 is 10 pF.

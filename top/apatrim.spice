@@ -8,7 +8,7 @@ xladder REFP REFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VSS ladder
 xinput INP INN GP GN SHORT SHORT_B VDD VSS in_switch
 xgm1 GP GN X1P X1N X1P X1N TAP4 IGM1 VDD VSS gm1
 * each capacitor is two halves with crossed plates, so both nodes see the same bottom-plate load
-xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
+xc1a X1P X1N sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4 $ 15.6 pf a half, c1 = 31.3 pf from the loop coefficients
 xc1b X1N X1P sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
 xreset1n X1P RESET X1N VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xreset1p X1P RESET_B X1N VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -18,7 +18,7 @@ xgm3 X2N X2P X1P X1N IGM3 VDD VSS gm3
 
 * second integrator
 xgm2 X1P X1N X2P X2N X2P X2N TAP4 IGM2 VDD VSS gm2
-xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
+xc2a X2P X2N sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9 $ 5 pf a half, c2 = 10 pf
 xc2b X2N X2P sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 xreset2n X2P RESET X2N VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xreset2p X2P RESET_B X2N VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

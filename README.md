@@ -14,18 +14,24 @@ Every analog block is a hand-written SPICE subcircuit on the kit in `cells/`, th
 
 ## Results
 
-Figures are from the schematic (transistors), at the corner named, from `signoff sim signoff/apatrim.toml BENCH --corner CORNER` unless another run is named. Rows not met and parts not built are listed in `signoff/pending`.
+Every figure below is from the schematic (transistors) and comes from one run of `signoff run signoff/apatrim.toml` on a clean clone of commit 64f2308, which ended in SIGNOFF FAIL because three failing items were not yet on the pending list. The worst value over the corners and mismatch samples is given with where it fell. Rows not met and parts not built are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Source and run |
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| noise, 10 Hz to 4 kHz, estimate from .noise | at most 6 uV | 4.2 uV | tt | schematic, `noise` |
-| gm1_linearity over ±15 mV | at most 1 % | 0.009 % (Gm1 24.9 uS) | tt | schematic, `gm1_lin` |
-| gm1_linearity | at most 1 % | 0.006 % (22.6 uS), 0.054 % (27.3 uS) | ss, ff | schematic, `gm1_lin` |
-| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 59.6, 59.5, 83.0 deg | tt | schematic, `stability` |
-| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 63.9, 64.5, 83.7 deg | ss | schematic, `stability` |
-| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 54.6, 54.0, 82.7 deg | ff | schematic, `stability` |
+| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 57.7 dB | tt | met |
+| power while converting | at most 250 uW | 153.6 uW | tt | met |
+| offset_after | at most 150 uV | 153.4 uV (3.4 uV at best) | ff, sample 2 | missed at ff, met at tt and ss |
+| cal_cycles | at most 256 | 247 | every corner | met |
+| offset_before | at most 8000 uV | 2323 uV | ss, sample 1 | met |
+| convert_gain | at most 5 % | 6.04 % (0.52 % at best) | ff, sample 2 | missed at ff, met at tt and ss |
+| loop_stable | at most 5 LSB | 4.33 LSB | ff, sample 2 | met |
+| noise, estimate from .noise | at most 6 uV | 6.27 uV (4.20 uV at tt) | ff | missed at ff |
+| gm1_linearity | at most 1 % | 0.053 % | ff | met |
+| dac_sigma, 40 samples | at most 0.3 % | 0.168 % | tt | met on the schematic; the layout is not drawn |
+| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 54.6, 54.0, 82.7 deg | ff | met |
+| startup | at most 100 us | 280 us | ss | missed |
 
-The whole-circuit figures (convert, tone) come from the CI run of `signoff run signoff/apatrim.toml`, whose table is left in `build/signoff/apatrim/`.
+The model rows (sndr, model_agree), the logic rows (logic_bench, logic_reset) and the flow rows have no bench yet.
 
 ## Set-up and use
 
