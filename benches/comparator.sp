@@ -118,6 +118,7 @@ xlqb73 qb7 0 0 vdd vdd qb7l3 sky130_fd_sc_hd__inv_1
 xlqb74 qb7 0 0 vdd vdd qb7l4 sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 save v(clk) v(x2p) v(x2n) v(t1) v(t2) v(t3) v(t5) v(t6) v(t7) v(vdd) i(vddc)
 save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 tran 10n 2164.0625u 0 50n

@@ -41,7 +41,12 @@ ccode1 code1 0 50f
 ccode0 code0 0 50f
 cdone cal_done 0 50f
 
+* klu and device bypass cut the cpu of a clock; keep both out of .noise decks
+.options klu bypass=1
+
 .control
+set num_threads=1
+* leave trtol at the 1 that the bridges set: at 7 the strongarm latches flip state at clock edges
 * the second mismatch sample calibrates at the negative input
 let parity = $rndseed - 2 * floor($rndseed / 2)
 if parity = 0
@@ -52,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) i(vsupply) i(vrefp) i(vrefn)
 * stop is 3892.8 us
-tran 20n 3.893m 0 100n
+tran 1u 3.893m 0 1u
 wrdata convert.txt v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn)
 .endc
 .end

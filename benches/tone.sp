@@ -31,12 +31,17 @@ ccode1 code1 0 50f
 ccode0 code0 0 50f
 cdone cal_done 0 50f
 
+* klu and device bypass cut the cpu of a clock; keep both out of .noise decks
+.options klu bypass=1
+
 .control
+set num_threads=1
+* leave trtol at the 1 that the bridges set: at 7 the strongarm latches flip state at clock edges
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn)
 * stop is release plus 546 periods, 4400.6 us
-tran 20n 4.401m 0 100n
+tran 1u 4.401m 0 1u
 wrdata tone.txt v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn)
 .endc
 .end

@@ -1,16 +1,7 @@
 .subckt dac OUTP OUTN DUMP P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 N0 N1 N2 N3 N4 N5 N6 NB0 NB1 NB2 NB3 NB4 NB5 NB6 CK CKB IBIAS VDD VSS
 
-* sink reference: ten unit legs take ibias, so a unit carries ibias/10
-XREF1 IBIAS IBIAS VSS dac_sink
-XREF2 IBIAS IBIAS VSS dac_sink
-XREF3 IBIAS IBIAS VSS dac_sink
-XREF4 IBIAS IBIAS VSS dac_sink
-XREF5 IBIAS IBIAS VSS dac_sink
-XREF6 IBIAS IBIAS VSS dac_sink
-XREF7 IBIAS IBIAS VSS dac_sink
-XREF8 IBIAS IBIAS VSS dac_sink
-XREF9 IBIAS IBIAS VSS dac_sink
-XREF10 IBIAS IBIAS VSS dac_sink
+* sink reference: ten unit legs in one stack of ten fingers, so a unit carries ibias/10
+XREF IBIAS IBIAS VSS dac_reference
 
 * source reference, fed by one unit sink
 XPCOPY VBP IBIAS VSS dac_sink
@@ -68,3 +59,17 @@ XS7 S7 VBN S6 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 as=0.435 ad=0.435 ps=3.58 p
 XS8 SC VBN S7 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low threshold leaves the stack 0.37 v
 .ends dac_sink
+
+* the ten reference legs drawn as fingers: the per-finger width keeps the units' narrow-width
+* behaviour and the total area keeps their averaged mismatch, for a tenth of the devices
+.subckt dac_reference D VBN VSS
+XS1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks of 1.5/20
+XS2 S2 VBN S1 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS3 S3 VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS4 S4 VBN S3 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS5 S5 VBN S4 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS6 S6 VBN S5 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS7 S7 VBN S6 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS8 SC VBN S7 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8 $ ten unit cascodes of 2/2
+.ends dac_reference
