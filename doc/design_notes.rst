@@ -12,6 +12,8 @@ The CMFB sense inputs of Gm1 and Gm2 are ports (SENSEP, SENSEN), tied to the out
 
 Gm3 has balanced 1:80 PMOS and NMOS mirror outputs, so it puts no common-mode current on node 1.
 
+DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a quarter of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), which adds about 0.08 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
+
 Design failures
 ---------------
 
@@ -49,7 +51,13 @@ Design failures
    * - The trim DAC read 4 LSB of DNL at the major carry with widths scaled by the bit weight.
      - The kit's narrow-width effect makes 1 um devices carry more current per micron than wide ones.
      - Every element and reference is built from one 1 um unit with the kit device's multiplier. A first check then read a unit near 2 nA against 1.58 nA and a carry step that is not yet one step; the transfer bench is listed as not built.
-   * - Noise reads 6.27 uV at ff against 6 uV (4.20 uV at tt).
+   * - A whole-circuit clock cost 3.7 s of CPU at tt on the convert bench (the tree before this change, 2 mismatch samples, 3684 s of CPU for 2 x 498 clocks, on a shared machine).
+     - The decks capped the step at 100 ns, which forced 78 of the 166 accepted points a clock; the Sparse 1.3 solver; every device evaluated at every Newton iteration, the 81 devices of the ten DAC reference legs among them.
+     - A 1 us maximum step (node 1 and node 2 at the 40 sampling edges of a short tone run moved by at most 0.41 mV against the 100 ns run, with the same 40 codes), ``.options klu``, device bypass, the reference legs as one stack of ten-finger devices of the same finger width and total area, and DAC2 as its own cell with short unit stacks. The figures are under CPU time below.
+   * - With trtol at the analog default of 7 (``set xtrtol=7``) the convert bench at tt read loop_stable 7.7 and 13.1 LSB and convert_gain 12.3 % in the second sample, against 3.6 to 3.9 LSB and 1.2 to 2.4 % at trtol 1.
+     - At the falling clock edge a 0.5 ns step let Newton settle the StrongARM latches in their other stable state while the clock, the tail and the precharge were all steady, so the SR latches flipped and the DAC fed back a wrong code. A 1.3 ms run at +8.9 mV showed it at 12 of 146 edges. Gear integration made it worse (98 edges), and so did stronger precharge devices (154) and non-overlapping evaluation and precharge clocks (149), so the circuit was left as it was.
+     - trtol stays at the 1 that ngspice sets with the bridges. A reltol of 1e-4 with trtol 7 also removed the flips but cost more than trtol 1.
+   * - Noise reads 6.05 uV at ff against 6 uV (4.20 uV at tt), and read 6.27 uV at ff before the DAC reference legs became one ten-finger stack.
      - Not analysed yet.
      - Listed in ``signoff/pending``.
    * - The start-up bench reads 266 us against 100 us.
@@ -59,4 +67,42 @@ Design failures
 CPU time
 --------
 
-A short tone run of 77 clocks of the whole circuit (every block as transistors, the logic in Icarus through d_cosim) took 298 s of CPU at tt. That run used the committed DAC and drivers with first scratch versions of the trim DAC and input switch, which are not the committed ones; the figure is 3.9 s a clock against the target of 1.0 s. The convert bench of 498 clocks therefore takes about 32 minutes and the tone bench about 37, so both have a 50-minute limit. The cost is in the clocked edges of seven StrongARM comparators, the DAC units and their drivers, all at transistor level; it is listed in ``signoff/pending``.
+A whole-circuit clock of the convert bench at tt costs 0.88 s of CPU, and one of the tone bench 0.90 s, with KLU, device bypass, trtol 1, a 1 us maximum step, the DAC reference legs as ten-finger stacks and the short DAC2 stacks. The tree before these changes cost 3.70 s. The figures are from ``signoff sim signoff/apatrim.toml convert --corner tt`` (2 mismatch samples of 498 clocks, 878 s of CPU, with two other simulations on the eight cores) and ``signoff sim signoff/apatrim.toml tone --corner tt`` (562 clocks, 507 s), and from the same convert run of the old tree (3684 s, with four to six other simulations). KLU, bypass, the 1 us step and the fingered reference legs together read 1.41 s with six to eight other simulations and 1.07 s with two, and the short DAC2 stacks took that to 0.88 s. The cost that is left is in the devices that switch or sit in long stacks: 7 StrongARM comparators of 29 devices, the 90 devices of the DAC drivers, and 117 stack devices in the DAC1 unit sources and sinks.
+
+Device bypass moved the convert figures by no more than the decision noise of the triangular reading. With the same mismatch draw at tt, before the DAC2 change, bypass against no bypass read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sample 1, bypass
+     - Sample 1, none
+     - Sample 2, bypass
+     - Sample 2, none
+   * - offset_before
+     - 2609.6 uV
+     - 2602.8 uV
+     - 1542.7 uV
+     - 1542.7 uV
+   * - offset_after
+     - 37.5 uV
+     - 51.1 uV
+     - 54.5 uV
+     - 51.1 uV
+   * - cal_cycles
+     - 247
+     - 247
+     - 247
+     - 247
+   * - convert_gain
+     - 1.48 %
+     - 1.33 %
+     - 2.44 %
+     - 2.32 %
+   * - loop_stable
+     - 3.08 LSB
+     - 3.25 LSB
+     - 3.85 LSB
+     - 3.93 LSB
+
+The tree before the change read 2026.6 and 1876.8 uV before calibration, 13.6 and 92.0 uV after it, 1.17 and 2.40 % and 3.64 and 3.88 LSB. Its offsets differ from the new ones because the 81 devices removed change the sequence of mismatch draws, so its samples are other draws of the same statistics.

@@ -36,7 +36,7 @@ xcmp7 X2P X2N TAP7 TAP1 CLKI T6 TB6 VBN VDD VSS comparator
 xdrivers T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 CLKI
 + P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 N0 N1 N2 N3 N4 N5 N6 NB0 NB1 NB2 NB3 NB4 NB5 NB6 CK CKB VDD VSS drivers
 xdac1 X1N X1P TAP4 P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 N0 N1 N2 N3 N4 N5 N6 NB0 NB1 NB2 NB3 NB4 NB5 NB6 CK CKB IDAC1 VDD VSS dac
-xdac2 X2N X2P TAP4 P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 N0 N1 N2 N3 N4 N5 N6 NB0 NB1 NB2 NB3 NB4 NB5 NB6 CK CKB IDAC2 VDD VSS dac
+xdac2 X2N X2P TAP4 P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 N0 N1 N2 N3 N4 N5 N6 NB0 NB1 NB2 NB3 NB4 NB5 NB6 CK CKB IDAC2 VDD VSS dac2
 
 * offset trim: a higher code pulls node 1 down
 xtrim X1N X1P S0 S1 S2 S3 S4 S5 S6 ITRIM VDD VSS trimdac
