@@ -1,7 +1,7 @@
 .subckt dac2 OUTP OUTN DUMP P0 P1 P2 P3 P4 P5 P6 PB0 PB1 PB2 PB3 PB4 PB5 PB6 N0 N1 N2 N3 N4 N5 N6 NB0 NB1 NB2 NB3 NB4 NB5 NB6 CK CKB IBIAS VDD VSS
 
 * the second integrator's dac: its unit errors reach the input first-order shaped by the
-* first integrator, a quarter of their size in band rms, so its units are short stacks
+* first integrator, a fifth of their size in band rms, so its units are short stacks
 
 * sink reference: ten unit legs as ten fingers, so a unit carries ibias/10
 XREF IBIAS IBIAS VSS dac2_reference

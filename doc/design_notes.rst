@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the sign-off run of commit 64f2308.
+The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the clean-clone run of commit 1fa1680.
 
 Departures from the plan
 ------------------------
@@ -12,7 +12,7 @@ The CMFB sense inputs of Gm1 and Gm2 are ports (SENSEP, SENSEN), tied to the out
 
 Gm3 has balanced 1:80 PMOS and NMOS mirror outputs, so it puts no common-mode current on node 1.
 
-DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a quarter of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), which adds about 0.08 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
+DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a fifth of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), which adds about 0.06 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
 
 Design failures
 ---------------
@@ -60,7 +60,7 @@ Design failures
    * - Noise reads 6.05 uV at ff against 6 uV (4.20 uV at tt), and read 6.27 uV at ff before the DAC reference legs became one ten-finger stack.
      - Not analysed yet.
      - Listed in ``signoff/pending``.
-   * - The start-up bench reads 266 us against 100 us.
+   * - The start-up bench reads 238 to 277 us against 100 us (277 us at ss).
      - Not found yet; the integrators are held by their reset switches as in use.
      - Listed in ``signoff/pending``.
 
@@ -68,6 +68,8 @@ CPU time
 --------
 
 A whole-circuit clock of the convert bench at tt costs 0.88 s of CPU, and one of the tone bench 0.90 s, with KLU, device bypass, trtol 1, a 1 us maximum step, the DAC reference legs as ten-finger stacks and the short DAC2 stacks. The tree before these changes cost 3.70 s. The figures are from ``signoff sim signoff/apatrim.toml convert --corner tt`` (2 mismatch samples of 498 clocks, 878 s of CPU, with two other simulations on the eight cores) and ``signoff sim signoff/apatrim.toml tone --corner tt`` (562 clocks, 507 s), and from the same convert run of the old tree (3684 s, with four to six other simulations). KLU, bypass, the 1 us step and the fingered reference legs together read 1.41 s with six to eight other simulations and 1.07 s with two, and the short DAC2 stacks took that to 0.88 s. The cost that is left is in the devices that switch or sit in long stacks: 7 StrongARM comparators of 29 devices, the 90 devices of the DAC drivers, and 117 stack devices in the DAC1 unit sources and sinks.
+
+The clean-clone run of ``.ci/run`` on commit 1fa1680 took 12 minutes of wall time and 54 CPU-minutes on eight cores. Its six convert runs took 365 to 469 s and its tone run 512 s, each while eight other simulations shared the cores. The agreement runs still to come add nine whole-circuit runs of about 290 clocks, near 40 CPU-minutes at this cost.
 
 Device bypass moved the convert figures by no more than the decision noise of the triangular reading. With the same mismatch draw at tt, before the DAC2 change, bypass against no bypass read:
 
@@ -106,3 +108,5 @@ Device bypass moved the convert figures by no more than the decision noise of th
      - 3.93 LSB
 
 The tree before the change read 2026.6 and 1876.8 uV before calibration, 13.6 and 92.0 uV after it, 1.17 and 2.40 % and 3.64 and 3.88 LSB. Its offsets differ from the new ones because the 81 devices removed change the sequence of mismatch draws, so its samples are other draws of the same statistics.
+
+The tone's SNDR moves more than the convert figures with the solver settings. On the tree of commit d6090ba with one mismatch draw it read 65.2 dB with bypass, 59.1 dB without it and 61.0 dB without it at a reltol of 1e-4, and 60.2 dB with bypass after the DAC2 change. A 512-clock record holds 12 noise bins in band, and the cause of this spread is not analysed further; every reading is above the 56 dB row.

@@ -14,24 +14,24 @@ Every analog block is a hand-written SPICE subcircuit on the kit in `cells/`, th
 
 ## Results
 
-Every figure below is from the schematic (transistors) and comes from one run of `signoff run signoff/apatrim.toml` on a clean clone of commit 64f2308, which ended in SIGNOFF FAIL because three failing items were not yet on the pending list. The worst value over the corners and mismatch samples is given with where it fell. Rows not met and parts not built are listed in `signoff/pending`.
+Every figure below is from the schematic (transistors) and comes from one run of `.ci/run`, which calls `signoff run signoff/apatrim.toml`, on a clean clone of commit 1fa1680. That run ended in SIGNOFF OPEN with every failing item on `signoff/pending`; the commit after it changes only this README, the design notes, a comment in `cells/dac2.spice` and the figures quoted in the pending reasons. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 57.7 dB | tt | met |
-| power while converting | at most 250 uW | 153.6 uW | tt | met |
-| offset_after | at most 150 uV | 153.4 uV (3.4 uV at best) | ff, sample 2 | missed at ff, met at tt and ss |
+| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 60.2 dB | tt | met |
+| power while converting | at most 250 uW | 153.0 uW | tt | met |
+| offset_after | at most 150 uV | 40.9 uV (23.9 uV at tt) | ff, sample 1 | met, and the 60 uV stretch row too |
 | cal_cycles | at most 256 | 247 | every corner | met |
-| offset_before | at most 8000 uV | 2323 uV | ss, sample 1 | met |
-| convert_gain | at most 5 % | 6.04 % (0.52 % at best) | ff, sample 2 | missed at ff, met at tt and ss |
-| loop_stable | at most 5 LSB | 4.33 LSB | ff, sample 2 | met |
-| noise, estimate from .noise | at most 6 uV | 6.27 uV (4.20 uV at tt) | ff | missed at ff |
+| offset_before | at most 8000 uV | 2790 uV | ss, sample 1 | met |
+| convert_gain | at most 5 % | 7.23 % (2.40 % at tt) | ff, sample 2 | missed at ff, met at tt and ss |
+| loop_stable | at most 5 LSB | 4.89 LSB (4.02 LSB at tt) | ff, sample 2 | met |
+| noise, estimate from .noise | at most 6 uV | 6.05 uV (4.20 uV at tt) | ff | missed at ff |
 | gm1_linearity | at most 1 % | 0.053 % | ff | met |
-| dac_sigma, 40 samples | at most 0.3 % | 0.168 % | tt | met on the schematic; the layout is not drawn |
+| dac_sigma, 40 samples | at most 0.3 % | 0.116 % | tt | met on the schematic; the layout is not drawn |
 | pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 54.6, 54.0, 82.7 deg | ff | met |
-| startup | at most 100 us | 280 us | ss | missed |
+| startup | at most 100 us | 277 us | ss | missed |
 
-The model rows (sndr, model_agree), the logic rows (logic_bench, logic_reset) and the flow rows have no bench yet.
+The model rows (sndr, model_agree), the logic rows (logic_bench, logic_reset) and the flow rows have no bench yet. The planted CMFB fault is caught at tt and reads no margin at ss and ff, which is listed. The whole run took 12 minutes and 54 CPU-minutes on eight cores, while one more simulation shared them. A whole-circuit clock costs 0.88 s of CPU on the convert bench at tt (see `doc/design_notes.rst`).
 
 ## Set-up and use
 
