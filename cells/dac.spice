@@ -8,7 +8,7 @@ XPCOPY VBP IBIAS VSS dac_sink
 XPREF VBP VBP VCP VDD dac_source
 
 * source cascode bias: the resistor drop sets the stack's vsd, the diode replicates the cascode
-XRA VDD Y VSS sky130_fd_pr__res_high_po w=0.35 l=880 $ 0.36 v at four unit currents, tracks the bias resistor
+XRA VDD Y VSS sky130_fd_pr__res_high_po w=0.35 l=880 $ 0.32 v drop at tt, tracks the bias resistor
 XMB VCP VCP Y VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ replica of the source cascode
 XMG VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=0.75 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ about four unit currents, accuracy not needed
 

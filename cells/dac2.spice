@@ -11,9 +11,9 @@ XPCOPY VBP IBIAS VSS dac2_sink
 XPREF VBP VBP VCP VDD dac2_source
 
 * source cascode bias: the resistor drop sets the stack's vsd, the diode replicates the cascode
-XRA VDD Y VSS sky130_fd_pr__res_high_po w=0.35 l=880 $ about 0.35 v at three unit currents, tracks the bias resistor
+XRA VDD Y VSS sky130_fd_pr__res_high_po w=0.35 l=880 $ 0.31 v drop at tt, tracks the bias resistor
 XMB VCP VCP Y VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ replica of the source cascode
-XMG VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ about three unit currents, accuracy not needed
+XMG VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ a few unit currents, accuracy not needed
 
 * unit cells; no dummies, the array is not matched to the 0.15 % of dac1
 XU0 OUTP OUTN DUMP P0 PB0 N0 NB0 CK CKB IBIAS VBP VCP VDD VSS dac2_unit

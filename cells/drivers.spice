@@ -101,8 +101,8 @@ XFN6 NB6 N6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps
 * dump switch clocks
 XCK1P CLKX CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ first stage, small load on clk
 XCK1N CLKX CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCK2P CK CLKX VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives fourteen dump gates
+XCK2P CK CLKX VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the sixteen dump gates of both dacs
 XCK2N CK CLKX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCK3P CKB CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives fourteen dump gates
+XCK3P CKB CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the sixteen dump gates of both dacs
 XCK3N CKB CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends drivers

@@ -12,7 +12,7 @@ The CMFB sense inputs of Gm1 and Gm2 are ports (SENSEP, SENSEN), tied to the out
 
 Gm3 has balanced 1:80 PMOS and NMOS mirror outputs, so it puts no common-mode current on node 1.
 
-DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a fifth of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), which adds about 0.06 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
+DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a fifth of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), from ``signoff sim`` of a scratch copy of the dac_match deck with the two DACs swapped, which is not committed, which adds about 0.06 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
 
 Design failures
 ---------------
@@ -53,10 +53,10 @@ Design failures
      - Every element and reference is built from one 1 um unit with the kit device's multiplier. A first check then read a unit near 2 nA against 1.58 nA and a carry step that is not yet one step; the transfer bench is listed as not built.
    * - A whole-circuit clock cost 3.7 s of CPU at tt on the convert bench (the tree before this change, 2 mismatch samples, 3684 s of CPU for 2 x 498 clocks, on a shared machine).
      - The decks capped the step at 100 ns, which forced 78 of the 166 accepted points a clock; the Sparse 1.3 solver; every device evaluated at every Newton iteration, the 81 devices of the ten DAC reference legs among them.
-     - A 1 us maximum step (node 1 and node 2 at the 40 sampling edges of a short tone run moved by at most 0.41 mV against the 100 ns run, with the same 40 codes), ``.options klu``, device bypass, the reference legs as one stack of ten-finger devices of the same finger width and total area, and DAC2 as its own cell with short unit stacks. The figures are under CPU time below.
-   * - With trtol at the analog default of 7 (``set xtrtol=7``) the convert bench at tt read loop_stable 7.7 and 13.1 LSB and convert_gain 12.3 % in the second sample, against 3.6 to 3.9 LSB and 1.2 to 2.4 % at trtol 1.
-     - At the falling clock edge a 0.5 ns step let Newton settle the StrongARM latches in their other stable state while the clock, the tail and the precharge were all steady, so the SR latches flipped and the DAC fed back a wrong code. A 1.3 ms run at +8.9 mV showed it at 12 of 146 edges. Gear integration made it worse (98 edges), and so did stronger precharge devices (154) and non-overlapping evaluation and precharge clocks (149), so the circuit was left as it was.
-     - trtol stays at the 1 that ngspice sets with the bridges. A reltol of 1e-4 with trtol 7 also removed the flips but cost more than trtol 1.
+     - A 1 us maximum step (in a 57-clock cut of the tone deck run straight in ngspice, node 1 and node 2 at the 40 sampling edges moved by at most 0.41 mV against the 100 ns run, with the same 40 codes), ``.options klu``, device bypass, the reference legs as one stack of ten-finger devices of the same finger width and total area, and DAC2 as its own cell with short unit stacks. The figures are under CPU time below.
+   * - With trtol at the analog default of 7 (``set xtrtol=7``) a copy of the convert bench at tt, run with ``signoff sim``, read loop_stable 7.7 and 13.1 LSB and convert_gain 12.3 % in the second sample, against 3.6 to 3.9 LSB and 1.2 to 2.4 % at trtol 1.
+     - At the falling clock edge a 0.5 ns step let Newton settle the StrongARM latches in their other stable state while the clock, the tail and the precharge were all steady, so the SR latches flipped and the DAC fed back a wrong code. A scratch deck of the whole circuit at tt, held at +8.9 mV with the trim overridden for 1.3 ms and not committed, counted the clock edges at which the code held during the DAC pulse differed from the one decided: 12 of 146 at trtol 7. At trtol 7, Gear integration made it worse (98 edges), and so did stronger precharge devices (95 with the output precharge at 2 um, 55 with all four) and non-overlapping evaluation and precharge clocks (84), so the circuit was left as it was. The same deck counted none at trtol 1, with the 100 ns or the 1 us step.
+     - trtol stays at the 1 that ngspice sets with the bridges. A reltol of 1e-4 with trtol 7 also counted none in the scratch deck but cost more than trtol 1.
    * - Noise reads 6.05 uV at ff against 6 uV (4.20 uV at tt), and read 6.27 uV at ff before the DAC reference legs became one ten-finger stack.
      - Not analysed yet.
      - Listed in ``signoff/pending``.
@@ -109,4 +109,4 @@ Device bypass moved the convert figures by no more than the decision noise of th
 
 The tree before the change read 2026.6 and 1876.8 uV before calibration, 13.6 and 92.0 uV after it, 1.17 and 2.40 % and 3.64 and 3.88 LSB. Its offsets differ from the new ones because the 81 devices removed change the sequence of mismatch draws, so its samples are other draws of the same statistics.
 
-The tone's SNDR moves more than the convert figures with the solver settings. On the tree of commit d6090ba with one mismatch draw it read 65.2 dB with bypass, 59.1 dB without it and 61.0 dB without it at a reltol of 1e-4, and 60.2 dB with bypass after the DAC2 change. A 512-clock record holds 12 noise bins in band, and the cause of this spread is not analysed further; every reading is above the 56 dB row.
+The tone's SNDR moves more than the convert figures with the solver settings. On the tree of commit d6090ba it read 65.2 dB with bypass in the clean-clone run, and ``signoff sim`` of copies of the tone deck read 59.1 dB without bypass and 61.0 dB without it at a reltol of 1e-4. The clean-clone run of 1fa1680, with the DAC2 change, read 60.2 dB with bypass. A 512-clock record holds 12 noise bins in band, and the cause of this spread is not analysed further; every reading is above the 56 dB row.
