@@ -14,7 +14,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit in `cells/`, th
 
 ## Results
 
-Every figure below is from the schematic (transistors) and comes from one run of `.ci/run`, which calls `signoff run signoff/apatrim.toml`, on a clean clone of commit 1fa1680. That run ended in SIGNOFF OPEN with every failing item on `signoff/pending`; the commit after it changes only this README, the design notes, a comment in `cells/dac2.spice` and the figures quoted in the pending reasons. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below is from the schematic (transistors) and comes from one run of `.ci/run`, which calls `signoff run signoff/apatrim.toml`, on a clean clone of commit 1fa1680. That run ended in SIGNOFF OPEN with every failing item on `signoff/pending`; the commits after it change only documents, comments in the cells and the figures quoted in the pending reasons. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
