@@ -3,9 +3,9 @@
 * sink reference: ten unit legs in one stack of ten fingers, so a unit carries ibias/10
 XREF IBIAS IBIAS VSS dac_reference
 
-* source reference, fed by one unit sink
-XPCOPY VBP IBIAS VSS dac_sink
-XPREF VBP VBP VCP VDD dac_source
+* source reference, ten legs fed by ten sink legs: one leg alone charged the source gates in 260 us
+XPCOPY VBP IBIAS VSS dac_reference
+XPREF VBP VBP VCP VDD dac_source_reference
 
 * source cascode bias: the resistor drop sets the stack's vsd, the diode replicates the cascode
 XRA VDD Y VSS sky130_fd_pr__res_high_po w=0.35 l=880 $ 0.32 v drop at tt, tracks the bias resistor
@@ -37,13 +37,14 @@ XVP OUTP N CN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58
 XVD DUMP CK CN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends dac_unit
 
-* long stack in strong inversion: 400 um2 for about 0.2 % sigma, knee near 0.3 v
+* long stack in strong inversion: 256 um2 for about 0.25 % sigma, knee near 0.3 v; four
+* segments so that the drawn unit splits into two mirrored halves, as the kit's statistical
+* models stop at l = 20
 .subckt dac_source D VBP VCP VDD
-XS1 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ w/l 1/25 keeps vsd knee under 0.3 v
-XS2 S2 VBP S1 VDD sky130_fd_pr__pfet_01v8 L=20 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XS3 S3 VBP S2 VDD sky130_fd_pr__pfet_01v8 L=20 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XS4 S4 VBP S3 VDD sky130_fd_pr__pfet_01v8 L=20 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XS5 SC VBP S4 VDD sky130_fd_pr__pfet_01v8 L=20 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XS1 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=3.2 as=0.928 ad=0.928 ps=6.98 pd=6.98 $ w/l 1/25 over the stack keeps vsd knee under 0.3 v
+XS2 S2 VBP S1 VDD sky130_fd_pr__pfet_01v8 L=20 W=3.2 as=0.928 ad=0.928 ps=6.98 pd=6.98
+XS3 S3 VBP S2 VDD sky130_fd_pr__pfet_01v8 L=20 W=3.2 as=0.928 ad=0.928 ps=6.98 pd=6.98
+XS4 SC VBP S3 VDD sky130_fd_pr__pfet_01v8 L=20 W=3.2 as=0.928 ad=0.928 ps=6.98 pd=6.98
 XC D VCP SC VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ weak inversion, about 0.1 v vdsat
 .ends dac_source
 
@@ -73,3 +74,12 @@ XS7 S7 VBN S6 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.
 XS8 SC VBN S7 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
 XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8 $ ten unit cascodes of 2/2
 .ends dac_reference
+
+* ten source legs drawn as fingers, as the sink reference
+.subckt dac_source_reference D VBP VCP VDD
+XS1 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=32 nf=10 as=9.28 ad=9.28 ps=69.8 pd=69.8 $ ten unit sources of 3.2/20
+XS2 S2 VBP S1 VDD sky130_fd_pr__pfet_01v8 L=20 W=32 nf=10 as=9.28 ad=9.28 ps=69.8 pd=69.8 $ ten unit sources
+XS3 S3 VBP S2 VDD sky130_fd_pr__pfet_01v8 L=20 W=32 nf=10 as=9.28 ad=9.28 ps=69.8 pd=69.8 $ ten unit sources
+XS4 SC VBP S3 VDD sky130_fd_pr__pfet_01v8 L=20 W=32 nf=10 as=9.28 ad=9.28 ps=69.8 pd=69.8 $ ten unit sources
+XC D VCP SC VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=10 as=11.6 ad=11.6 ps=85.8 pd=85.8 $ ten unit cascodes of 4/2
+.ends dac_source_reference
