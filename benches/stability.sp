@@ -40,50 +40,138 @@ xcmp6 x2p x2n tap6 tap2 0 t5 tb5 vbn vdd 0 comparator
 xcmp7 x2p x2n tap7 tap1 0 t6 tb6 vbn vdd 0 comparator
 .ends
 
-* node 1 loop broken: closed for dc, driven for ac
+* node 1 loop broken at the sense gates and driven there, node 2 loop closed; the closed loop's
+* outputs are held at dc at the other copy's balance level, and the open loop's difference at zero,
+* through 1 gh, which is open from 10 hz, so that neither can latch when a loop turns positive
 rinpa vcmin gpa 1k
 rinna vcmin gna 1k
-xfirst gpa gna x1pa x1na x2pa x2na s1p s1n x2pa x2na tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1 igm2 igm3 vbn vdd filter
-l1p x1pa s1p 1g
-l1n x1na s1n 1g
-c1p s1p inject1 1
-c1n s1n inject1 1
-vinject1 inject1 0 dc 0 ac 0
+xfirst gpa gna x1pa x1na x2pa x2na s1 s1 x2pa x2na tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1 igm2 igm3 vbn vdd filter
+vsense1 s1 0 dc {vcm} ac 0
+lhold1a x1pa x1na 1g
+lhold2pa x2pa pin2 1g
+lhold2na x2na pin2 1g
+vpin2 pin2 0 dc {vcm}
 
-* node 2 loop broken
+* node 2 loop broken, node 1 loop closed
 rinpb vcmin gpb 1k
 rinnb vcmin gnb 1k
-xsecond gpb gnb x1pb x1nb x2pb x2nb x1pb x1nb s2p s2n tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1b igm2b igm3b vbn vdd filter
-l2p x2pb s2p 1g
-l2n x2nb s2n 1g
-c2p s2p inject2 1
-c2n s2n inject2 1
-vinject2 inject2 0 dc 0 ac 0
-
-* start each loop at its balance point; a loop that turned positive settles there too and reads a negative margin
-.nodeset v(x1pa)={vcm} v(x1na)={vcm} v(s1p)={vcm} v(s1n)={vcm} v(x2pa)={vcm} v(x2na)={vcm}
-.nodeset v(x1pb)={vcm} v(x1nb)={vcm} v(s2p)={vcm} v(s2n)={vcm} v(x2pb)={vcm} v(x2nb)={vcm}
+xsecond gpb gnb x1pb x1nb x2pb x2nb x1pb x1nb s2 s2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1b igm2b igm3b vbn vdd filter
+vsense2 s2 0 dc {vcm} ac 0
+lhold1pb x1pb pin1 1g
+lhold1nb x1nb pin1 1g
+vpin1 pin1 0 dc {vcm}
+lhold2b x2pb x2nb 1g
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(x1pa) v(x1na) v(s1p) v(x2pb) v(x2nb) v(s2p) v(xbias.rtop) v(refp)
+save v(x1pa) v(x1na) v(x2pb) v(x2nb) v(s1) v(s2) v(xbias.rtop) v(refp)
 
-alter @vinject1[acmag] = 1
+* each open loop's sense level is set by bisection where its outputs' common mode meets it, the
+* closed loop's balance point, which a loop that turned positive would leave for a rail; each copy's
+* held node is then set to the other copy's level and the search is repeated within 10 mV
+set low1 = 0.5
+set high1 = 1.3
+set low2 = 0.5
+set high2 = 1.3
+alter @vsense1[dc] = $low1
+alter @vsense2[dc] = $low2
+op
+let gap = v(x1pa) + v(x1na) - 2 * v(s1)
+set start1 = $&gap
+let gap = v(x2pb) + v(x2nb) - 2 * v(s2)
+set start2 = $&gap
+repeat 21
+  let middle = ($low1 + $high1) / 2
+  set middle1 = $&middle
+  alter @vsense1[dc] = $middle1
+  let middle = ($low2 + $high2) / 2
+  set middle2 = $&middle
+  alter @vsense2[dc] = $middle2
+  op
+  let side = (v(x1pa) + v(x1na) - 2 * v(s1)) * $start1
+  if side > 0
+    set low1 = $middle1
+  else
+    set high1 = $middle1
+  end
+  let side = (v(x2pb) + v(x2nb) - 2 * v(s2)) * $start2
+  if side > 0
+    set low2 = $middle2
+  else
+    set high2 = $middle2
+  end
+end
+let middle = ($low1 + $high1) / 2
+set found1 = $&middle
+alter @vsense1[dc] = $found1
+alter @vpin1[dc] = $found1
+let middle = ($low2 + $high2) / 2
+set found2 = $&middle
+alter @vsense2[dc] = $found2
+alter @vpin2[dc] = $found2
+
+let low = $found1 - 10m
+set low1 = $&low
+let high = $found1 + 10m
+set high1 = $&high
+let low = $found2 - 10m
+set low2 = $&low
+let high = $found2 + 10m
+set high2 = $&high
+alter @vsense1[dc] = $low1
+alter @vsense2[dc] = $low2
+op
+let gap = v(x1pa) + v(x1na) - 2 * v(s1)
+set start1 = $&gap
+let gap = v(x2pb) + v(x2nb) - 2 * v(s2)
+set start2 = $&gap
+repeat 16
+  let middle = ($low1 + $high1) / 2
+  set middle1 = $&middle
+  alter @vsense1[dc] = $middle1
+  let middle = ($low2 + $high2) / 2
+  set middle2 = $&middle
+  alter @vsense2[dc] = $middle2
+  op
+  let side = (v(x1pa) + v(x1na) - 2 * v(s1)) * $start1
+  if side > 0
+    set low1 = $middle1
+  else
+    set high1 = $middle1
+  end
+  let side = (v(x2pb) + v(x2nb) - 2 * v(s2)) * $start2
+  if side > 0
+    set low2 = $middle2
+  else
+    set high2 = $middle2
+  end
+end
+let middle = ($low1 + $high1) / 2
+set found1 = $&middle
+alter @vsense1[dc] = $found1
+alter @vpin1[dc] = $found1
+let middle = ($low2 + $high2) / 2
+set found2 = $&middle
+alter @vsense2[dc] = $found2
+alter @vpin2[dc] = $found2
+
+alter @vsense1[acmag] = 1
 ac dec 40 10 1g
-let cmfb1 = -(v(x1pa) + v(x1na)) / (2 * v(s1p))
+let cmfb1 = -(v(x1pa) + v(x1na)) / 2
 let cmfb1_re = real(cmfb1)
 let cmfb1_im = imag(cmfb1)
-alter @vinject1[acmag] = 0
+set first = $curplot
+alter @vsense1[acmag] = 0
 
-alter @vinject2[acmag] = 1
+alter @vsense2[acmag] = 1
 ac dec 40 10 1g
-let cmfb2 = -(v(x2pb) + v(x2nb)) / (2 * v(s2p))
-
+let cmfb2 = -(v(x2pb) + v(x2nb)) / 2
 let cmfb2_re = real(cmfb2)
 let cmfb2_im = imag(cmfb2)
-alter @vinject2[acmag] = 0
+set second = $curplot
+alter @vsense2[acmag] = 0
 
 * the bias loop is closed inside the cell; its ota takes refp minus rtop, so rtop/refp = t/(1+t)
 alter @vrefp[acmag] = 1
@@ -93,10 +181,10 @@ let bias = follower / (1 - follower)
 let bias_re = real(bias)
 let bias_im = imag(bias)
 
-let cmfb1_re = ac1.cmfb1_re
-let cmfb1_im = ac1.cmfb1_im
-let cmfb2_re = ac2.cmfb2_re
-let cmfb2_im = ac2.cmfb2_im
+let cmfb1_re = {$first}.cmfb1_re
+let cmfb1_im = {$first}.cmfb1_im
+let cmfb2_re = {$second}.cmfb2_re
+let cmfb2_im = {$second}.cmfb2_im
 wrdata stability.txt cmfb1_re cmfb1_im cmfb2_re cmfb2_im bias_re bias_im
 .endc
 .end
