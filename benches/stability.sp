@@ -7,24 +7,26 @@ vrefn refn 0 {refn}
 xbias refp refn igm1 igm2 igm3 idac1 idac2 itrim vbn vdd 0 ibias
 * the second copy's bias from a second cell, its comparators share vbn
 xbiasb refp refn igm1b igm2b igm3b idac1b idac2b itrimb vbnb vdd 0 ibias
-xldac1b idac1b idac1b 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xldac2b idac2b idac2b 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltrimb itrimb itrimb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlvbnb vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 
-* the dac and trim bias outputs into their blocks' reference diodes
-xldac1 idac1 idac1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* the dac2 bias output into a copy of its block's reference diode
 xldac2 idac2 idac2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltrim itrim itrim 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * bridge at its common mode through the 1 kohm arms
 vcm vcmin 0 {vcm}
 
 * two copies of the loop filter, each with one common-mode loop broken at its sense inputs,
 * because breaking both at once leaves the other loop open at ac and couples them through gm3
-.subckt filter gp gn x1p x1n x2p x2n s1p s1n s2p s2n tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1 igm2 igm3 vbn vdd
+.subckt filter inp inn x1p x1n x2p x2n s1p s1n s2p s2n tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1 igm2 igm3 idac1 itrim vbn vdd
+* node 1 loaded as in the whole circuit while converting: input switch closed, dac1 in its pulse
+* half with four units high and three low, trim dac at code 64
+xinput inp inn gp gn 0 vdd vdd 0 in_switch
 xgm1 gp gn x1p x1n s1p s1n tap4 igm1 vdd 0 gm1
+xdac1 x1n x1p tap4 vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd vdd 0 0 0 0 vdd vdd vdd
++ vdd vdd vdd vdd 0 0 0 0 vdd idac1 vdd 0 dac
+xtrim x1n x1p 0 0 0 0 0 0 vdd itrim vdd 0 trimdac
 xc1a x1p x1n sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
 xc1b x1n x1p sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
 xgm3 x2n x2p x1p x1n igm3 vdd 0 gm3
@@ -43,9 +45,9 @@ xcmp7 x2p x2n tap7 tap1 0 t6 tb6 vbn vdd 0 comparator
 * node 1 loop broken at the sense gates and driven there, node 2 loop closed; the closed loop's
 * outputs are held at dc at the other copy's balance level, and the open loop's difference at zero,
 * through 1 gh, which is open from 10 hz, so that neither can latch when a loop turns positive
-rinpa vcmin gpa 1k
-rinna vcmin gna 1k
-xfirst gpa gna x1pa x1na x2pa x2na s1 s1 x2pa x2na tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1 igm2 igm3 vbn vdd filter
+rinpa vcmin inpa 1k
+rinna vcmin inna 1k
+xfirst inpa inna x1pa x1na x2pa x2na s1 s1 x2pa x2na tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1 igm2 igm3 idac1 itrim vbn vdd filter
 vsense1 s1 0 dc {vcm} ac 0
 lhold1a x1pa x1na 1g
 lhold2pa x2pa pin2 1g
@@ -53,9 +55,9 @@ lhold2na x2na pin2 1g
 vpin2 pin2 0 dc {vcm}
 
 * node 2 loop broken, node 1 loop closed
-rinpb vcmin gpb 1k
-rinnb vcmin gnb 1k
-xsecond gpb gnb x1pb x1nb x2pb x2nb x1pb x1nb s2 s2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1b igm2b igm3b vbn vdd filter
+rinpb vcmin inpb 1k
+rinnb vcmin innb 1k
+xsecond inpb innb x1pb x1nb x2pb x2nb x1pb x1nb s2 s2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 igm1b igm2b igm3b idac1b itrimb vbn vdd filter
 vsense2 s2 0 dc {vcm} ac 0
 lhold1pb x1pb pin1 1g
 lhold1nb x1nb pin1 1g
