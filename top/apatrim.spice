@@ -73,4 +73,94 @@ xcode1 LCODE1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
 xcode0 LCODE0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
 xdone LDONE VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
 
+* estimated wire loads, 0.1 ff/um of metal 2 over the floorplan estimate in the design notes;
+* the wiring inside dac1's drawn array is left out, because dac1 is simulated from its extraction
+cwire_inp INP VSS 2f $ 20 um, pin to input switch
+cwire_inn INN VSS 2f $ 20 um, pin to input switch
+cwire_gp GP VSS 3f $ 30 um, input switch to gm1
+cwire_gn GN VSS 3f $ 30 um, input switch to gm1
+cwire_x1p X1P VSS 34f $ 340 um, gm1, c1, gm3, gm2, trim dac and dac1's edge
+cwire_x1n X1N VSS 34f $ 340 um, gm1, c1, gm3, gm2, trim dac and dac1's edge
+cwire_x2p X2P VSS 25f $ 250 um, gm2, c2, gm3, comparator column, dac2
+cwire_x2n X2N VSS 25f $ 250 um, gm2, c2, gm3, comparator column, dac2
+cwire_tap1 TAP1 VSS 18f $ 180 um, ladder up the comparator column
+cwire_tap2 TAP2 VSS 18f $ 180 um, ladder up the comparator column
+cwire_tap3 TAP3 VSS 18f $ 180 um, ladder up the comparator column
+cwire_tap5 TAP5 VSS 18f $ 180 um, ladder up the comparator column
+cwire_tap6 TAP6 VSS 18f $ 180 um, ladder up the comparator column
+cwire_tap7 TAP7 VSS 18f $ 180 um, ladder up the comparator column
+cwire_tap4 TAP4 VSS 83f $ 830 um, comparators, gm1, gm2, dac1 and dac2 dump
+cwire_t0 T0 VSS 28f $ 280 um, comparator to drivers and logic
+cwire_t1 T1 VSS 28f $ 280 um, comparator to drivers and logic
+cwire_t2 T2 VSS 28f $ 280 um, comparator to drivers and logic
+cwire_t3 T3 VSS 28f $ 280 um, comparator to drivers and logic
+cwire_t4 T4 VSS 28f $ 280 um, comparator to drivers and logic
+cwire_t5 T5 VSS 28f $ 280 um, comparator to drivers and logic
+cwire_t6 T6 VSS 28f $ 280 um, comparator to drivers and logic
+cwire_tb0 TB0 VSS 6f $ 60 um, comparator to drivers
+cwire_tb1 TB1 VSS 6f $ 60 um, comparator to drivers
+cwire_tb2 TB2 VSS 6f $ 60 um, comparator to drivers
+cwire_tb3 TB3 VSS 6f $ 60 um, comparator to drivers
+cwire_tb4 TB4 VSS 6f $ 60 um, comparator to drivers
+cwire_tb5 TB5 VSS 6f $ 60 um, comparator to drivers
+cwire_tb6 TB6 VSS 6f $ 60 um, comparator to drivers
+cwire_p0 P0 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p1 P1 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p2 P2 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p3 P3 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p4 P4 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p5 P5 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p6 P6 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb0 PB0 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb1 PB1 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb2 PB2 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb3 PB3 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb4 PB4 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb5 PB5 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb6 PB6 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n0 N0 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n1 N1 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n2 N2 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n3 N3 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n4 N4 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n5 N5 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n6 N6 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb0 NB0 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb1 NB1 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb2 NB2 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb3 NB3 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb4 NB4 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb5 NB5 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb6 NB6 VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_ck CK VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_ckb CKB VSS 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_clk CLK VSS 2f $ 20 um, pin to clock buffers
+cwire_clki CLKI VSS 36f $ 355 um, clock buffer to comparators and drivers
+cwire_clks CLKS VSS 5f $ 50 um, clock inverter to logic
+cwire_rst_n RST_N VSS 4f $ 40 um, pin to reset buffers and logic
+cwire_reset RESET VSS 55f $ 550 um, reset buffer to both integrators' switches
+cwire_reset_b RESET_B VSS 55f $ 550 um, reset buffer to both integrators' switches
+cwire_short SHORT VSS 43f $ 430 um, logic to input switch
+cwire_short_b SHORT_B VSS 43f $ 430 um, logic to input switch
+cwire_s0 S0 VSS 20f $ 205 um, logic to trim dac
+cwire_s1 S1 VSS 20f $ 205 um, logic to trim dac
+cwire_s2 S2 VSS 20f $ 205 um, logic to trim dac
+cwire_s3 S3 VSS 20f $ 205 um, logic to trim dac
+cwire_s4 S4 VSS 20f $ 205 um, logic to trim dac
+cwire_s5 S5 VSS 20f $ 205 um, logic to trim dac
+cwire_s6 S6 VSS 20f $ 205 um, logic to trim dac
+cwire_code2 CODE2 VSS 4f $ 40 um, logic to pin
+cwire_code1 CODE1 VSS 4f $ 40 um, logic to pin
+cwire_code0 CODE0 VSS 4f $ 40 um, logic to pin
+cwire_cal_done CAL_DONE VSS 4f $ 40 um, logic to pin
+cwire_refp REFP VSS 50f $ 505 um, pin to bias and ladder
+cwire_refn REFN VSS 50f $ 505 um, pin to bias and ladder
+cwire_igm1 IGM1 VSS 20f $ 205 um, bias to gm1
+cwire_igm2 IGM2 VSS 50f $ 505 um, bias to gm2
+cwire_igm3 IGM3 VSS 50f $ 495 um, bias to gm3
+cwire_idac1 IDAC1 VSS 6f $ 60 um, bias to dac1's edge
+cwire_idac2 IDAC2 VSS 40f $ 400 um, bias to dac2
+cwire_itrim ITRIM VSS 8f $ 80 um, bias to trim dac
+cwire_vbn VBN VSS 40f $ 405 um, bias to comparator column
+
 .ends apatrim
