@@ -6,10 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LOGIC := build/logic/apatrim_cosim.vvp
 RTL := rtl/apatrim_logic.sv rtl/apatrim_cosim.sv
 CONFIG := signoff/apatrim.toml
+LAYOUT := build/layout/dac.gds
 
-.PHONY: all venv logic tables convert test signoff pending clean
+.PHONY: all venv logic layout layout-png tables convert test signoff pending clean
 
-all: venv logic
+all: venv logic layout
 
 $(VENV)/done: requirements.txt
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -23,6 +24,16 @@ logic: $(LOGIC)
 $(LOGIC): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/dac.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/dac.py $@
+
+# doc/dac_layout.png is committed; remake it after a change to the layout
+layout-png: $(LAYOUT)
+	$(PYTHON) layout/plot.py $(LAYOUT) doc/dac_layout.png
 
 tables: venv
 	$(PYTHON) sizing/tables.py
