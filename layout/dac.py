@@ -93,7 +93,8 @@ def switch(x):
 
 
 def rows(ngates, nd, nj):
-    # regions from the drain end outward: (name, y0, y1); every gap is followed by a 20 um gate
+    # regions from the drain end outward: (name, y0, y1); every gap is followed by a 20 um gate.
+    # the 0.7 um gaps hold the tap squares, and the 1 um cascode source gap keeps lvtn off the stack
     y = R + 2.9 + 0.7 * nd + 0.3
     out = []
 
@@ -282,7 +283,7 @@ def main(path):
     pm = half("p", 5.4, 3.2, 4.0, 2, source_order, {"PREF": "VBP"},
               [-51.4] + [(2 * k - 7.5) * 5.4 + 0.1 for k in range(9)])
 
-    # rails between the switch rows
+    # output, clock and tie rails between the two switch rows
     for name, y in RAIL_Y.items():
         x0, x1 = {"VDDT": (-60.3, 48.0), "VSST": (-48.0, 61.8)}.get(name, (-48.0, 48.0))
         wire("m2", x0, y, x1, y, 0.4)
@@ -318,6 +319,7 @@ def main(path):
     poly_contact(pad, nm["yc"])
     wire("m1", 59.0, yq + 20.525, 61.5, yq + 20.525, 0.29)
     via1(61.5, yq + 20.525)
+    # tap beside the bias sink, which lies beyond the reach of the array's taps
     tap(60.0, yq, 60.4, yq + 20.7, "psdm")
     box("li", 60.05, yq, 60.35, yq + 20.7)
     box("mcon", 60.115, yq + 20.44, 60.285, yq + 20.61)
@@ -330,6 +332,7 @@ def main(path):
     wire("m1", pm["xs"][0] + 2.335, pm["yc"], pad, pm["yc"], 0.3)
     box("m1", pad - 0.16, ypb + 0.03, 58.3, pm["yc"])
     box("lvtn", 57.8, ypb + 0.17, 62.2, ypb + 2.53)
+    # this tap only meets the latch-up distance: the well is tied to VDD along the top row
     tap(62.6, ypb + 1.145, 63.01, ypb + 1.555, "nsdm")
     box("li", 62.655, ypb + 1.15, 62.955, ypb + 1.55)
     via1(59.0, ypb + 0.175)
