@@ -7,10 +7,11 @@ LOGIC := build/logic/apatrim_cosim.vvp
 RTL := rtl/apatrim_logic.sv rtl/apatrim_cosim.sv
 CONFIG := signoff/apatrim.toml
 LAYOUT := build/layout/dac.gds
+EXTRACTED := build/layout/dac.spice
 
-.PHONY: all venv logic layout layout-png tables convert test signoff pending clean
+.PHONY: all venv logic layout extracted layout-png tables convert test signoff pending clean
 
-all: venv logic layout
+all: venv logic layout extracted
 
 $(VENV)/done: requirements.txt
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -30,6 +31,15 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/dac.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/dac.py $@
+
+extracted: $(EXTRACTED)
+
+# the benches simulate magic's extraction with the reference fingers merged as in the
+# schematic; an empty merged asks signoff for magic's own
+$(EXTRACTED): $(LAYOUT) layout/merge_fingers.py
+	rm -f build/extracted/dac.spice
+	signoff extract -D merged= signoff/dac.toml dac
+	$(PYTHON) layout/merge_fingers.py build/extracted/dac.spice $@
 
 # doc/dac_layout.png is committed; remake it after a change to the layout
 layout-png: $(LAYOUT)

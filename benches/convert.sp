@@ -46,7 +46,8 @@ cdone cal_done 0 50f
 
 .control
 set num_threads=1
-* leave trtol at the 1 that the bridges set: at 7 the strongarm latches flip state at clock edges
+* the bridges set trtol to 1; at 7 the latches flip on falling edges, at 2 they hold
+set xtrtol=2
 * the second mismatch sample calibrates at the negative input
 let parity = $rndseed - 2 * floor($rndseed / 2)
 if parity = 0

@@ -36,7 +36,8 @@ cdone cal_done 0 50f
 
 .control
 set num_threads=1
-* leave trtol at the 1 that the bridges set: at 7 the strongarm latches flip state at clock edges
+* the bridges set trtol to 1; at 7 the latches flip on falling edges, at 2 they hold
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn)
