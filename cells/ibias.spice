@@ -27,7 +27,10 @@ XPG2 IGM2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58
 XPG3 IGM3 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA
 XPD1 IDAC1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=1.76 as=0.51 ad=0.51 ps=4.1 pd=4.1 $ 0.88 uA
 XPD2 IDAC2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2.24 as=0.65 ad=0.65 ps=5.06 pd=5.06 $ 1.12 uA
-XPTR ITRIM PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA
+XPT0 TS1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four units in series, about 0.24 ua for the trim dac
+XPT1 TS2 PG TS1 VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ each its own draw, so the stack averages four
+XPT2 TS3 PG TS2 VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XPT3 ITRIM PG TS3 VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * comparator tail bias
 XPVB VBN PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.5 uA
