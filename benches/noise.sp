@@ -31,18 +31,43 @@ xgm2 x1p x1n x2p x2n x2p x2n tap4 igm2 vdd 0 gm2
 xc2a x2p x2n sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 xc2b x2n x2p sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 
-* dac1 delivering code 4 with the clock low, four units up and three down;
-* trim code 36 takes back the one unit left over, so node 1 stays near balance
+* dac1 delivering code 4 with the clock low, four units up and three down; the trim code
+* that takes back the unit left over is searched as the calibration does, because node 1
+* is an open integrator here and the cmfb converts its common-mode noise once it sits off balance
 xclock low 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xdrivers high high high high low low low low low low low high high high clk
 + p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 ck ckb vdd 0 drivers
 xdac1 x1n x1p tap4 p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 ck ckb idac1 vdd 0 dac
-xtrim x1n x1p low low high low low high low itrim vdd 0 trimdac
+vcode code 0 0
+bt0 t0 0 v = {vdd} * (floor(v(code)) - 2 * floor(v(code) / 2))
+bt1 t1 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
+bt2 t2 0 v = {vdd} * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
+bt3 t3 0 v = {vdd} * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
+bt4 t4 0 v = {vdd} * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
+bt5 t5 0 v = {vdd} * (floor(v(code) / 32) - 2 * floor(v(code) / 64))
+bt6 t6 0 v = {vdd} * floor(v(code) / 64)
+xtrim x1n x1p t0 t1 t2 t3 t4 t5 t6 itrim vdd 0 trimdac
 
 .control
 set num_threads=1
+
+* a higher code pulls node 1 down; the search keeps its vectors in the const plot, since op makes a plot each time
+let code = 0
+let weight = 64
+let trial = 0
+while const.weight > 0.5
+  let const.trial = const.code + const.weight
+  alter vcode dc = $&trial
+  op
+  if v(x1p) - v(x1n) > 0
+    let const.code = const.trial
+  end
+  let const.weight = const.weight / 2
+end
+alter vcode dc = $&code
+
 noise v(x1p,x1n) vsignal dec 20 10 4k
-setplot noise2
+* the integrated noise is the current plot; its name counts the op plots of the search
 let vn_uv = inoise_total * 1e6
 print vn_uv
 .endc
