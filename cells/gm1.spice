@@ -14,13 +14,13 @@ XMP PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=
 XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA unit
 XPN VCASN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA unit
 XNR VCASN VCASN NB VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=6.7 as=1.94 ad=1.94 ps=14 pd=14 $ cascode density at 1 uA
-XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sets the pair's drain near 0.65 v
+XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sets the pair's drain near 0.7 v, 0.15 v above its body-tied source at ff
 
 * degenerated input pair
-XM1 DN INP SP VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=500 nf=20 as=145 ad=145 ps=1001 pd=1001 $ w/l 250, weak inversion so 2/gm stays near a tenth of 1/gm1
-XM2 DP INN SN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=500 nf=20 as=145 ad=145 ps=1001 pd=1001 $ w/l 250, weak inversion
-XRP SP TAIL VSS sky130_fd_pr__res_high_po w=1 l=45 $ r/2 = 17.5 kohm, sets gm1 = 25 us
-XRN SN TAIL VSS sky130_fd_pr__res_high_po w=1 l=45 $ r/2, shared tail keeps its noise common-mode
+XM1 DN INP SP SP sky130_fd_pr__nfet_01v8_lvt L=2 W=500 nf=20 as=145 ad=145 ps=1001 pd=1001 $ w/l 250; body on its source in its own p-well, so gm1 is 1/(r + 2/gm) with no body-effect factor on r
+XM2 DP INN SN SN sky130_fd_pr__nfet_01v8_lvt L=2 W=500 nf=20 as=145 ad=145 ps=1001 pd=1001 $ w/l 250, body on its source
+XRP SP TAIL VSS sky130_fd_pr__res_high_po w=1 l=52 $ r/2 = 17.3 kohm, with 2/gm near 5.4 kohm sets gm1 = 25 us
+XRN SN TAIL VSS sky130_fd_pr__res_high_po w=1 l=52 $ r/2, shared tail keeps its noise common-mode
 XKN OUTN VCASN DN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=100 nf=5 as=29 ad=29 ps=201 pd=201 $ cascode, integrator leak below 100 hz
 XKP OUTP VCASN DP VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=100 nf=5 as=29 ad=29 ps=201 pd=201 $ cascode
 

@@ -25,7 +25,7 @@ XR RTOP REFN VSS sky130_fd_pr__res_high_po w=1 l=191.25 $ 62.5 kohm, same segmen
 XPG1 IGM1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA, vdsat under 0.3 v for compliance
 XPG2 IGM2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA
 XPG3 IGM3 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1 uA
-XPD1 IDAC1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=1.76 as=0.51 ad=0.51 ps=4.1 pd=4.1 $ 0.88 uA
+XPD1 IDAC1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=1.725 as=0.5 ad=0.5 ps=4.03 pd=4.03 $ 0.8625 ua: dac1 at 0.96 of the input scale centres the gain error of ss and ff, where 2/gm of the gm1 pair does not follow the resistors
 XPD2 IDAC2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2.24 as=0.65 ad=0.65 ps=5.06 pd=5.06 $ 1.12 uA
 XPT0 TS1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four units in series, about 0.24 ua for the trim dac
 XPT1 TS2 PG TS1 VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ each its own draw, so the stack averages four
