@@ -7,7 +7,7 @@ LOGIC := build/logic/apatrim_cosim.vvp
 RTL := rtl/apatrim_logic.sv rtl/apatrim_cosim.sv
 CONFIG := signoff/apatrim.toml
 
-.PHONY: all venv logic tables convert test signoff pending clean
+.PHONY: all venv logic tables convert test signoff crossing pending clean
 
 all: venv logic
 
@@ -35,6 +35,23 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges;
+# outside CI, one simulation at a time, a summary line for every row and figure
+CROSSING_CORNERS := ss ff_lowv ss_rclow ff_rchigh
+CROSSING_BENCHES := gm1_lin noise stability startup dac_match trim_transfer comparator
+
+crossing: all
+	mkdir -p build/crossing
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/crossing.toml $$bench --corner $$corner --out build/crossing/$$corner/$$bench \
+	      > build/crossing/$$corner-$$bench.log 2>&1 || status=1; \
+	    grep -E "^(row |$$bench )" build/crossing/$$corner-$$bench.log || { echo "$$bench $$corner: no figures"; status=1; }; \
+	  done; \
+	done; \
+	exit $$status
 
 pending:
 	@cat signoff/pending
