@@ -37,7 +37,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges;
-# outside CI, one simulation at a time, a summary line for every row and figure
+# outside CI, one nominal simulation at a time, a summary line for every row and figure
 CROSSING_CORNERS := ss ff_lowv ss_rclow ff_rchigh
 CROSSING_BENCHES := gm1_lin noise stability startup dac_match trim_transfer comparator
 
@@ -46,7 +46,7 @@ crossing: all
 	status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/crossing.toml $$bench --corner $$corner --out build/crossing/$$corner/$$bench \
+	    signoff sim signoff/crossing.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossing/$$corner/$$bench \
 	      > build/crossing/$$corner-$$bench.log 2>&1 || status=1; \
 	    grep -E "^(row |$$bench )" build/crossing/$$corner-$$bench.log || { echo "$$bench $$corner: no figures"; status=1; }; \
 	  done; \
