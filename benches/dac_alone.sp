@@ -7,7 +7,7 @@ feedback dac alone: unit current of the drawn array
 
 * supply, and the dac1 share of the bias as a bench source
 vdd vdd 0 {vdd}
-ibias vdd ibias 880n
+ibias vdd ibias 862.5n
 
 * clock through a kit buffer; low first, high from half a period
 vclock clocksource 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
@@ -91,7 +91,7 @@ let ic = mean(current[floor(5.05*tclk/grid),floor(5.45*tclk/grid)])
 let unit0 = (ia-ib)/2
 let others = (ic-ib)/12
 if unit0 > 0 & others > 0
-  let i_unit = 88*unit0/others
+  let i_unit = 86.25*unit0/others
   print i_unit
 end
 .endc

@@ -74,7 +74,7 @@ let ic = mean(current[floor(5.05*tclk/grid),floor(5.45*tclk/grid)])
 let unit0 = (ia-ib)/2
 let others = (ic-ib)/12
 if unit0 > 0 & others > 0
-  let i_unit = 88*unit0/others
+  let i_unit = 86.25*unit0/others
   print i_unit
 end
 .endc

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the clean-clone run of commit 1fa1680.
+The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA (run at 86.25 nA, see below) and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the clean-clone run of commit 1fa1680.
 
 Departures from the plan
 ------------------------
@@ -13,6 +13,12 @@ The CMFB sense inputs of Gm1 and Gm2 are ports (SENSEP, SENSEN), tied to the out
 Gm3 has balanced 1:80 PMOS and NMOS mirror outputs, so it puts no common-mode current on node 1.
 
 DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a fifth of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), from ``signoff sim`` of a scratch copy of the dac_match deck with the two DACs swapped, which is not committed, which adds about 0.06 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
+
+The Gm1 input pair sits in its own p-well with its body on its source. With the body at VSS, Gm1 was 1/(nR + 2/gm) with n near 1.18 rising at ff and 70 C, and 2/gm of the pair (about 4.9 kohm, moderate inversion rather than the plan's weak inversion) is about 13 % of 1/Gm1 and does not follow the resistors. The degeneration is 52 um a half for 24.97 uS, and DAC1 runs at 0.96 of the input scale (0.8625 uA of reference), which centres the remaining 2/gm spread between ss and ff. The deep n-well junction of the p-well is not in the schematic (listed in ``signoff/pending``).
+
+The trim DAC is one 8/12 um NMOS cell used as separate instances, so each drawn device has its own mismatch draw: 36 in the reference, one to 32 in parallel for elements 1 to 6 and two in series for element 0. Each element is one cascoded sink steered to either output at the reference's drain voltage, so flipping an element moves the output difference by twice its current, as the source-and-sink pair of half the current did, and the logic's code sense and the nominal value at code 64 are unchanged. The reference takes 0.24 uA from four bias units in series.
+
+DAC1's source reference is ten source legs fed by ten sink legs (see the start-up failure below), and its unit source is four 3.2/20 segments, because the kit's statistical models stop at L = 20 um.
 
 Design failures
 ---------------
@@ -50,19 +56,207 @@ Design failures
      - The trim DAC is wired T0 to S0.
    * - The trim DAC read 4 LSB of DNL at the major carry with widths scaled by the bit weight.
      - The kit's narrow-width effect makes 1 um devices carry more current per micron than wide ones.
-     - Every element and reference is built from one 1 um unit with the kit device's multiplier. A first check then read a unit near 2 nA against 1.58 nA and a carry step that is not yet one step; the transfer bench is listed as not built.
+     - Every element and reference was built from one 1 um unit with the kit device's multiplier. A first check then read a unit near 2 nA against 1.58 nA and a carry step that was not yet one step; see the row on m= copies below.
    * - A whole-circuit clock cost 3.7 s of CPU at tt on the convert bench (the tree before this change, 2 mismatch samples, 3684 s of CPU for 2 x 498 clocks, on a shared machine).
      - The decks capped the step at 100 ns, which forced 78 of the 166 accepted points a clock; the Sparse 1.3 solver; every device evaluated at every Newton iteration, the 81 devices of the ten DAC reference legs among them.
      - A 1 us maximum step (in a 57-clock cut of the tone deck run straight in ngspice, node 1 and node 2 at the 40 sampling edges moved by at most 0.41 mV against the 100 ns run, with the same 40 codes), ``.options klu``, device bypass, the reference legs as one stack of ten-finger devices of the same finger width and total area, and DAC2 as its own cell with short unit stacks. The figures are under CPU time below.
    * - With trtol at the analog default of 7 (``set xtrtol=7``) a copy of the convert bench at tt, run with ``signoff sim``, read loop_stable 7.7 and 13.1 LSB and convert_gain 12.3 % in the second sample, against 3.6 to 3.9 LSB and 1.2 to 2.4 % at trtol 1.
      - At the falling clock edge a 0.5 ns step let Newton settle the StrongARM latches in their other stable state while the clock, the tail and the precharge were all steady, so the SR latches flipped and the DAC fed back a wrong code. A scratch deck of the whole circuit at tt, held at +8.9 mV with the trim overridden for 1.3 ms and not committed, counted the clock edges at which the code held during the DAC pulse differed from the one decided: 12 of 146 at trtol 7. At trtol 7, Gear integration made it worse (98 edges), and so did stronger precharge devices (95 with the output precharge at 2 um, 55 with all four) and non-overlapping evaluation and precharge clocks (84), so the circuit was left as it was. The same deck counted none at trtol 1, with the 100 ns or the 1 us step.
      - trtol stays at the 1 that ngspice sets with the bridges. A reltol of 1e-4 with trtol 7 also counted none in the scratch deck but cost more than trtol 1.
-   * - Noise reads 6.05 uV at ff against 6 uV (4.20 uV at tt), and read 6.27 uV at ff before the DAC reference legs became one ten-finger stack.
-     - Not analysed yet.
-     - Listed in ``signoff/pending``.
+   * - Noise read 6.05 uV at ff against 6 uV in the clean-clone run of 1fa1680 (6.13 uV from ``signoff sim`` on dff7849).
+     - The noise bench holds DAC1 at code 4 and relied on trim code 36 to take back the unit left over. The trim DAC ran about 27 % high, so about 20 nA stayed on node 1, an open integrator in this bench, and node 1 sat 0.38 to 0.52 V off balance. The common-mode sense pair on the low output left its range, and the flicker noise of the reference-side common-mode tails reached the output differentially: 60 % of the output noise power at ff, from a ``.noise`` scratch deck with device contributions, not committed.
+     - The trim DAC was rebuilt (next row), and the bench searches the trim code as the calibration does before ``.noise``, leaving node 1 within 5 mV. ``signoff sim ... noise`` read 3.47 uV at tt, 4.04 uV at ss and 3.47 uV at ff; the Gm1 loads give about 45 % of it. The 4 uV aim is met at tt and ff; larger loads, the next step at ss, move the common-mode pole and were not tried.
+   * - The trim DAC's elements and reference were kit devices with ``m=``.
+     - Copies made with ``m=`` share one mismatch draw with the spread of a single 2 um2 device, so element 6 did not average its 64 units and the step carried the reference's single draw. The element currents also ran near 2 nA against 1.58 nA, because the 0.35 V reference diode and the 0.9 V element drains differ in drain-induced barrier lowering. In a convert run at tt whose mismatch draws differed (``signoff sim`` with the extracted DAC before this change) one sample calibrated to 457 uV.
+     - Separate instances of one 8/12 cell, cascoded sinks at the reference's drain voltage, and 0.24 uA from four bias units in series; a PMOS divider of the old 1 uA moved the step by -4 to +3.5 % over the corners, stacks of 2 and 4 devices carried 9 to 14 % more than 1/n, and 8/8 cells read a DNL of 0.53. The transfer bench ``trim_transfer`` reads a step of 129.9 to 135.5 uV, a span of at least +-8.25 mV and a DNL of at most 0.44 step, monotonic, at tt, ss and ff with two samples each (``signoff sim ... trim_transfer``).
+   * - convert_gain read 6.84 and 7.23 % at ff in the clean-clone run of 1fa1680 (-6.50 and -6.69 % from ``signoff sim`` on dff7849).
+     - Gm1 = 1/(nR + 2/gm) with the pair's body at VSS: Gm1 against the DAC1 unit fell 4.1 % from tt to ff and rose 2.6 % at ss (operating-point and ``.dc`` scratch decks without mismatch). The DAC1 unit also reads -1.1 % (ss) to +0.8 % (ff) against its reference, not analysed.
+     - The pair's body on its source in its own p-well, 52 um degeneration, a 2/8 cascode bias diode that keeps 0.15 V across the pair at ff, and DAC1 at 0.96 of the input scale. Attempts with ``signoff sim ... convert``: the body tie alone read -5.00 and -5.62 % at ff; with DAC1 at 0.96 it read -3.32 % in sample 1.
+   * - The stability bench read no margin for the planted CMFB swap at ss and ff.
+     - The broken loop was closed at DC through a 1 GH inductor, so a loop that had turned positive had stable states at both rails; gmin and source stepping failed on a singular matrix at the sense node, and the transient operating point settled on a rail, where the loop gain is below unity at every frequency.
+     - The bench finds the open loop's sense level by bisection (21 operating points over 0.5 to 1.3 V) where the outputs' common mode meets it, which is the closed loop's balance point, and holds each copy's closed loop and the broken node's differential there at DC. The swapped loop reads -122.4, -117.6 and -127.5 deg at tt, ss and ff; the clean margins read as before (``signoff sim ... stability`` of the bench and of a patched copy). A behavioural servo latched the same way. Node 1 now also carries the closed input switch, DAC1 in its pulse half and the trim DAC at code 64, which lowers the node-1 common-mode DC loop gain from 67.8 to 52.7 dB at tt through the trim DAC's sinks; the stability run takes 118 s instead of 3.6 s.
+   * - The first drawn DAC array failed Magic's latch-up rules LU.2 and LU.3 at 397 and 203 places.
+     - The unit stacks are 80 um (sink) and 40 um (source) of series 20 um gates, and the only taps were the rows at the supply ends, up to about 90 um from the far diffusion, where the kit asks for a tap within 15 um.
+     - Tap squares in every gap between 20 um gates and in the cascode source gap, on tap columns between the unit groups, joined by local interconnect to the supply tap row; tap rows across the join and drain channels; taps beside the cascode-bias devices. The gaps grew from 0.5 to 0.7 um to hold them.
+   * - Simulating Magic's extraction of the DAC made a whole-circuit clock about 1.5 times as costly (convert at tt, 702 s of CPU a run against 475 s on the schematic in the same session).
+     - Magic extracts every finger of the thirty reference devices as its own device (230 devices where the schematic has 23), keeps the 28 shorted dummies, and adds 872 coupling capacitors. A dac_match run took 17.9 s, 13.0 s without the capacitors and 11.1 s with the fingers merged and the dummies dropped.
+     - ``layout/merge_fingers.py`` merges the fingers, which the layout ties at every series node, into the schematic's ten-finger devices and drops the shorted dummies, keeping all of Magic's capacitance; both configurations sign off on that netlist through ``extracted``, and ``make`` writes it from ``signoff extract``.
+   * - With the estimated wire loads a whole-circuit clock rose from 108 to 150 accepted time points (a 64-clock cut of the convert deck at tt run straight in ngspice), 1.31 s of CPU a clock on the tone bench.
+     - The points are added in the same 1 to 3 ns after each clock edge, not in a longer window: the local truncation error is judged in charge, and the digital nets with a wire load carry three to four times the charge for the same edge. Removing groups of loads in the cut put 1279 of the added points on the clock and reset nets, 992 on the driver outputs and 262 on the comparator outputs. A clkbuf_8 clock buffer changed nothing; ``chgtol=1e-13`` halved the points but loosens the tolerance of node 1 too, so it was not taken.
+     - The whole-circuit transients run at trtol 2: the same convert run at tt with the extracted DAC took 536 s of CPU against 667 s at trtol 1 under the same load, read the same figures within the decision noise (offset_after 450 against 457 uV, gain 1.33 against 1.56 %, loop_stable 3.41 against 3.38 LSB), and the latch-flip deck of the trtol 7 row, run with the wire loads on the schematic DAC, counted no flips at trtol 2 or 3.
+   * - The comparator bench ``benches/comparator.sp`` reads no figures at any corner, tt included.
+     - Its threshold search takes the SR latches' power-up state for a decision, and its 1 mV resolution test never sees the middle comparator toggle.
+     - Not mended; listed in ``signoff/pending``. The bench is not part of the sign-off configuration.
    * - The start-up bench read 238 to 277 us against 100 us (277 us at ss).
      - Every bias current settled within 11.2 us; the two integrator common modes settled last, at 257 and 260 us at tt, behind DAC1's source gate node, which settled at 264 us. That node holds the gates of every DAC1 source stack, about 30 pF, and only one unit sink (88 nA) pulled it down from the supply. DAC2's smaller gate node settled at 39 us. The times are from ``signoff sim`` of a scratch copy of the start-up deck that also reads the gate nodes, which is not committed.
      - The source reference is ten source legs fed by ten sink legs, as the sink reference is, so ten unit currents charge the node for about twice the gate load. The unit source became four 3.2/20 segments, the same W/L over the stack in 256 um2 instead of 400, because the kit's statistical models stop at L = 20 um and a drawn unit splits into two mirrored halves of two segments. ``startup`` now reads 64.2 us at tt, 71.3 us at ss and 58.1 us at ff (``signoff sim signoff/apatrim.toml startup`` at each corner), and a reference of four legs, with the earlier source of five 4/20 segments, read 108 us at tt and 119 us at ss. ``dac_sigma`` moved from 0.116 % to 0.180 % (40 samples at tt), against 0.3 %; the source reference adds 0.79 uA.
+
+Drawn DAC
+---------
+
+DAC1 is drawn by ``layout/dac.py`` (gdstk) into ``build/layout/dac.gds``; ``doc/dac_layout.png`` shows it. Every leg is split into two series halves, the sink's eight segments four and four and the source's four two and two. Row A holds a leg at column p and row B at column n - 1 - p, so every leg, the reference fingers among them, has its centroid at the array's centre and linear gradients cancel. The reference fingers are interleaved with the units and tied at every series node, so they are parallel devices. The units sit three sink columns and two source columns apart, which puts each unit's source and sink drains at the same x with the switch rows facing each other across the output, clock and tie rails. The dummy units take the outer unit places, shorted dummy columns close every row at both sides, each cascode gate has its own strap, and the 880 um bias resistor is four 220 um segments. The column ends have no dummy gates: every column ends the same way.
+
+``signoff run signoff/dac.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (206 devices and 36 ports), extraction (3846 fF of wiring) and the planted fault (one unit's cascode gate strap left out, caught by LVS). The array is 39045 um2 (139 x 289 um). dac_sigma reads 0.183 % over 40 samples at tt on the extracted array in that run. The whole-circuit benches simulate the extraction with the fingers merged (see the failures above), and the wire loads inside DAC1's array are left out of the top level's estimate.
+
+Wire loads
+----------
+
+The top level carries one estimated capacitance to VSS on every net between blocks, from a floorplan estimate, not from a layout. The die is taken as 500 x 450 um, with each block about twice its cells' device area plus its MIM capacitors, and DAC1 as its drawn array. The wires are metal 2: the kit's Magic technology file gives metal 2 to substrate 17.5 aF/um2 of area and 37.76 aF/um of perimeter, 82.5 aF/um for a 0.4 um wire, and 0.1 fF/um is taken to allow for crossings over metal 1 and for neighbours. The wiring inside DAC1's drawn array comes from its extraction and is not added; the total added is 1.57 pF over 87 nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Lower-left corner (um)
+     - Size (um)
+   * - Input switch
+     - 5, 385
+     - 15 x 15
+   * - Gm1 with its common-mode capacitors
+     - 25, 320
+     - 120 x 125
+   * - C1
+     - 150, 353
+     - 185 x 92
+   * - Gm3
+     - 340, 395
+     - 50 x 50
+   * - Gm2
+     - 395, 350
+     - 95 x 95
+   * - C2
+     - 390, 293
+     - 105 x 52
+   * - Trim DAC
+     - 25, 215
+     - 95 x 95
+   * - DAC1
+     - 150, 145
+     - 200 x 200 (drawn: 139 x 289)
+   * - Comparators, a column of seven
+     - 360, 145
+     - 30 x 140
+   * - Drivers
+     - 400, 150
+     - 40 x 40
+   * - DAC2
+     - 420, 215
+     - 60 x 60
+   * - Ladder
+     - 400, 80
+     - 60 x 50
+   * - Bias
+     - 25, 60
+     - 80 x 75
+   * - Calibration logic and kit buffers
+     - 160, 40
+     - 120 x 90
+   * - Clock and reset buffers
+     - 300, 20
+     - 30 x 20
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Length outside DAC1
+     - Load
+   * - INP, INN; GP, GN
+     - pins to the input switch; switch to Gm1
+     - 20 um; 30 um
+     - 2 fF; 3 fF
+   * - X1P, X1N (node 1)
+     - Gm1, C1, Gm3, Gm2, trim DAC, DAC1's edge
+     - 340 um
+     - 34 fF
+   * - X2P, X2N (node 2)
+     - Gm2, C2, Gm3, comparator column, DAC2
+     - 250 um
+     - 25 fF
+   * - TAP1 to TAP3, TAP5 to TAP7; TAP4
+     - ladder up the comparator column; TAP4 also to Gm1, Gm2 and both DACs' dump
+     - 180 um; 830 um
+     - 18 fF; 83 fF
+   * - T0 to T6; TB0 to TB6
+     - comparators to drivers and logic; comparators to drivers
+     - 280 um; 60 um
+     - 28 fF; 6 fF
+   * - P, PB, N, NB 0 to 6; CK, CKB
+     - drivers to DAC1's edge and DAC2
+     - 100 um
+     - 10 fF
+   * - CLK; CLKI; CLKS
+     - pin to clock buffers; buffer to comparators and drivers; inverter to logic
+     - 20 um; 355 um; 50 um
+     - 2 fF; 36 fF; 5 fF
+   * - RST_N; RESET, RESET_B
+     - pin to reset buffers and logic; buffers to both integrators' switches
+     - 40 um; 550 um
+     - 4 fF; 55 fF
+   * - SHORT, SHORT_B; S0 to S6
+     - logic to input switch; logic to trim DAC
+     - 430 um; 205 um
+     - 43 fF; 20 fF
+   * - CODE2 to CODE0, CAL_DONE
+     - logic to pins
+     - 40 um
+     - 4 fF
+   * - REFP, REFN
+     - pins to bias and ladder
+     - 505 um
+     - 50 fF
+   * - IGM1, IGM2, IGM3
+     - bias to Gm1, Gm2, Gm3
+     - 205, 505, 495 um
+     - 20, 50, 50 fF
+   * - IDAC1, IDAC2, ITRIM, VBN
+     - bias to DAC1's edge, DAC2, trim DAC, comparator column
+     - 60, 400, 80, 405 um
+     - 6, 40, 8, 40 fF
+
+The start-up, noise and stability benches build their own top level and carry no wire loads (listed). With the loads, ``signoff sim`` of the convert bench at tt (schematic DAC, trtol 1) read offset_after 3.4 and 40.9 uV, convert_gain 1.56 and 2.48 %, loop_stable 3.59 and 3.83 LSB, and the tone bench 59.1 dB and 154.5 uW, against 10.2 and 40.9 uV, 1.56 and 2.44 %, 3.53 and 3.79 LSB without them.
+
+Crossing runs
+-------------
+
+``make crossing`` runs each block's bench once, without mismatch, at the crossings of the supply, temperature and passive ranges, through ``signoff/crossing.toml``, which adds three corners to the sign-off configuration: ff_lowv (ff, 1.62 V, 70 C, passives low), ss_rclow (ss, 1.62 V, 0 C, passives low) and ff_rchigh (ff, 1.98 V, 70 C, passives high). The slow-cold crossing is the locked ss corner. The run of commit eeab01c read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - gm1_lin
+     - noise
+     - pm cmfb1, cmfb2, bias
+     - startup
+     - trim step, span, DNL
+   * - ss
+     - 0.006 %
+     - 4.04 uV
+     - 65.1, 64.5, 84.1 deg
+     - 71.6 us
+     - 130.9 uV, 8.31 mV, 0.084
+   * - ff_lowv
+     - 0.030 %
+     - 3.49 uV
+     - 56.4, 54.7, 84.4 deg
+     - 59.0 us
+     - 134.5 uV, 8.54 mV, 0.112
+   * - ss_rclow
+     - 0.006 %
+     - 3.76 uV
+     - 62.5, 61.8, 83.4 deg
+     - 58.5 us
+     - 131.9 uV, 8.38 mV, 0.085
+   * - ff_rchigh
+     - 0.095 %
+     - 3.92 uV
+     - 60.3, 58.4, 84.3 deg
+     - 70.6 us
+     - 135.3 uV, 8.59 mV, 0.112
+
+Every row judged there is met. dac_match reads 88 nA at every crossing, which shows only that the block runs, since these runs have no mismatch. The comparator bench gave no figures at any crossing, as at tt (listed), so ``make crossing`` exits non-zero. One whole-circuit convert run at ff_lowv without mismatch read convert_gain -4.16 %, offset_after 54.5 uV and loop_stable 3.77 LSB; no whole-circuit run was made at the other crossings.
 
 CPU time
 --------

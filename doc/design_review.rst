@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and by calculation with the normalised loop. A second reading of the plan and the specification added the last row. Each row names the case that failed, how serious it was, what was changed, and the test or run that covers it now. A run named here is a bench of ``signoff/apatrim.toml`` unless it says otherwise.
+The plan was reviewed before any circuit was drawn, by reading and by calculation with the normalised loop. A second reading of the plan and the specification added the row on calibration at 0 mV. The rows after it come from a reading and a clean-clone run of the first whole circuit, and from its work over the corners. Each row names the case that failed, how serious it was, what was changed, and the test or run that covers it now. A run named here is a bench of ``signoff/apatrim.toml`` unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +33,8 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``dac_sigma`` with 40 samples and ``noise``. The ``sndr`` row needs the model, which is not built yet and is listed.
    * - The resonator's DC gain of 0.978 and a strong-inversion Gm1 pair put the gain error at -4.8 to -7.3 % at ff and 70 C.
      - serious
-     - DAC1 runs at 0.98 of the input scale, and the Gm1 pair is in weak inversion so that 2/gm is a tenth of the degeneration.
-     - ``convert_gain`` at tt, ss and ff.
+     - The Gm1 pair sits in its own p-well with its body on its source, which removes the body-effect factor on the degeneration; its 2/gm (moderate inversion, about 13 % of 1/Gm1) is centred by running DAC1 at 0.96 of the input scale.
+     - ``convert_gain`` at tt, ss and ff with two mismatch samples.
    * - Offsets read from a plain mean of 64 codes are off by up to 106 uV, the start-up transient fell in the offset_before window, and code 64 was read as zero although it is +63 uV.
      - serious
      - Offsets use triangular weights, RST_N stays low for 16 clocks after the supply ramp, 8 cycles are skipped after each change, and the trim's nominal value at code 64 is removed.
@@ -51,3 +51,39 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - serious
      - The convert bench holds the input at +8.9 mV (-8.9 mV in the second mismatch sample) from before the calibration reset until CAL_DONE, then steps to 0 mV, settles and reads ``offset_after``. A shunt that fails leaves a residual near 8.9 mV, outside the trim span.
      - ``offset_after`` at tt, ss and ff with two mismatch samples.
+   * - A whole-circuit clock cost 3.9 s of CPU at tt, so CI's verdict depended on the machine's load.
+     - serious
+     - KLU, device bypass, a 1 us maximum step, ten-finger reference legs, short DAC2 stacks, trtol 2 and the extracted DAC with its fingers merged; every deck sets ``num_threads=1``.
+     - The CPU time of the convert and tone benches in the clean-clone run, in the design notes.
+   * - The schematics carried junction areas but no wire loads.
+     - moderate
+     - One estimated capacitance on every net between blocks of the top level, from a floorplan estimate; DAC1's own wiring comes from its extraction.
+     - ``convert`` and ``tone`` at every corner. The start-up, noise and stability benches carry none, which is listed.
+   * - The start-up bench read 238 to 277 us against 100 us.
+     - serious
+     - DAC1's source gates (about 30 pF) are charged by ten reference legs instead of one unit.
+     - ``startup`` at tt, ss and ff, and at the crossings.
+   * - The planted CMFB swap latched to a rail at ss and ff, so the stability post read no margin: a crash, not a catch.
+     - serious
+     - The stability bench holds each loop at its balance point, found by bisection, so a positive loop reads a negative margin.
+     - The ``gm1_cmfb_swap`` fault at tt, ss and ff.
+   * - The stability bench left DAC1, the trim DAC and the input switch off node 1.
+     - moderate
+     - They load node 1 as while converting.
+     - ``pm_cmfb1`` and ``pm_cmfb2`` at tt, ss and ff. DAC2 is not on node 2, which is listed.
+   * - The trim DAC's elements were kit devices with m=, whose copies share one mismatch draw; a unit read near 4 nA against 3.15 nA.
+     - serious
+     - Separate instances of one cell, cascoded steered sinks and 0.24 uA from four bias units in series.
+     - ``trim_step``, ``trim_span``, ``trim_dnl`` and ``trim_monotonic`` at tt, ss and ff with two samples, and ``trim_transfer`` at the crossings.
+   * - convert_gain read 6.04 to 7.23 % and noise 6.05 to 6.27 uV at ff. The offset_after of 153 uV at ff in the same runs has been met since the convert bench calibrates off zero.
+     - serious
+     - The Gm1 pair's body tie and DAC1 at 0.96 of the input scale (gain); the trim DAC rebuild, with the noise bench searching the trim code so that node 1 sits at balance (noise).
+     - ``convert_gain`` and ``noise`` at tt, ss and ff.
+   * - The blocks had not been run where the supply, temperature and passive ranges cross.
+     - moderate
+     - ``make crossing`` runs each block's bench at ff with 1.62 V and passives low, ss with passives low, ff with passives high, and the ss corner; every row was met.
+     - The crossing runs in the design notes. The comparator bench gave no figures there or at tt, which is listed.
+   * - The feedback DAC had no drawn array, so its matching rested on the schematic.
+     - serious
+     - ``layout/dac.py`` draws a common-centroid array with split series halves, interleaved reference fingers, dummies and taps.
+     - ``signoff/dac.toml``: DRC, LVS, extraction, ``dac_sigma`` on the extracted array with 40 samples, and the ``dac_strap`` fault caught by LVS.
