@@ -10,7 +10,13 @@ Apatrim is a bridge-sensor converter IP for a wearable patch on SKY130: a second
                        |                             +<-[dac2]<--[drivers]
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit in `cells/`, the top level with C1, C2, the integrator reset switches and the co-simulated calibration logic is `top/apatrim.spice`, the logic is SystemVerilog in `rtl/`, and the benches are plain ngspice decks in `benches/` with their measurement code in `apatrim/`.
+Every analog block is a hand-written SPICE subcircuit on the kit in `cells/`, the top level with C1, C2, the integrator reset switches and the co-simulated calibration logic is `top/apatrim.spice`, the logic is SystemVerilog in `rtl/`, and the benches are plain ngspice decks in `benches/` with their measurement code in `apatrim/`. The feedback DAC's unit array is drawn by `layout/dac.py` (gdstk), and every whole-circuit bench simulates its extraction; the other blocks are schematics with an estimated wire load on every net between them (`doc/design_notes.rst`).
+
+## Drawn DAC
+
+![DAC1 layout](doc/dac_layout.png)
+
+DAC1's seven elements, two dummy units and thirty reference fingers form a common-centroid array: each leg is split into two series halves placed point-symmetric about the centre, with shorted dummy columns at both sides of every row and a tap within 15 um of every diffusion. `signoff run signoff/dac.toml` judges it: DRC in the kit's KLayout deck and Magic's full rules, LVS (206 devices, 36 ports), extraction, dac_sigma on the extracted array with 40 samples, and a planted fault (one unit's cascode gate strap left out) that LVS catches. The array is 39045 um2 (139 x 289 um) in that run. The GDS is built into `build/` by `make` and is not committed.
 
 ## Results
 
@@ -40,4 +46,4 @@ Two commands do all the set-up on a fresh machine. The first builds the logic an
     make convert
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/apatrim.toml` runs every bench at every corner and judges each figure against the specification's limits; `.ci/run` does the whole job. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`; `make` installs numpy, scipy, matplotlib, pytest and gdstk into `.venv`. `signoff run signoff/apatrim.toml` runs every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/dac.toml` signs off the drawn DAC, and `.ci/run` does both. `make crossing` runs each block's bench at the crossings of the supply, temperature and passive ranges, outside CI. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
