@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA (run at 86.25 nA, see below) and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the clean-clone run of commit 1fa1680.
+The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA (run at 86.25 nA, see below) and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the clean-clone run of commit 4da9854.
 
 Departures from the plan
 ------------------------
@@ -96,7 +96,7 @@ Drawn DAC
 
 DAC1 is drawn by ``layout/dac.py`` (gdstk) into ``build/layout/dac.gds``; ``doc/dac_layout.png`` shows it. Every leg is split into two series halves, the sink's eight segments four and four and the source's four two and two. Row A holds a leg at column p and row B at column n - 1 - p, so every leg, the reference fingers among them, has its centroid at the array's centre and linear gradients cancel. The reference fingers are interleaved with the units and tied at every series node, so they are parallel devices. The units sit three sink columns and two source columns apart, which puts each unit's source and sink drains at the same x with the switch rows facing each other across the output, clock and tie rails. The dummy units take the outer unit places, shorted dummy columns close every row at both sides, each cascode gate has its own strap, and the 880 um bias resistor is four 220 um segments. The column ends have no dummy gates: every column ends the same way.
 
-``signoff run signoff/dac.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (206 devices and 36 ports), extraction (3846 fF of wiring) and the planted fault (one unit's cascode gate strap left out, caught by LVS). The array is 39045 um2 (139 x 289 um). dac_sigma reads 0.183 % over 40 samples at tt on the extracted array in that run. The whole-circuit benches simulate the extraction with the fingers merged (see the failures above), and the wire loads inside DAC1's array are left out of the top level's estimate.
+``signoff run signoff/dac.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (206 devices and 36 ports), extraction (3846 fF of wiring) and the planted fault (one unit's cascode gate strap left out, caught by LVS). The array is 39045 um2 (139 x 289 um). dac_sigma reads 0.184 % over 40 samples at tt on the extracted array in the clean-clone run of commit 4da9854. The whole-circuit benches simulate the extraction with the fingers merged (see the failures above), and the wire loads inside DAC1's array are left out of the top level's estimate.
 
 Wire loads
 ----------
@@ -261,9 +261,11 @@ Every row judged there is met. dac_match reads 88 nA at every crossing, which sh
 CPU time
 --------
 
-A whole-circuit clock of the convert bench at tt costs 0.88 s of CPU, and one of the tone bench 0.90 s, with KLU, device bypass, trtol 1, a 1 us maximum step, the DAC reference legs as ten-finger stacks and the short DAC2 stacks. The tree before these changes cost 3.70 s. The figures are from ``signoff sim signoff/apatrim.toml convert --corner tt`` (2 mismatch samples of 498 clocks, 878 s of CPU, with two other simulations on the eight cores) and ``signoff sim signoff/apatrim.toml tone --corner tt`` (562 clocks, 507 s), and from the same convert run of the old tree (3684 s, with four to six other simulations). KLU, bypass, the 1 us step and the fingered reference legs together read 1.41 s with six to eight other simulations and 1.07 s with two, and the short DAC2 stacks took that to 0.88 s. The cost that is left is in the devices that switch or sit in long stacks: 7 StrongARM comparators of 29 devices, the 90 devices of the DAC drivers, and 117 stack devices in the DAC1 unit sources and sinks.
+On the tree of commit 4da9854, with the estimated wire loads, DAC1 from its extraction with the fingers merged and trtol 2, a whole-circuit clock of the convert bench at tt costs 0.87 s of CPU: the two mismatch samples of the clean-clone run's decks, run straight in ngspice with only each other on the eight cores, took 478 and 387 s for 498 clocks each. In the clean-clone run of ``.ci/run`` on that commit, with up to eight simulations on the eight cores, the convert runs took 413 to 581 s of wall time and the tone run 590 s for 563 clocks; the whole run took 17 minutes and 90 CPU-minutes. The agreement runs still to come add nine whole-circuit runs of about 290 clocks, near 40 CPU-minutes at this cost. The steps that led here: Magic's unmerged extraction cost about 1.5 times the schematic, the merged one about 1.2 times, the wire loads added 39 % more time points, and trtol 2 took 20 % off (see the failures above).
 
-The clean-clone run of ``.ci/run`` on commit 1fa1680 took 12 minutes of wall time and 54 CPU-minutes on eight cores. Its six convert runs took 365 to 469 s and its tone run 512 s, each while eight other simulations shared the cores. The agreement runs still to come add nine whole-circuit runs of about 290 clocks, near 40 CPU-minutes at this cost.
+Before the wire loads and the drawn DAC, a whole-circuit clock of the convert bench at tt cost 0.88 s of CPU, and one of the tone bench 0.90 s, with KLU, device bypass, trtol 1, a 1 us maximum step, the DAC reference legs as ten-finger stacks and the short DAC2 stacks. The tree before these changes cost 3.70 s. The figures are from ``signoff sim signoff/apatrim.toml convert --corner tt`` (2 mismatch samples of 498 clocks, 878 s of CPU, with two other simulations on the eight cores) and ``signoff sim signoff/apatrim.toml tone --corner tt`` (562 clocks, 507 s), and from the same convert run of the old tree (3684 s, with four to six other simulations). KLU, bypass, the 1 us step and the fingered reference legs together read 1.41 s with six to eight other simulations and 1.07 s with two, and the short DAC2 stacks took that to 0.88 s. The cost that is left is in the devices that switch or sit in long stacks: 7 StrongARM comparators of 29 devices, the 90 devices of the DAC drivers, and 117 stack devices in the DAC1 unit sources and sinks.
+
+The clean-clone run of ``.ci/run`` on commit 1fa1680, before those changes, took 12 minutes of wall time and 54 CPU-minutes on eight cores. Its six convert runs took 365 to 469 s and its tone run 512 s, each while eight other simulations shared the cores. The agreement runs still to come add nine whole-circuit runs of about 290 clocks, near 40 CPU-minutes at this cost.
 
 Device bypass moved the convert figures by no more than the decision noise of the triangular reading. With the same mismatch draw at tt, before the DAC2 change, bypass against no bypass read:
 

@@ -20,24 +20,28 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below is from the schematic (transistors) and comes from one run of `.ci/run`, which calls `signoff run signoff/apatrim.toml`, on a clean clone of commit 1fa1680. That run ended in SIGNOFF OPEN with every failing item on `signoff/pending`; the commits after it change only documents, comments in the cells and the figures quoted in the pending reasons. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4da9854, which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The first ended in SIGNOFF OPEN with only the parts not yet built on `signoff/pending` (the model, the logic's testbench, reset test and flow); the second ended in SIGNOFF PASS. The commits after it change only documents. The whole-circuit benches (convert, tone) and the dac_match and stability benches simulate DAC1 from its extracted layout and every other block from its schematic, with the estimated wire loads in the convert and tone benches; the block benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 60.2 dB | tt | met |
-| power while converting | at most 250 uW | 153.0 uW | tt | met |
-| offset_after | at most 150 uV | 40.9 uV (23.9 uV at tt) | ff, sample 1 | met, and the 60 uV stretch row too |
-| cal_cycles | at most 256 | 247 | every corner | met |
-| offset_before | at most 8000 uV | 2790 uV | ss, sample 1 | met |
-| convert_gain | at most 5 % | 7.23 % (2.40 % at tt) | ff, sample 2 | missed at ff, met at tt and ss |
-| loop_stable | at most 5 LSB | 4.89 LSB (4.02 LSB at tt) | ff, sample 2 | met |
-| noise, estimate from .noise | at most 6 uV | 6.05 uV (4.20 uV at tt) | ff | missed at ff |
-| gm1_linearity | at most 1 % | 0.053 % | ff | met |
-| dac_sigma, 40 samples | at most 0.3 % | 0.116 % | tt | met on the schematic; the layout is not drawn |
-| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 54.6, 54.0, 82.7 deg | ff | met |
-| startup | at most 100 us | 277 us | ss | missed |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 58.0 dB | tt | whole circuit, DAC1 extracted | met |
+| power while converting | at most 250 uW | 151.5 uW | tt | whole circuit, DAC1 extracted | met |
+| offset_after | at most 150 uV | 92.0 uV (37.5 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met; the 60 uV stretch row is missed at ss |
+| cal_cycles | at most 256 | 247 | every corner | whole circuit, DAC1 extracted | met |
+| offset_before | at most 8000 uV | 1208 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
+| convert_gain | at most 5 % | 3.78 % (0.59 % at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
+| loop_stable | at most 5 LSB | 4.90 LSB (4.20 LSB at tt) | ff, sample 1 | whole circuit, DAC1 extracted | met |
+| noise, estimate from .noise | at most 6 uV | 4.04 uV (3.46 uV at tt and ff) | ss | schematic | met |
+| gm1_linearity | at most 1 % | 0.024 % | ff | schematic | met |
+| dac_sigma, 40 samples | at most 0.3 % | 0.184 % (dac.toml), 0.190 % (apatrim.toml) | tt | extracted layout | met |
+| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 56.3, 53.9, 83.5 deg | ff | schematic, DAC1 extracted on node 1 | met |
+| startup | at most 100 us | 74.2 us | ss | schematic | met |
+| trim_step (own row) | 113.4 to 138.6 uV | 129.9 to 135.5 uV | ff, sample 1 | schematic | met |
+| trim_span (own row) | at least 8 mV | 8.25 mV | ss, sample 2 | schematic | met |
+| trim_dnl (own row) | at most 0.5 step | 0.44 step | ss, sample 1 | schematic | met |
+| trim_monotonic (own row), smallest step | above 0 | 0.56 step | ss, sample 1 | schematic | met |
 
-The model rows (sndr, model_agree), the logic rows (logic_bench, logic_reset) and the flow rows have no bench yet. The planted CMFB fault is caught at tt and reads no margin at ss and ff, which is listed. The whole run took 12 minutes and 54 CPU-minutes on eight cores, while one more simulation shared them. A whole-circuit clock costs 0.88 s of CPU on the convert bench at tt (see `doc/design_notes.rst`).
+The model rows (sndr, model_agree), the logic rows (logic_bench, logic_reset) and the flow rows have no bench yet. The planted CMFB fault is caught at tt, ss and ff, and the planted layout fault (a missing cascode gate strap) by LVS. The whole run took 17 minutes and 90 CPU-minutes on eight cores. A whole-circuit clock costs 0.87 s of CPU on the convert bench at tt (see `doc/design_notes.rst`).
 
 ## Set-up and use
 
