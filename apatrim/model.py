@@ -1,0 +1,364 @@
+"""Behavioural model of the loop: the two Gm-C nodes solved exactly between the clock's events."""
+
+import bisect
+from dataclasses import dataclass, replace
+from typing import NamedTuple
+
+import numpy as np
+from numpy.polynomial import polynomial
+from scipy.linalg import expm
+
+from . import measure
+
+PERIOD = 7.8125e-6
+BAND = 4e3
+TONE = 1e3
+FULL_SCALE = 10e-3
+TONE_AMPLITUDE = FULL_SCALE * 10 ** (-1 / 20)
+LSB = 62.5e-3
+ELEMENTS = measure.LEVELS - 1
+SETTLE = 64
+
+PRESENT, PREVIOUS, OFF = range(3)
+NO_CODE = measure.LEVELS
+
+
+@dataclass
+class Parameters:
+    """The loop in differential quantities, v = vP - vN and i = (iP - iN)/2 into a node whose capacitance is
+    C + Cg/2 for a floating C and Cg from each side to ground:
+
+        c1 dv1/dt = gm1(u) + gm3_offset + gm3 v2 - g1 v1 + trim + idac1 + inoise
+        c2 dv2/dt = gm2_offset + gm2 v1 - g2 v2 + idac2
+
+    gm1 holds ascending polynomial coefficients in u (A, A/V, A/V^2 ...). Bit k is high when v2 > thresholds[k]
+    at a sampling instant, and the code is the count of high bits. The code's pulse runs from pulse_on after its
+    sampling instant to pulse_off after the next one; during it idac = idle + the sum of step[k] over the high
+    bits, and outside it idac = off. The input noise has the one-sided density noise_white (1 + noise_corner / f).
+    """
+
+    period: float
+    c1: float
+    c2: float
+    g1: float
+    g2: float
+    gm1: np.ndarray
+    gm2: float
+    gm2_offset: float
+    gm3: float
+    gm3_offset: float
+    trim: float
+    dac1_idle: float
+    dac1_step: np.ndarray
+    dac1_off: float
+    dac2_idle: float
+    dac2_step: np.ndarray
+    dac2_off: float
+    pulse_on: float
+    pulse_off: float
+    thresholds: np.ndarray
+    noise_white: float
+    noise_corner: float
+
+    def __post_init__(self):
+        self.gm1 = np.array(self.gm1, dtype=float)
+        self.dac1_step = np.array(self.dac1_step, dtype=float)
+        self.dac2_step = np.array(self.dac2_step, dtype=float)
+        self.thresholds = np.array(self.thresholds, dtype=float)
+        if self.gm1.ndim != 1 or not 1 <= self.gm1.size <= 6:
+            raise ValueError(f"gm1 needs 1 to 6 coefficients, got shape {self.gm1.shape}")
+        for name in ("dac1_step", "dac2_step", "thresholds"):
+            if getattr(self, name).shape != (ELEMENTS,):
+                raise ValueError(f"{name} needs {ELEMENTS} values, got shape {getattr(self, name).shape}")
+        if min(self.period, self.c1, self.c2) <= 0:
+            raise ValueError("the period and the capacitances must be positive")
+        if not 0 < self.pulse_on < self.period or not self.pulse_on - self.period < self.pulse_off < self.pulse_on:
+            raise ValueError("the pulse must start inside the clock and end after it starts and before the next one starts")
+        if self.noise_white < 0 or self.noise_corner < 0:
+            raise ValueError("the noise density and corner must not be negative")
+
+
+class Run(NamedTuple):
+    """Codes and node voltages v1, v2 at the sampling instants."""
+
+    codes: np.ndarray
+    node1: np.ndarray
+    node2: np.ndarray
+
+
+def ideal(rc=1.0):
+    """The plan's ideal loop, every capacitance scaled by rc.
+
+    In the plan's normalised loop time is in clock periods T, x1 = v1 / 0.1 V, x2 = v2 / 218.75 V (x2 = 1 at the
+    outer level, 3.5 LSB), u = vin / 12.6 mV and the DAC level v = (2 code - 7) / 7. Dividing the node equations
+    by the node's capacitance and scale gives
+
+        k1 = T Gm1 12.6 mV / (C1 0.1 V)            = 0.786
+        g  = T |Gm3| 218.75 mV / (C1 0.1 V)        = 0.01283   (plan 0.01285, NTF zeros 2.308 kHz)
+        1  = T Gm2 0.1 V / (C2 218.75 mV)          = 1.000
+        2 k1 d = 7 T I1 / (C1 0.1 V), d = 7 I1 / (2 Gm1 12.6 mV) = 0.978
+        2 k2   = 7 T I2 / (C2 218.75 mV)           k2 = 1.400   (plan 1.394)
+
+    with I1 = 88 nA and I2 = 112 nA the unit currents. A unit steered up gives -I into the node and down +I,
+    so a high code pulls node 1 and node 2 down: DAC1 opposes the input and DAC2 the node-2 level, and with
+    Gm3 negative the Gm2-Gm3 pair is a resonator rather than a positive-feedback pair.
+    """
+    return Parameters(
+        period=PERIOD,
+        c1=31.3e-12 * rc,
+        c2=10e-12 * rc,
+        g1=0.0,
+        g2=0.0,
+        gm1=np.array([0.0, 25e-6]),
+        gm2=2.8e-6,
+        gm2_offset=0.0,
+        gm3=-23.5e-9,
+        gm3_offset=0.0,
+        trim=0.0,
+        dac1_idle=ELEMENTS * 88e-9,
+        dac1_step=np.full(ELEMENTS, -2 * 88e-9),
+        dac1_off=0.0,
+        dac2_idle=ELEMENTS * 112e-9,
+        dac2_step=np.full(ELEMENTS, -2 * 112e-9),
+        dac2_off=0.0,
+        pulse_on=PERIOD / 2,
+        pulse_off=0.0,
+        thresholds=(np.arange(ELEMENTS) - 3) * LSB,
+        noise_white=0.0,
+        noise_corner=0.0,
+    )
+
+
+def ntf_zeros(params):
+    """NTF zeros of the linearised loop in Hz (s / 2 pi): the poles of the loop filter, eigenvalues of
+    [[-g1/c1, gm3/c1], [gm2/c2, -g2/c2]], which are +-j sqrt(gm2 |gm3| / (c1 c2)) with g1 = g2 = 0."""
+    return np.linalg.eigvals(_loop_matrix(params)) / (2 * np.pi)
+
+
+def _loop_matrix(params):
+    return np.array([[-params.g1 / params.c1, params.gm3 / params.c1], [params.gm2 / params.c2, -params.g2 / params.c2]])
+
+
+def _harmonics(gm1, dc, amplitude):
+    """gm1(dc + a sin p) = c0 + sum over m of cosine[m-1] cos(m p) + sine[m-1] sin(m p), m up to the degree;
+    exact from 16 samples of p for a degree under 8."""
+    order = gm1.size - 1
+    count = 16
+    samples = polynomial.polyval(dc + amplitude * np.sin(2 * np.pi * np.arange(count) / count), gm1)
+    spectrum = np.fft.rfft(samples) / count
+    return spectrum[0].real, 2 * spectrum[1 : order + 1].real, -2 * spectrum[1 : order + 1].imag
+
+
+def _segments(params):
+    """The intervals of one clock from its sampling instant as (start, end, DAC source, noise half)."""
+    period = params.period
+    edges = sorted({0.0, period / 2, params.pulse_on, params.pulse_off % period, period})
+    found = []
+    for start, end in zip(edges, edges[1:]):
+        middle = (start + end) / 2
+        if params.pulse_on <= middle < period + min(params.pulse_off, 0.0):
+            source = PRESENT
+        elif middle < params.pulse_off:
+            source = PREVIOUS
+        else:
+            source = OFF
+        found.append((start, end, source, int(middle >= period / 2)))
+    return found
+
+
+def _propagator(a, b, length, scale):
+    """x(t + h) = Phi x(t) + Gamma i for a constant input i over h: expm([[A, B], [0, 0]] h) = [[Phi, Gamma], [0, 1]].
+    B is scaled to order one for the exponential and the scale taken out of Gamma."""
+    size, inputs = b.shape
+    augmented = np.zeros((size + inputs, size + inputs))
+    augmented[:size, :size] = a * length
+    augmented[:size, size:] = b * scale * length
+    exponential = expm(augmented)
+    return exponential[:size, :size], exponential[:size, size:] / scale
+
+
+def _dac_currents(idle, step, off, order):
+    """Pulse current for each code, then the off current for the time out of the pulse and for the clock
+    before the first decision. The bits high at code c are those of the c lowest thresholds, in any order."""
+    high = np.concatenate([[0.0], np.cumsum(step[order])])
+    return np.append(idle + high, off)
+
+
+def _clock_map(params, frequency, cosine, sine, constant):
+    """One clock as x(t_n+1) = M x(t_n) + drive[previous code, code] + noise[0] w(2n) + noise[1] w(2n+1),
+    with x = [v1, v2, cos(w t), sin(w t), ... cos(m w t), sin(m w t)] and w the input noise voltage of each
+    half clock. The tone's harmonics are oscillator states, so the system is linear and autonomous between
+    events and M, drive and noise are exact products of matrix exponentials."""
+    harmonics = cosine.size if frequency > 0 else 0
+    size = 2 + 2 * harmonics
+    a = np.zeros((size, size))
+    a[:2, :2] = _loop_matrix(params)
+    for m in range(1, harmonics + 1):
+        a[0, 2 * m : 2 * m + 2] = cosine[m - 1] / params.c1, sine[m - 1] / params.c1
+        a[2 * m, 2 * m + 1] = -2 * np.pi * m * frequency
+        a[2 * m + 1, 2 * m] = 2 * np.pi * m * frequency
+    b = np.zeros((size, 2))
+    b[0, 0], b[1, 1] = 1 / params.c1, 1 / params.c2
+    scale = min(params.c1, params.c2) / params.period
+
+    order = np.argsort(params.thresholds, kind="stable")
+    dac1 = _dac_currents(params.dac1_idle, params.dac1_step, params.dac1_off, order)
+    dac2 = _dac_currents(params.dac2_idle, params.dac2_step, params.dac2_off, order)
+    previous, present = np.indices((measure.LEVELS + 1, measure.LEVELS))
+    sources = {PRESENT: present, PREVIOUS: previous, OFF: np.full(present.shape, NO_CODE)}
+    fixed1 = constant + params.gm3_offset + params.trim
+    slope = polynomial.polyval(0.0, polynomial.polyder(params.gm1))
+
+    propagators = {}
+    after = np.eye(size)
+    drive = np.zeros((measure.LEVELS + 1, measure.LEVELS, size))
+    noise = np.zeros((2, size))
+    for start, end, source, half in reversed(_segments(params)):
+        length = end - start
+        if length not in propagators:
+            propagators[length] = _propagator(a, b, length, scale)
+        step, gain = propagators[length]
+        gain = after @ gain
+        index = sources[source]
+        currents = np.stack([fixed1 + dac1[index], params.gm2_offset + dac2[index]], axis=-1)
+        drive += currents @ gain.T
+        noise[half] += gain[:, 0] * slope
+        after = after @ step
+    return after, drive, noise
+
+
+def _input_noise(params, halves, seed):
+    """Input noise voltage held over each half clock.
+
+    A value of variance S_white / T held over T/2 has the one-sided density S_white sinc^2(f T/2) (-0.003 dB at
+    4 kHz) and gives node 1 the exact variance of its charge over each half clock; what differs is the noise
+    above 128 kHz inside a half clock, which the loop shapes out of the band. The flicker term is applied to the
+    white series as sqrt(1 + corner / f) over the record's FFT, so the series is periodic over the record and
+    holds no flicker below its resolution."""
+    generator = np.random.default_rng(seed)
+    series = generator.standard_normal(halves) * np.sqrt(params.noise_white / params.period)
+    if params.noise_corner > 0:
+        spectrum = np.fft.rfft(series)
+        frequency = np.fft.rfftfreq(halves, params.period / 2)
+        spectrum[1:] *= np.sqrt(1 + params.noise_corner / frequency[1:])
+        series = np.fft.irfft(spectrum, halves)
+    return series
+
+
+def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=True, start=None):
+    """Codes and node voltages at the sampling instants t_n = n T for u(t) = dc + amplitude sin(2 pi frequency t),
+    from [v1, v2] = start (zeros after reset) at t = 0, with no DAC pulse before the first decision."""
+    if clocks < 1:
+        raise ValueError("run at least one clock")
+    if frequency <= 0:
+        amplitude = 0.0
+    constant, cosine, sine = _harmonics(params.gm1, dc, amplitude)
+    step, drive, noise_gain = _clock_map(params, frequency, cosine, sine, constant)
+    state = np.zeros(step.shape[0])
+    state[:2] = (0.0, 0.0) if start is None else start
+    state[2::2] = 1.0
+    if noise and params.noise_white > 0:
+        series = _input_noise(params, 2 * clocks, seed).reshape(clocks, 2)
+        kicks = series[:, :1] * noise_gain[0] + series[:, 1:] * noise_gain[1]
+    else:
+        kicks = np.zeros((clocks, step.shape[0]))
+    thresholds = sorted(params.thresholds.tolist())
+    codes = np.empty(clocks, dtype=int)
+    nodes = np.empty((clocks, 2))
+    previous = NO_CODE
+    for n in range(clocks):
+        nodes[n] = state[:2]
+        code = bisect.bisect_left(thresholds, state[1])
+        codes[n] = code
+        state = step @ state + drive[previous, code] + kicks[n]
+        previous = code
+    return Run(codes, nodes[:, 0], nodes[:, 1])
+
+
+def simulate(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=True, start=None):
+    """Codes 0 to 7 at the sampling instants; see run."""
+    return run(params, clocks, dc, amplitude, frequency, seed, noise, start).codes
+
+
+def mean_code(params, vin, settle=32, count=256, seed=None, noise=True):
+    return float(simulate(params, settle + count, dc=vin, seed=seed, noise=noise)[settle:].mean())
+
+
+def _is_prime(number):
+    return number > 1 and all(number % divisor for divisor in range(2, int(number**0.5) + 1))
+
+
+def tone_bin(clocks, period=PERIOD):
+    """The odd prime bin nearest to 1 kHz in a record of clocks, so the tone is coherent and its codes do not repeat."""
+    resolution = 1 / (clocks * period)
+    target = TONE / resolution
+    candidates = [k for k in range(3, int(BAND / resolution) - 1) if k % 2 and _is_prime(k)]
+    if not candidates:
+        raise ValueError(f"a record of {clocks} clocks has no prime bin in the band")
+    return min(candidates, key=lambda k: abs(k - target))
+
+
+def tone_sndr(params, clocks=2**15, seed=1, noise=True):
+    """SNDR in dB of a -1 dBFS coherent tone over the 4 kHz band, from the clocks after SETTLE clocks from reset,
+    with the tone, the resolution in Hz and the codes."""
+    resolution = 1 / (clocks * params.period)
+    tone = tone_bin(clocks, params.period) * resolution
+    codes = simulate(params, SETTLE + clocks, amplitude=TONE_AMPLITUDE, frequency=tone, seed=seed, noise=noise)[SETTLE:]
+    sndr = measure.sndr_of_levels(measure.codes_to_levels(codes), 1 / params.period, BAND, tone)
+    return sndr, tone, resolution, codes
+
+
+def idealised(params, keep=()):
+    """The loop without the impairments not named in keep: "gm1" (the terms above the slope at u = 0),
+    "dac" (the spread of the element currents about their mean), "comparators" (the thresholds' spread about
+    their straight line), "noise" (the input noise). Timing, finite gain, offsets and RC stay."""
+    changes = {}
+    if "gm1" not in keep:
+        changes["gm1"] = np.pad(params.gm1, (0, 1))[:2]
+    if "dac" not in keep:
+        changes["dac1_step"] = np.full(ELEMENTS, params.dac1_step.mean())
+        changes["dac2_step"] = np.full(ELEMENTS, params.dac2_step.mean())
+    if "comparators" not in keep:
+        line = np.polynomial.Polynomial.fit(np.arange(ELEMENTS), params.thresholds, 1)
+        changes["thresholds"] = line(np.arange(ELEMENTS))
+    if "noise" not in keep:
+        changes["noise_white"] = 0.0
+    return replace(params, **changes)
+
+
+def budget(params, seed=1, clocks=2**15):
+    """In-band noise plus distortion of the -1 dBFS tone with one impairment at a time.
+
+    For each case: sndr_db, rms_v = the input-referred noise plus distortion, (8.9 mV / sqrt 2) 10^(-SNDR/20),
+    and added_v = sqrt(rms_v^2 - rms_v(quantisation)^2), zero when negative. A change to the loop moves the
+    quantisation noise by a few tenths of a dB on its own, so an added term well under the quantisation noise
+    is not resolved."""
+    cases = {
+        "quantisation": idealised(params),
+        "noise": idealised(params, ("noise",)),
+        "gm1": idealised(params, ("gm1",)),
+        "dac": idealised(params, ("dac",)),
+        "comparators": idealised(params, ("comparators",)),
+        "all": params,
+    }
+    found = {}
+    for name, case in cases.items():
+        sndr = tone_sndr(case, clocks, seed)[0]
+        found[name] = {"sndr_db": sndr, "rms_v": TONE_AMPLITUDE / np.sqrt(2) * 10 ** (-sndr / 20)}
+    floor = found["quantisation"]["rms_v"]
+    for figures in found.values():
+        figures["added_v"] = float(np.sqrt(max(figures["rms_v"] ** 2 - floor**2, 0.0)))
+    return found
+
+
+def spectrum(codes, period=PERIOD, span=measure.SPAN_V):
+    """One-sided power spectral density of the input-referred levels (2 code - 7) / 7 span in V^2/Hz, Hann window,
+    with its frequencies."""
+    levels = measure.codes_to_levels(codes) * span
+    count = levels.size
+    window = np.hanning(count + 1)[:count]
+    density = 2 * period * np.abs(np.fft.rfft((levels - levels.mean()) * window)) ** 2 / np.sum(window**2)
+    density[0] /= 2
+    if count % 2 == 0:
+        density[-1] /= 2
+    return np.fft.rfftfreq(count, period), density
