@@ -284,6 +284,25 @@ def mean_code(params, vin, settle=32, count=256, seed=None, noise=True):
     return float(simulate(params, settle + count, dc=vin, seed=seed, noise=noise)[settle:].mean())
 
 
+def calibrate(params, trim_currents, seed=None, noise=True, settle=8, skip=2, count=32, half_step=10):
+    """The calibration logic's search run on the model: the input shorted, the trim at code 64 for settle clocks,
+    then each bit from the MSB down tried for skip + count clocks and kept while the triangular sum of
+    (2 code - 7) over the last count codes stays above -half_step. trim_currents[code] is the trim DAC's current
+    into node 1. Returns the code found."""
+    weights = measure.triangular_weights(count)
+    code, start = 0, None
+    segments = [(64, settle)] + [(None, skip + count)] * 7
+    for index, (fixed, clocks) in enumerate(segments):
+        bit = 7 - index
+        trial = fixed if fixed is not None else code | 1 << bit
+        segment_seed = None if seed is None else seed + index
+        found = run(replace(params, trim=float(trim_currents[trial])), clocks, seed=segment_seed, noise=noise, start=start)
+        start = (found.node1[-1], found.node2[-1])
+        if fixed is None and np.dot(weights, 2 * found.codes[skip:] - ELEMENTS) > -half_step:
+            code = trial
+    return code
+
+
 def _is_prime(number):
     return number > 1 and all(number % divisor for divisor in range(2, int(number**0.5) + 1))
 

@@ -70,5 +70,10 @@ noise v(x1p,x1n) vsignal dec 20 10 4k
 * the integrated noise is the current plot; its name counts the op plots of the search
 let vn_uv = inoise_total * 1e6
 print vn_uv
+* the density for the model
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

@@ -1,0 +1,65 @@
+"""The agree bench: the model against the whole transistor circuit, calibration bypassed, at one DC input.
+
+Both convert the input for 256 cycles after 32 cycles of settling from reset. The transistor circuit's trim is
+held at code 64 by the override pins, and the model takes the trim DAC's current at that code from its own
+bench. The transient has no device noise, so the model runs without noise too."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, measure, model, waves
+from .measure import MeasurementError
+
+WHOLE = {"agree": "benches/agree.sp"}
+SETTLE = 32
+RECORD = 256
+FULL_SCALE = 10e-3
+BITS = ["v(code2)", "v(code1)", "v(code0)"]
+
+
+def transistor_codes(folder, vdd):
+    record = waves.load("agree.txt", ["v(clk)", "v(rst_n)", *BITS], folder=folder)
+    half = vdd / 2
+    releases = waves.rising(record, "v(rst_n)", half)
+    if releases.size != 1:
+        raise MeasurementError(f"expected one reset release, found {releases.size}")
+    instants = waves.window(waves.rising(record, "v(clk)", half), releases[0], SETTLE, RECORD)
+    return waves.codes_at(record, instants, BITS, half)
+
+
+def main():
+    try:
+        folder = Path(blocks.environment("SIGNOFF_DIR"))
+        vdd = float(blocks.environment("SIGNOFF_VDD"))
+        vin = float(blocks.environment("SIGNOFF_VIN_MV")) * 1e-3
+        parameters, _, figures = blocks.measure(folder)
+        blocks.run_all(WHOLE, folder)
+        codes = transistor_codes(folder, vdd)
+        predicted = model.simulate(parameters, SETTLE + RECORD, dc=vin, noise=False)[SETTLE:]
+    except (MeasurementError, ValueError) as error:
+        print(f"error: agree: {error}")
+        return 1
+    # a code step is two sevenths of the DAC span at the input
+    step = 2 * measure.SPAN_V / (measure.LEVELS - 1)
+    difference = float(codes.mean() - predicted.mean())
+    (folder / "agree.json").write_text(json.dumps({
+        "vin_mv": vin * 1e3,
+        "transistor_mean_code": float(codes.mean()),
+        "model_mean_code": float(predicted.mean()),
+        "transistor_codes": codes.tolist(),
+        "model_codes": predicted.tolist(),
+        "figures": figures,
+        "parameters": blocks.as_dictionary(parameters),
+    }, indent=1) + "\n")
+    print(f"transistor_mean_code = {codes.mean():.6g}")
+    print(f"model_mean_code = {predicted.mean():.6g}")
+    print(f"err_pct = {abs(difference) * step / FULL_SCALE * 100:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,323 @@
+"""Parameters of the loop model, measured by the block benches at one corner and mismatch sample.
+
+The benches are plain decks in benches/model/ and benches/noise.sp. Each runs in its own ngspice
+process, in the folder given, from the models and cells that signoff hands a command bench in
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST; the kit's standard cells come from $PDK_ROOT.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import waves
+from .measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 7.8125e-6
+DECKS = {
+    "loop_filter": "benches/model/loop_filter.sp",
+    "dac_pulse": "benches/model/dac_pulse.sp",
+    "comparators": "benches/model/comparators.sp",
+    "noise": "benches/noise.sp",
+}
+SUPPLIES = ["refp", "bias", "gm1", "gm2", "gm3", "trim"]
+TIME_LIMIT = 900
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; run this from a signoff command bench")
+    return value
+
+
+def compose(deck):
+    """The deck's text with signoff's header and netlist in front and the project's own includes inlined."""
+    path = ROOT / deck
+    header = environment("SIGNOFF_HEADER")
+    body = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            body.extend((path.parent / words[1]).read_text().splitlines())
+        else:
+            body.append(line)
+    # the corner's parameters go in again at the end, as signoff does for a deck, so that a deck's
+    # own defaults for running alone give way to them
+    corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    lines = [body[0], f".include {header}", f".include {environment('SIGNOFF_NETLIST')}", ".include standard_cells.spice", *body[1:], *corner, ".end"]
+    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+
+
+def standard_cells(texts, folder):
+    """Copy the kit's standard cells that the decks use into folder."""
+    library = Path(environment("PDK_ROOT")) / os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise MeasurementError(f"{library} is missing")
+    wanted = set()
+    for text in texts:
+        wanted |= set(re.findall(r"sky130_fd_sc_hd__\w+", text))
+    found, keep, lines = set(), False, []
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in wanted:
+            keep = True
+            found.add(words[1])
+        if keep:
+            lines.append(line)
+        if keep and words and words[0].lower() == ".ends":
+            keep = False
+    if found != wanted:
+        raise MeasurementError(f"the kit lacks {', '.join(sorted(wanted - found))}")
+    (Path(folder) / "standard_cells.spice").write_text("\n".join(lines) + "\n")
+
+
+def simulate(name, text, folder):
+    """Run one composed deck in folder."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, timeout=TIME_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{name} ran past {TIME_LIMIT} s") from None
+    output = log.read_text()
+    failed = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "aborted" in line]
+    if done.returncode != 0 or failed:
+        raise MeasurementError(f"{name} failed in ngspice (exit {done.returncode}): {' / '.join(failed[:3])}; see {log}")
+    return output
+
+
+def run_all(decks, folder):
+    """Compose and run the named decks in folder, one after another, and return their logs."""
+    texts = {name: compose(decks[name]) for name in decks}
+    standard_cells(texts.values(), folder)
+    return {name: simulate(name, text, folder) for name, text in texts.items()}
+
+
+def printed(text, names):
+    """Values that an ngspice print wrote as 'name = number'."""
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if match is None:
+            raise MeasurementError(f"no value of {name} was printed")
+        values[name] = float(match.group(1))
+    return values
+
+
+def fit_line(x, y, reach):
+    """Slope and intercept of y over |x| <= reach."""
+    inside = np.abs(x) <= reach * (1 + 1e-9)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("a line fit needs three points in its range")
+    slope, intercept = np.polyfit(x[inside], y[inside], 1)
+    return float(slope), float(intercept)
+
+
+def loop_filter(folder):
+    supply = printed((Path(folder) / "supply.txt").read_text(), [f"{name}_ua" for name in SUPPLIES])
+    capacitance = printed((Path(folder) / "capacitance.txt").read_text(), ["c1_pf", "c2_pf"])
+    names = ["gm1", "trim"]
+    inputs = waves.load("input_sweep.txt", names, scale="v-sweep", folder=folder)
+    node1 = waves.load("node1_sweep.txt", ["gm1", "c1", "gm3", "trim", "gm2"], scale="v-sweep", folder=folder)
+    node2 = waves.load("node2_sweep.txt", ["gm2", "c2", "gm3"], scale="v-sweep", folder=folder)
+    codes = waves.load("trim_sweep.txt", ["trim"], scale="v-sweep", folder=folder)
+    if not np.array_equal(np.round(codes["v-sweep"]), np.arange(128)):
+        raise MeasurementError("the trim sweep does not hold the codes 0 to 127")
+
+    vin = inputs["v-sweep"]
+    inside = np.abs(vin) <= 15.01e-3
+    gm1 = np.polynomial.polynomial.polyfit(vin[inside], inputs["gm1"][inside], 5)
+    # node 1 swings about 0.1 V a unit of the plan's x1, node 2 up to twice its outer level
+    v1, v2 = node1["v-sweep"], node2["v-sweep"]
+    load1 = node1["gm1"] + node1["c1"] + node1["gm3"] + node1["trim"]
+    load2 = node2["gm2"] + node2["c2"]
+    g1 = -fit_line(v1, load1, 0.1)[0]
+    g2 = -fit_line(v2, load2, 0.3)[0]
+    gm2, gm2_offset = fit_line(v1, node1["gm2"], 0.15)
+    gm3, gm3_offset = fit_line(v2, node2["gm3"], 0.3)
+    return {
+        "gm1": gm1,
+        "trim": float(np.mean(inputs["trim"])),
+        "trim_table": codes["trim"],
+        "g1": g1,
+        "g2": g2,
+        "gm2": gm2,
+        "gm2_offset": gm2_offset,
+        "gm3": gm3,
+        "gm3_offset": gm3_offset,
+        "c1": capacitance["c1_pf"] * 1e-12,
+        "c2": capacitance["c2_pf"] * 1e-12,
+    }, supply
+
+
+def integral(wave, time):
+    return float(np.sum((wave[1:] + wave[:-1]) * np.diff(time)) / 2)
+
+
+def window_mean(time, wave, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("a current window holds fewer than two points")
+    return float(integral(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def charge(time, wave, start, stop):
+    grid = np.linspace(start, stop, 4001)
+    return integral(np.interp(grid, time, wave), grid)
+
+
+def dac_pulse(folder, vdd):
+    record = waves.load("dac_pulse.txt", ["v(clki)", "dac1", "dac2", "i(vsdac1)", "i(vsdac2)", "i(vsdrivers)"], folder=folder)
+    time = record["time"]
+    edges = waves.rising(record, "v(clki)", vdd / 2)
+    if edges.size < 21:
+        raise MeasurementError(f"the dac pulse bench shows {edges.size} rising clock edges, not 21")
+    # the second clock of each state: all low, bit k alone, all high
+    states = [3] + [5 + 2 * bit for bit in range(7)] + [19]
+    found = {}
+    for name in ("dac1", "dac2"):
+        current = record[name]
+        rows = []
+        for index in states:
+            edge = edges[index]
+            rows.append((
+                charge(time, current, edge + PERIOD / 4, edges[index + 1] + PERIOD / 4),
+                window_mean(time, current, edge + PERIOD / 8, edge + 3 * PERIOD / 8),
+                window_mean(time, current, edge + 5 * PERIOD / 8, edge + 7 * PERIOD / 8),
+            ))
+        rows = np.array(rows)
+        low, high = rows[0], rows[-1]
+        # the pulse is the width and centre that carry the charge of the all-high state over the all-low one
+        width = ((high[0] - low[0]) - (high[1] - low[1]) * PERIOD) / ((high[2] - low[2]) - (high[1] - low[1]))
+        offset = np.linspace(PERIOD / 4, 5 * PERIOD / 4, 4001)
+        difference = (np.interp(edges[states[-1]] + offset, time, current) - high[1]) - (np.interp(edges[states[0]] + offset, time, current) - low[1])
+        centre = integral(offset * difference, offset) / integral(difference, offset)
+        pulse = rows[:, 1] + (rows[:, 0] - rows[:, 1] * PERIOD) / width
+        idle = pulse[0]
+        steps = pulse[1:8] - idle
+        found[name] = {
+            "idle": float(idle),
+            "step": steps,
+            "off": float(low[1]),
+            "width": float(width),
+            "centre": centre,
+            "superposition": float((pulse[8] - idle - steps.sum()) / (pulse[8] - idle)),
+        }
+    for name in ("dac1", "dac2", "drivers"):
+        found[f"{name}_ua"] = window_mean(time, record[f"i(vs{name})"], edges[2], edges[20]) * 1e6
+    return found
+
+
+def comparators(folder, vdd):
+    bits = [f"v(t{bit})" for bit in range(7)]
+    inputs = [f"in{bit + 1}" for bit in range(7)]
+    record = waves.load("comparators.txt", ["i(vscomparators)", "v(clki)", *bits, *inputs], folder=folder)
+    time = record["time"]
+    edges = waves.rising(record, "v(clki)", vdd / 2)
+    settle, clocks = 16, 80
+    if edges.size < settle + 2 * clocks:
+        raise MeasurementError(f"the comparator bench shows {edges.size} rising clock edges, not {settle + 2 * clocks}")
+    rising = edges[settle:settle + clocks]
+    falling = edges[settle + clocks:settle + 2 * clocks]
+    thresholds = []
+    for bit, name in zip(bits, inputs):
+        estimates = []
+        for ramp in (rising, falling):
+            level = np.interp(ramp, time, record[name])
+            decision = np.interp(ramp + PERIOD / 4, time, record[bit]) > vdd / 2
+            order = np.argsort(level)
+            level, decision = level[order], decision[order]
+            zeros = int(np.count_nonzero(~decision))
+            if zeros in (0, level.size):
+                raise MeasurementError(f"comparator {bit} did not change over its ramp of {level[0] * 1e3:.1f} to {level[-1] * 1e3:.1f} mV")
+            if decision[0] or not decision[-1]:
+                raise MeasurementError(f"comparator {bit} decides the wrong way at the ends of its ramp")
+            estimates.append((level[zeros - 1] + level[zeros]) / 2)
+        thresholds.append(float(np.mean(estimates)))
+    return np.array(thresholds), window_mean(time, record["i(vscomparators)"], edges[settle], edges[-1]) * 1e6
+
+
+def noise(folder, text):
+    record = waves.load("noise_density.txt", ["inoise_spectrum"], scale="frequency", folder=folder)
+    frequency, density = record["frequency"], record["inoise_spectrum"] ** 2
+    # density = white * (1 + corner / f), fitted in relative error
+    rows = np.column_stack([1 / density, 1 / (frequency * density)])
+    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(frequency), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise MeasurementError(f"the noise density does not fit a white floor and a flicker slope ({white:.3g}, {flicker:.3g})")
+    return float(white), float(flicker / white), printed(text, ["vn_uv"])["vn_uv"]
+
+
+def measure(folder):
+    """Run every block bench in folder and return the model's parameters (trim at code 64), the trim DAC's
+    current at each code and the benches' own figures."""
+    folder = Path(folder)
+    vdd = float(environment("SIGNOFF_VDD"))
+    texts = run_all(DECKS, folder)
+    filter_values, supply = loop_filter(folder)
+    dacs = dac_pulse(folder, vdd)
+    thresholds, comparators_ua = comparators(folder, vdd)
+    white, corner, noise_uv = noise(folder, texts["noise"])
+    dac1, dac2 = dacs["dac1"], dacs["dac2"]
+    from . import model
+    parameters = model.Parameters(
+        period=PERIOD,
+        c1=filter_values["c1"],
+        c2=filter_values["c2"],
+        g1=filter_values["g1"],
+        g2=filter_values["g2"],
+        gm1=filter_values["gm1"],
+        gm2=filter_values["gm2"],
+        gm2_offset=filter_values["gm2_offset"],
+        gm3=filter_values["gm3"],
+        gm3_offset=filter_values["gm3_offset"],
+        trim=filter_values["trim"],
+        dac1_idle=dac1["idle"],
+        dac1_step=dac1["step"],
+        dac1_off=dac1["off"],
+        dac2_idle=dac2["idle"],
+        dac2_step=dac2["step"],
+        dac2_off=dac2["off"],
+        pulse_on=dac1["centre"] - dac1["width"] / 2,
+        pulse_off=dac1["centre"] + dac1["width"] / 2 - PERIOD,
+        thresholds=thresholds,
+        noise_white=white,
+        noise_corner=corner,
+    )
+    figures = {
+        "gm1_us": float(filter_values["gm1"][1] * 1e6),
+        "gm2_us": filter_values["gm2"] * 1e6,
+        "gm3_ns": filter_values["gm3"] * 1e9,
+        "c1_pf": filter_values["c1"] * 1e12,
+        "c2_pf": filter_values["c2"] * 1e12,
+        "gain1": float(filter_values["gm1"][1] / filter_values["g1"]),
+        "gain2": filter_values["gm2"] / filter_values["g2"],
+        "dac1_unit_na": float(np.mean(dac1["step"]) / 2 * 1e9),
+        "dac1_spread_pct": float(np.std(dac1["step"], ddof=1) / np.mean(dac1["step"]) * 100),
+        "dac2_unit_na": float(np.mean(dac2["step"]) / 2 * 1e9),
+        "pulse_width_ns": dac1["width"] * 1e9,
+        "pulse_delay_ns": (dac1["centre"] - dac1["width"] / 2 - PERIOD / 2) * 1e9,
+        "dac1_superposition_pct": dac1["superposition"] * 100,
+        "trim_na": filter_values["trim"] * 1e9,
+        "threshold_offset_mv": float(np.max(np.abs(thresholds - (3 - np.arange(7)) * 0.0625)) * 1e3),
+        "noise_white_nv": float(np.sqrt(white) * 1e9),
+        "noise_corner_hz": corner,
+        "noise_uv": noise_uv,
+    }
+    supply.update({"dac1_ua": dacs["dac1_ua"], "dac2_ua": dacs["dac2_ua"], "drivers_ua": dacs["drivers_ua"], "comparators_ua": comparators_ua})
+    figures.update({f"supply_{name}": value for name, value in supply.items()})
+    figures["trim_step_na"] = float((filter_values["trim_table"][0] - filter_values["trim_table"][127]) / 127 * 1e9)
+    return parameters, filter_values["trim_table"], figures
+
+
+def as_dictionary(parameters):
+    """The parameters as plain numbers and lists, for a JSON record."""
+    return {name: (value.tolist() if isinstance(value, np.ndarray) else float(value)) for name, value in vars(parameters).items()}

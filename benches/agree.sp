@@ -1,0 +1,48 @@
+Apatrim agreement bench: the whole circuit with calibration bypassed
+.include ../top/apatrim.spice
+
+.param vdd=1.8 refp=1.025 refn=0.775 vcm=0.9 vin_mv=0
+.param period=7.8125u ramp=10u
+.param release={ramp + 16*period}
+
+* supplies and references ramp together
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vbench vbench 0 pwl(0 0 {ramp} {vdd})
+vrefp refp 0 pwl(0 0 {ramp} {refp})
+vrefn refn 0 pwl(0 0 {ramp} {refn})
+
+* the bridge at its dc input through its 1 kohm arms
+vinp sp 0 {vcm + vin_mv*1m/2}
+vinn sn 0 {vcm - vin_mv*1m/2}
+rinp sp inp 1k
+rinn sn inn 1k
+
+* clock and reset through kit cells; the override holds the trim pins' code 64 from the start
+vclock clocksource 0 pulse(0 {vdd} {ramp + period/2} 2n 2n {period/2 - 2n} {period})
+xclock clocksource 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+vreset resetsource 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
+xreset resetsource 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+xoverride vbench 0 0 vbench vbench trim_ovr sky130_fd_sc_hd__buf_1
+xdut inp inn refp refn clk rst_n trim_ovr vbench 0 0 0 0 0 0 code2 code1 code0 cal_done vdd 0 apatrim
+
+* output pins loaded as by a pad driver
+ccode2 code2 0 50f
+ccode1 code1 0 50f
+ccode0 code0 0 50f
+cdone cal_done 0 50f
+
+* klu and device bypass cut the cpu of a clock; keep both out of .noise decks
+.options klu bypass=1
+
+.control
+set num_threads=1
+* the bridges set trtol to 1; at 7 the latches flip on falling edges, at 2 they hold
+set xtrtol=2
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(rst_n) v(code2) v(code1) v(code0)
+* 16 clocks of reset, 32 to settle, 256 to convert and two for the logic's synchroniser: stop at 2.41 ms
+tran 1u 2.41m 0 1u
+wrdata agree.txt v(clk) v(rst_n) v(code2) v(code1) v(code0)
+.endc
+.end

@@ -1,0 +1,78 @@
+Comparator thresholds for the model
+
+.param period=7.8125u
+.param edge={period/2}
+.param span=80m clocks=80
+.param lsb={(refp - refn) / 4}
+
+vdd vdd 0 {vdd}
+vscomparators vdd scomparators 0
+vrefp refp 0 {refp}
+vrefn refn 0 {refn}
+xbias refp refn igm1 igm2 igm3 idac1 idac2 itrim vbn vdd 0 ibias
+xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
+
+* the other bias outputs into their blocks' reference diodes
+xlgm1 igm1 igm1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlgm2 igm2 igm2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlgm3 igm3 igm3 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xldac1 idac1 idac1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xldac2 idac2 idac2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xltrim itrim itrim 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+vclock clocksource 0 pulse(0 {vdd} {edge} 2n 2n {period/2-2n} {period})
+xclocksource clocksource 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xclock clk 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
+
+* each comparator gets its own input about the ladder's middle tap: its ideal threshold (tap k
+* minus tap 8-k, 4-k quarters of refp - refn) plus a ramp that rises across +-40 mV in 80 clocks
+* and falls back, since mismatch samples put thresholds beyond 12 mV off; the first 16 clocks
+* let the bias settle, because some decisions in the first 15 came out high at -10 mV
+ehold hold 0 tap4 0 1
+vramp ramp 0 pwl(0 {-span/2} {16*period} {-span/2} {(16+clocks)*period} {span/2} {(16+2*clocks)*period} {-span/2})
+b1p in1p 0 v = v(hold) + (3*lsb + v(ramp)) / 2
+b1n in1n 0 v = v(hold) - (3*lsb + v(ramp)) / 2
+b2p in2p 0 v = v(hold) + (2*lsb + v(ramp)) / 2
+b2n in2n 0 v = v(hold) - (2*lsb + v(ramp)) / 2
+b3p in3p 0 v = v(hold) + (lsb + v(ramp)) / 2
+b3n in3n 0 v = v(hold) - (lsb + v(ramp)) / 2
+b4p in4p 0 v = v(hold) + v(ramp) / 2
+b4n in4n 0 v = v(hold) - v(ramp) / 2
+b5p in5p 0 v = v(hold) + (-lsb + v(ramp)) / 2
+b5n in5n 0 v = v(hold) - (-lsb + v(ramp)) / 2
+b6p in6p 0 v = v(hold) + (-2*lsb + v(ramp)) / 2
+b6n in6n 0 v = v(hold) - (-2*lsb + v(ramp)) / 2
+b7p in7p 0 v = v(hold) + (-3*lsb + v(ramp)) / 2
+b7n in7n 0 v = v(hold) - (-3*lsb + v(ramp)) / 2
+
+* wired to the ladder as in the top level, loaded by the dac drivers
+xcmp1 in1p in1n tap1 tap7 clki t0 tb0 vbn scomparators 0 comparator
+xcmp2 in2p in2n tap2 tap6 clki t1 tb1 vbn scomparators 0 comparator
+xcmp3 in3p in3n tap3 tap5 clki t2 tb2 vbn scomparators 0 comparator
+xcmp4 in4p in4n tap4 tap4 clki t3 tb3 vbn scomparators 0 comparator
+xcmp5 in5p in5n tap5 tap3 clki t4 tb4 vbn scomparators 0 comparator
+xcmp6 in6p in6n tap6 tap2 clki t5 tb5 vbn scomparators 0 comparator
+xcmp7 in7p in7n tap7 tap1 clki t6 tb6 vbn scomparators 0 comparator
+xdrivers t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 clki
++ p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 ck ckb vdd 0 drivers
+
+* at the default trtol of 7 the strongarm latches settle in the wrong state on some edges
+.options klu bypass=1 trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vscomparators) v(clki) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(in1p) v(in1n) v(in2p) v(in2n) v(in3p) v(in3n) v(in4p) v(in4n) v(in5p) v(in5n) v(in6p) v(in6n) v(in7p) v(in7n)
+* 176 clocks and a half
+tran 10n 1.383m 0 200n
+let in1 = v(in1p) - v(in1n)
+let in2 = v(in2p) - v(in2n)
+let in3 = v(in3p) - v(in3n)
+let in4 = v(in4p) - v(in4n)
+let in5 = v(in5p) - v(in5n)
+let in6 = v(in6p) - v(in6n)
+let in7 = v(in7p) - v(in7n)
+wrdata comparators.txt i(vscomparators) v(clki) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) in1 in2 in3 in4 in5 in6 in7
+.endc
+.end
