@@ -8,9 +8,9 @@ import numpy as np
 from .measure import MeasurementError, edges, sample
 
 
-def load(name, wanted, scale="time"):
-    """Columns of $SIGNOFF_DIR/name by vector name (wr_singlescale, wr_vecnames), with the scale first."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def load(name, wanted, scale="time", folder=None):
+    """Columns of folder/name (default $SIGNOFF_DIR) by vector name (wr_singlescale, wr_vecnames), with the scale first."""
+    folder = Path(folder if folder is not None else os.environ.get("SIGNOFF_DIR", "."))
     path = folder / name
     if not path.is_file():
         raise MeasurementError(f"{path} is missing: the deck wrote no waveforms")

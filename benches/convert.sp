@@ -56,9 +56,9 @@ if parity = 0
 end
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) i(vsupply) i(vrefp) i(vrefn)
+save v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) i(vsupply) i(vrefp) i(vrefn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0)
 * stop is 3892.8 us
 tran 1u 3.893m 0 1u
-wrdata convert.txt v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn)
+wrdata convert.txt v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0)
 .endc
 .end

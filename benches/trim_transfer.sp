@@ -73,5 +73,8 @@ let step_uv = step * 1e6
 let span_mv = span * 500
 let gm1_us = dc1.gm * 1e6
 print step_uv span_mv dnl_lsb step_min_lsb gm1_us
+set wr_singlescale
+set wr_vecnames
+wrdata trim_transfer.txt volts
 .endc
 .end
