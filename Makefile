@@ -9,7 +9,7 @@ CONFIG := signoff/apatrim.toml
 LAYOUT := build/layout/dac.gds
 EXTRACTED := build/layout/dac.spice
 
-.PHONY: all venv logic layout extracted layout-png tables convert test signoff crossing pending clean
+.PHONY: all venv logic layout extracted layout-png plots tables convert test signoff crossing pending clean
 
 all: venv logic layout extracted
 
@@ -44,6 +44,10 @@ $(EXTRACTED): $(LAYOUT) layout/merge_fingers.py
 # doc/dac_layout.png is committed; remake it after a change to the layout
 layout-png: $(LAYOUT)
 	$(PYTHON) layout/plot.py $(LAYOUT) doc/dac_layout.png
+
+# the datasheet's curves in doc/ are committed; remake them after a sign-off run
+plots: venv
+	$(PYTHON) doc/plots.py build/signoff/apatrim
 
 tables: venv
 	$(PYTHON) sizing/tables.py

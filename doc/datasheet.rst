@@ -1,0 +1,465 @@
+Apatrim datasheet
+=================
+
+Apatrim is a bridge-sensor converter IP on SKY130 for a wearable patch. It is a second-order continuous-time delta-sigma modulator with a 3-bit flash quantiser. Its loop filter is a Gm-C resonator (Gm1 into C1, Gm2 into C2, Gm3 back from the second integrator to the first), and a half-return-to-zero current DAC feeds each integrator. It runs at 128 kHz over a 4 kHz band, an oversampling ratio of 16, with a full scale of ±10 mV differential at 0.9 V common mode, and puts out a 3-bit code every clock. At every reset release it disconnects its input, measures its own offset through the loop and cancels it with a 7-bit trim current DAC at the first integrator, and then raises CAL_DONE.
+
+Every analog block is a transistor-level schematic on the kit, except DAC1's unit array, which is drawn and simulated from its extraction. The calibration logic is SystemVerilog, co-simulated with the transistors in every whole-circuit bench.
+
+Block diagram
+-------------
+
+::
+
+                +-----------+        node 1 (C1)               node 2 (C2)
+     INP ------>| in_switch |                                                         therm[6:0]
+                | series    |-->[Gm1]--+-------------[Gm2]--+-------------+-->[7 comparators]--+
+     INN ------>| and shunt |          |<--[Gm3]------------+             |                    |
+                +-----------+          |<--[DAC1]<---------------+        +<--[DAC2]<--+       |
+                      ^                |<--[trim DAC]            |                     |       |
+                      |                          ^               +---------[drivers]---+<------+
+                      | short                    | trim[6:0]                                   |
+                      +---------------[calibration logic]<-------------------------------------+
+                                       ^    ^      ^       ^       |
+                                      CLK RST_N TRIM_OVR TRIM[6:0] +--> CODE[2:0], CAL_DONE
+
+     REFP, REFN -->[bias]--> every current         REFP, REFN -->[ladder]--> comparator thresholds
+
+The flash compares node 2 against a resistor ladder between REFP and REFN, so the quantiser step is (REFP − REFN)/4 = 62.5 mV differential. DAC1 and DAC2 take the same thermometer code through gates that combine it with the clock phase, so the feedback loop does not pass through the logic. Every current comes from a bias generator that forces REFP − REFN across a poly resistor, and Gm1 is set by poly degeneration, so the input-referred scale of the code is a resistor ratio times REFP − REFN.
+
+Ports
+-----
+
+The ports are those of the ``apatrim`` subcircuit in ``top/apatrim.spice``, in its order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - Bridge output, 0.9 V common mode, ±10 mV differential full scale, through the bridge's 1 kΩ arms. INN is disconnected and the Gm1 gates are shunted while RST_N is low and during calibration.
+   * - REFP, REFN
+     - input
+     - References, 1.025 V and 0.775 V. REFP − REFN sets every bias current and the quantiser's thresholds.
+   * - CLK
+     - input
+     - Clock, 128 kHz, 50 % duty. It drives the comparators and DAC gates through a kit clock buffer and the logic through a kit clock inverter.
+   * - RST_N
+     - input
+     - Reset, active low. While it is low both integrators are shorted, the input is shunted, CODE is 0 and CAL_DONE is low. A rising edge starts a calibration. It must stay low for 16 clocks after the supply settles.
+   * - TRIM_OVR
+     - input
+     - Trim override, active high. While it is high the trim code is TRIM[6:0], and after a reset release no calibration runs.
+   * - TRIM6 to TRIM0
+     - input
+     - Trim code used while TRIM_OVR is high, TRIM6 the most significant bit. Code 64 is mid-scale.
+   * - CODE2 to CODE0
+     - output
+     - Quantiser code, 0 to 7, CODE2 the most significant bit. It changes after each falling edge of CLK.
+   * - CAL_DONE
+     - output
+     - High once the trim is valid, until the next reset.
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V.
+
+The digital outputs are driven by kit ``buf_2`` cells. The benches load each with 50 fF and drive CLK, RST_N and TRIM_OVR through kit buffers.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+   * - Supply, VDD to VSS
+     - 1.62 to 1.98 V, 1.8 V typical
+   * - Temperature
+     - 0 to 70 C, 27 C typical
+   * - REFP, REFN
+     - 1.025 V, 0.775 V
+   * - Input common mode
+     - 0.9 V
+   * - Source
+     - 1 kΩ in each arm
+   * - Full scale
+     - ±10 mV differential (a −1 dBFS tone is 8.9 mV peak)
+   * - Clock
+     - 128 kHz, 50 % duty
+   * - Signal band
+     - 4 kHz
+   * - Reset after power-up
+     - RST_N low for at least 16 clocks after the supply settles
+
+The results below are judged at three corners, in which the passive components move with the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss
+     - slow
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff
+     - fast
+     - 1.98 V
+     - 70 C
+     - low
+
+Conversion
+----------
+
+The comparators decide at the rising edge of CLK and their SR latches hold the code. At the falling edge the logic registers the code and both DACs deliver their pulse during the low half of the clock. CODE therefore changes shortly after each falling edge and is read at the next rising edge, as every bench reads it. CODE counts the comparators that are high, so a bubble in the thermometer code costs one level and no more.
+
+Averaged over many clocks, (2·CODE − 7)/7 times 12.6 mV is the differential input. The convert_gain row gives the calibrated gain error against this scale. The offset is measured again at every reset, with the input disconnected, so the bridge's own signal does not enter the trim.
+
+Calibration
+-----------
+
+The calibration logic runs on the falling edge of CLK. A rising edge of RST_N passes through a two-stage synchroniser, and the search starts with the trim at code 64 while the input stays shunted (INN open, the Gm1 gates joined at INP's level). The search then runs as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Phase
+     - Falling edges of CLK after the release
+     - Action
+   * - Synchroniser
+     - 1 and 2
+     - The release reaches the search.
+   * - Settle
+     - 3 to 10
+     - 8 cycles at trim code 64, for the loop to settle.
+   * - Bit 6
+     - 11 to 44
+     - 2 cycles skipped, then 32 codes summed as S = Σ w·(2·CODE − 7) with the triangular weights w = 1, 2, ... 16, 16, ... 2, 1. The bit is kept while S > −10.
+   * - Bits 5 to 0
+     - 45 to 248
+     - The same 34 cycles for each bit. As each bit is decided, the next lower bit is set to 1 for its trial.
+   * - Done
+     - 248
+     - CAL_DONE rises, the shunt opens, INN is connected and the trim holds until the next reset.
+
+The search takes 8 + 7 × 34 = 246 cycles after the synchroniser. A higher trim code pulls node 1 down, so a bit is kept unless S shows the offset below minus half a trim step. Half a step is about 9.5 counts of S, and S is always even because the weights sum to 272, so the threshold of −10 keeps a bit exactly when S ≥ −8. The search therefore ends on the code nearest zero offset instead of the code just below it. In the convert bench (run C) RST_N rises about 0.2 ns before a falling edge of CLK, which is then the first edge, and CAL_DONE rises 1.6 ns after the 248th. The bench counts 247 rising edges of CLK from the release to CAL_DONE (the cal_cycles row), 1.93 ms at 128 kHz.
+
+With TRIM_OVR high the trim code follows TRIM[6:0] at once, even while RST_N is low. After a release the synchroniser's two edges pass, and at the third falling edge CAL_DONE rises and the input is connected, with no search (15.6 µs after the release in the convert bench). When TRIM_OVR falls, the trim returns to the search's own register, which holds code 64 if no search ran, and no search runs until the next reset. TRIM_OVR should therefore be held for as long as the pins' code is wanted, and changed only while RST_N is low.
+
+The trim DAC has seven binary-weighted elements steered between the two sides of node 1. Its input-referred step is 126 µV nominal and its span about ±8 mV, which bounds the offset that calibration can cancel.
+
+Results
+-------
+
+Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads, and the dac_match and stability benches also take DAC1 from its extraction. The runs are listed after the table. A row marked (pending) has no bench yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 15 12 20 8 8
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Source
+     - Run
+     - Status
+   * - offset_after, residual input offset after calibration
+     - at most 150 µV
+     - 92.0 µV (37.5 µV at tt)
+     - ss, sample 2
+     - whole circuit, DAC1 extracted
+     - A
+     - met
+   * - offset_after_stretch (stretch)
+     - at most 60 µV
+     - 92.0 µV
+     - ss, sample 2
+     - whole circuit, DAC1 extracted
+     - A
+     - missed, gates nothing
+   * - offset_before, input offset at trim code 64, nominal trim removed
+     - at most 8000 µV
+     - 1208 µV
+     - ss, sample 1
+     - whole circuit, DAC1 extracted
+     - A
+     - met
+   * - cal_cycles, reset release to CAL_DONE
+     - at most 256 cycles
+     - 247 cycles
+     - every corner and sample
+     - whole circuit, DAC1 extracted
+     - A
+     - met
+   * - convert_gain, gain error at +8.9 mV after calibration
+     - at most 5 %
+     - 3.78 % (0.59 % at tt)
+     - ff, sample 2
+     - whole circuit, DAC1 extracted
+     - A
+     - met
+   * - loop_stable, peak quantiser input at the sampling edges at +8.9 mV
+     - at most 5 LSB
+     - 4.90 LSB (4.20 LSB at tt)
+     - ff, sample 1
+     - whole circuit, DAC1 extracted
+     - A
+     - met
+   * - tone_sndr, -1 dBFS 1 kHz tone over 512 clocks, no device noise
+     - at least 56 dB
+     - 58.0 dB
+     - tt
+     - whole circuit, DAC1 extracted
+     - A
+     - met
+   * - power, supply and references while converting
+     - at most 250 µW
+     - 151.5 µW
+     - tt
+     - whole circuit, DAC1 extracted
+     - A
+     - met
+   * - sndr, -1 dBFS in-band tone
+     - at least 56 dB
+     - (pending)
+     - ss, 2 samples
+     - model
+     - (pending)
+     - pending
+   * - sndr_stretch (stretch)
+     - at least 62 dB
+     - (pending)
+     - ss, 2 samples
+     - model
+     - (pending)
+     - pending
+   * - model_agree, mean code over 256 cycles at -8, 0 and +8 mV, trim overridden
+     - at most 0.5 % of 10 mV
+     - (pending)
+     - tt, ss, ff
+     - model against whole circuit
+     - (pending)
+     - pending
+   * - noise, input-referred, 10 Hz to 4 kHz, source excluded, an estimate from .noise
+     - at most 6 µV
+     - 4.04 µV (3.46 µV at tt and ff)
+     - ss
+     - schematic
+     - A
+     - met
+   * - gm1_linearity, deviation from small-signal Gm1 over ±15 mV
+     - at most 1 %
+     - 0.024 %
+     - ff
+     - schematic
+     - A
+     - met
+   * - dac_sigma, DAC1 unit current sigma over mean, 40 samples
+     - at most 0.3 %
+     - 0.190 %
+     - tt
+     - extracted layout
+     - A
+     - met
+   * - dac_sigma of the drawn array alone, 40 samples
+     - at most 0.3 %
+     - 0.184 %
+     - tt
+     - extracted layout
+     - B
+     - met
+   * - pm_cmfb1, phase margin of Gm1's common-mode loop
+     - at least 45 deg
+     - 56.3 deg
+     - ff
+     - schematic, DAC1 extracted on node 1
+     - A
+     - met
+   * - pm_cmfb2, phase margin of Gm2's common-mode loop
+     - at least 45 deg
+     - 53.9 deg
+     - ff
+     - schematic, DAC1 extracted on node 1
+     - A
+     - met
+   * - pm_bias, phase margin of the bias generator's loop
+     - at least 45 deg
+     - 83.5 deg
+     - ff
+     - schematic, DAC1 extracted on node 1
+     - A
+     - met
+   * - startup, supply ramp to settled bias currents and common modes
+     - at most 100 µs
+     - 74.2 µs
+     - ss
+     - schematic
+     - A
+     - met
+   * - trim_step, mean input-referred trim step
+     - 113.4 to 138.6 µV
+     - 129.9 to 135.5 µV
+     - ff, sample 1
+     - schematic
+     - A
+     - met
+   * - trim_span, half the range from code 0 to code 127
+     - at least 8 mV
+     - 8.25 mV
+     - ss, sample 2
+     - schematic
+     - A
+     - met
+   * - trim_dnl, largest DNL over the 128 codes
+     - at most 0.5 step
+     - 0.44 step
+     - ss, sample 1
+     - schematic
+     - A
+     - met
+   * - trim_monotonic, smallest step over the 128 codes
+     - above 0
+     - 0.56 step
+     - ss, sample 1
+     - schematic
+     - A
+     - met
+   * - logic_bench, failed checks of the logic's self-checking testbench
+     - 0
+     - (pending)
+     - logic simulation
+     - logic
+     - (pending)
+     - pending
+   * - logic_reset, outputs unknown after reset in Icarus
+     - 0
+     - (pending)
+     - logic simulation
+     - logic
+     - (pending)
+     - pending
+   * - flow_violations, routing and DRC violations of the logic's flow
+     - 0
+     - (pending)
+     - the flow's own corners
+     - placed and routed logic
+     - (pending)
+     - pending
+   * - flow_setup, worst setup slack, 5 % derate
+     - at least 0 ns
+     - (pending)
+     - the flow's slow and fast corners
+     - placed and routed logic
+     - (pending)
+     - pending
+   * - flow_hold, worst hold slack, 5 % derate
+     - at least 0 ns
+     - (pending)
+     - the flow's slow and fast corners
+     - placed and routed logic
+     - (pending)
+     - pending
+
+The trim rows are the project's own, from the trim DAC's nominal step and span and a DNL bound of half a step. The whole-circuit rows at the corners run two fixed-seed mismatch samples each. The convert bench holds the input at +8.9 mV in the first sample and −8.9 mV in the second from before the calibration reset until CAL_DONE, so a shunt that failed to close would leave about 8.9 mV of residual. The tone record is 512 clocks long and holds 12 noise bins in band, and its SNDR moves by a few dB with the simulator's settings (design notes, CPU time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - What was run
+   * - A
+     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit 4da9854. It ended in SIGNOFF OPEN, with only the rows marked (pending) and the parts that they need open. The commits since change no circuit, stimulus or measured figure: they add documents, the plotting script and its tests, and waveforms that the convert and trim_transfer benches write.
+   * - B
+     - ``signoff run signoff/dac.toml`` in the same run of ``.ci/run``. It ended in SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's full rules, LVS (206 devices, 36 ports), extraction and the planted missing cascode strap, which LVS catches.
+   * - C
+     - ``signoff sim signoff/apatrim.toml convert --corner tt -j 1 --out build/tt_convert`` on the tree of commit be50d51, two mismatch samples, DAC1 extracted. Its worst figures at tt equal run A's: offset_after 37.5 µV, cal_cycles 247, convert_gain 0.59 % and loop_stable 4.20 LSB.
+   * - D
+     - ``signoff sim signoff/apatrim.toml trim_transfer --corner tt -j 1 --out build/tt_trim`` on the tree of commit be50d51, two mismatch samples, schematic. It read a step of 133.9 and 130.6 µV, a span of 8.50 and 8.30 mV and a DNL of 0.43 and 0.12 step.
+
+Power
+-----
+
+The IP draws 151.5 µW from VDD, REFP and REFN together while converting at tt (run A, tone bench, whole circuit with DAC1 extracted). The power of each block has not been read yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt
+   * - Bias generator
+     - (pending)
+   * - Ladder
+     - (pending)
+   * - Input switch
+     - (pending)
+   * - Gm1
+     - (pending)
+   * - Gm2
+     - (pending)
+   * - Gm3
+     - (pending)
+   * - DAC1
+     - (pending)
+   * - DAC2
+     - (pending)
+   * - Trim DAC
+     - (pending)
+   * - Comparators
+     - (pending)
+   * - DAC drivers
+     - (pending)
+   * - Calibration logic, clock and reset buffers
+     - (pending)
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - DAC1 unit array
+     - 39045 µm² (139 × 289 µm)
+     - drawn, run B
+   * - Calibration logic, placed
+     - (pending)
+     - (pending)
+
+The other blocks are not drawn. The wire loads of the top level come from a floorplan estimate of 500 × 450 µm (design notes, wire loads), which is not a layout.
+
+Curves
+------
+
+The PNGs are made by ``doc/plots.py`` from a run's output folder (``make plots`` reads ``build/signoff/apatrim``), except the DAC layout, which ``make layout-png`` draws from the built GDS.
+
+.. figure:: calibration_trace.png
+
+   Calibration at tt, sample 1, from run C (whole circuit, DAC1 extracted). Top: each code and the running triangular mean of 32 codes, both referred to the input, and the bridge input. Bottom: the trim code and CAL_DONE. The dotted lines mark the two releases of RST_N. After the first, TRIM_OVR is high with the pins at code 64, and the mean reads the offset before calibration (offset_before 1113 µV in this sample, with the trim's nominal value at code 64 removed). The second starts the calibration with the bridge at +8.9 mV, and the search goes 64, 96, 80, 72, 76, 74, 73 and ends on 72. After CAL_DONE the input returns to 0 mV, where the residual read 0.0 µV (offset_after), and then steps to +8.9 mV.
+
+.. figure:: trim_transfer.png
+
+   Trim DAC transfer at tt, both mismatch samples, from run D (schematic). Top: the differential input that nulls node 1's current at each code, with Gm1 in the bench, so each curve also carries Gm1's own offset in that sample. Bottom: each step in units of the mean step over the 128 codes. The steps alternate because element 0, two devices in series, reads about 1.1 mean steps in both samples, and sample 1's smallest step (0.57) is the major carry at code 64.
+
+.. figure:: dac_layout.png
+
+   DAC1's drawn unit array as signed off in run B, drawn by ``layout/plot.py`` from the GDS that ``make`` builds.
+
+The model's output spectrum at ss (``model_spectrum.png``, from the model_sndr bench) and the DC transfer of model and transistors at each corner (``dc_transfer.png``, from the agree bench) are (pending), because neither bench exists yet.
