@@ -117,6 +117,9 @@ xlqb72 qb7 0 0 vdd vdd qb7l2 sky130_fd_sc_hd__inv_1
 xlqb73 qb7 0 0 vdd vdd qb7l3 sky130_fd_sc_hd__inv_1
 xlqb74 qb7 0 0 vdd vdd qb7l4 sky130_fd_sc_hd__inv_1
 
+* at the default trtol of 7 the strongarm latches settle in the wrong state on some edges
+.options trtol=1
+
 .control
 set num_threads=1
 save v(clk) v(x2p) v(x2n) v(t1) v(t2) v(t3) v(t5) v(t6) v(t7) v(vdd) i(vddc)
