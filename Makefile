@@ -9,7 +9,7 @@ CONFIG := signoff/apatrim.toml
 LAYOUT := build/layout/dac.gds
 EXTRACTED := build/layout/dac.spice
 
-.PHONY: all venv logic layout extracted layout-png tables convert test signoff crossing pending clean
+.PHONY: all venv logic logic-bench flow layout extracted layout-png tables convert test signoff crossing pending clean
 
 all: venv logic layout extracted
 
@@ -25,6 +25,14 @@ logic: $(LOGIC)
 $(LOGIC): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# the calibration testbench and the reset test in Icarus, as the logic bench runs them
+logic-bench:
+	benches/logic/run.sh
+
+# the logic through the stock OpenROAD flow into build/flow, timed alone at each corner
+flow:
+	flow/run.sh
 
 layout: $(LAYOUT)
 
