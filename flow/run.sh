@@ -16,11 +16,15 @@ for tool in make openroad yosys klayout timeout; do
     command -v $tool > /dev/null || fail "$tool not found"
 done
 
-# the corners' Liberty as config.mk names them; extraction at max RC for slow, min RC for fast
-read -r slow_lib fast_lib < <(make --no-print-directory -f flow/config.mk DESIGN_CONFIG="$root/flow/config.mk" \
-    --eval 'corner-libs: ; @echo $(SLOW_LIB_FILES) $(FAST_LIB_FILES)' corner-libs)
-for file in "$slow_lib" "$fast_lib" "$rules.max.calibre" "$rules.min.calibre"; do
-    [ -f "$file" ] || fail "$file not found"
+# each corner at both of the kit's temperatures, since at 1.60 V the cells are slower cold;
+# extraction at max RC for slow, min RC for fast
+liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
+timed="slow:ss_100C_1v60:max slow:ss_n40C_1v60:max fast:ff_n40C_1v95:min fast:ff_100C_1v95:min"
+for entry in $timed; do
+    IFS=: read -r corner name rc <<< "$entry"
+    for file in "${liberty}__$name.lib" "$rules.$rc.calibre"; do
+        [ -f "$file" ] || fail "$file not found"
+    done
 done
 
 # each run starts clean so that no stage is taken from an older one
@@ -34,12 +38,12 @@ reports=$work/reports/sky130hd/apatrim_logic/base
 [ -f "$results/6_final.odb" ] || fail "no 6_final.odb"
 [ -f "$reports/5_route_drc.rpt" ] || fail "no detailed route report"
 
-for corner in slow fast; do
-    if [ $corner = slow ]; then lib=$slow_lib; rc=max; else lib=$fast_lib; rc=min; fi
-    APATRIM_ODB=$results/6_final.odb APATRIM_LIB=$lib APATRIM_RULES=$rules.$rc.calibre \
-    APATRIM_SDC=$root/flow/constraint.sdc APATRIM_SPEF=$work/timing/$corner.spef APATRIM_OUT=$work/timing/$corner \
-        timeout 300 openroad -exit -no_init -threads 2 flow/timing.tcl > "$work/timing/$corner.log" 2>&1 \
-        || fail "timing at $corner stopped, see $work/timing/$corner.log"
+for entry in $timed; do
+    IFS=: read -r corner name rc <<< "$entry"
+    APATRIM_ODB=$results/6_final.odb APATRIM_LIB=${liberty}__$name.lib APATRIM_RULES=$rules.$rc.calibre \
+    APATRIM_SDC=$root/flow/constraint.sdc APATRIM_SPEF=$work/timing/$name.spef APATRIM_OUT=$work/timing/$name \
+        timeout 300 openroad -exit -no_init -threads 2 flow/timing.tcl > "$work/timing/$name.log" 2>&1 \
+        || fail "timing at $name stopped, see $work/timing/$name.log"
 done
 
 # one value of a figure from a log, or stop
@@ -51,27 +55,36 @@ figure() {
 }
 
 route_drc=$(grep -c "violation type" "$reports/5_route_drc.rpt")
-antenna=$(figure antenna_violations "$work/timing/slow.log") || exit 2
-for corner in slow fast; do
-    for name in setup_slack_ns hold_slack_ns electrical_violations check_setup_warnings; do
-        value=$(figure $name "$work/timing/$corner.log") || exit 2
-        eval "${name}_$corner=\$value"
-    done
-done
+antenna=$(figure antenna_violations "$work/timing/ss_100C_1v60.log") || exit 2
 lower() { awk -v a="$1" -v b="$2" 'BEGIN { print (a < b) ? a : b }'; }
+declare -A worst
+electrical=0
+warnings=0
+for entry in $timed; do
+    IFS=: read -r corner name rc <<< "$entry"
+    for kind in setup hold; do
+        value=$(figure ${kind}_slack_ns "$work/timing/$name.log") || exit 2
+        echo "${kind}_slack_${name}_ns = $value"
+        key=${kind}_$corner
+        worst[$key]=$(lower "${worst[$key]:-$value}" "$value")
+    done
+    value=$(figure electrical_violations "$work/timing/$name.log") || exit 2
+    electrical=$((electrical + value))
+    value=$(figure check_setup_warnings "$work/timing/$name.log") || exit 2
+    warnings=$((warnings + value))
+done
 
 echo "route_drc_violations = $route_drc"
 echo "antenna_violations = $antenna"
 echo "violations = $((route_drc + antenna))"
-echo "setup_slack_slow_ns = $setup_slack_ns_slow"
-echo "setup_slack_fast_ns = $setup_slack_ns_fast"
-echo "hold_slack_slow_ns = $hold_slack_ns_slow"
-echo "hold_slack_fast_ns = $hold_slack_ns_fast"
-echo "setup_slack_ns = $(lower "$setup_slack_ns_slow" "$setup_slack_ns_fast")"
-echo "hold_slack_ns = $(lower "$hold_slack_ns_slow" "$hold_slack_ns_fast")"
-echo "electrical_violations = $((electrical_violations_slow + electrical_violations_fast))"
-echo "check_setup_warnings = $((check_setup_warnings_slow + check_setup_warnings_fast))"
+for kind in setup hold; do
+    echo "${kind}_slack_slow_ns = ${worst[${kind}_slow]}"
+    echo "${kind}_slack_fast_ns = ${worst[${kind}_fast]}"
+    echo "${kind}_slack_ns = $(lower "${worst[${kind}_slow]}" "${worst[${kind}_fast]}")"
+done
+echo "electrical_violations = $electrical"
+echo "check_setup_warnings = $warnings"
 for name in area_um2 core_width_um core_height_um cell_area_um2; do
-    value=$(figure $name "$work/timing/slow.log") || exit 2
+    value=$(figure $name "$work/timing/ss_100C_1v60.log") || exit 2
     echo "$name = $value"
 done

@@ -215,7 +215,7 @@ module calibration_bench;
     endtask
 
     task automatic override_check();
-        int edges;
+        int edges, wrong;
         string name;
         name = "override";
         cases++;
@@ -227,16 +227,14 @@ module calibration_bench;
         wait_done(name, 10, edges);
         check(name, edges == 3 && cal_done === 1'b1 && short_input === 1'b0,
               $sformatf("cal_done %b short_input %b after %0d edges, want 1 0 after 3", cal_done, short_input, edges));
+        wrong = 0;
         for (int n = 0; n < CAL_EDGES + 20; n++) begin
             if (n == 100) trim_pins = 7'd100;
             @(posedge clk_logic);
             #1;
-            if (trim !== trim_pins || cal_done !== 1'b1 || short_input !== 1'b0) begin
-                check(name, 1'b0, $sformatf("trim %0d cal_done %b short_input %b at edge %0d, want %0d 1 0",
-                                            trim, cal_done, short_input, n, trim_pins));
-                break;
-            end
+            if (trim !== trim_pins || cal_done !== 1'b1 || short_input !== 1'b0) wrong++;
         end
+        check(name, wrong == 0, $sformatf("trim off the pins, cal_done low or short_input high at %0d edges", wrong));
 
         // raised in the middle of a search
         name = "override mid-search";
