@@ -18,8 +18,8 @@ from .measure import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 7.8125e-6
 DECKS = {
-    "loop_filter": "benches/model/loop_filter.sp",
     "dac_pulse": "benches/model/dac_pulse.sp",
+    "loop_filter": "benches/model/loop_filter.sp",
     "comparators": "benches/model/comparators.sp",
     "noise": "benches/noise.sp",
 }
@@ -34,8 +34,9 @@ def environment(name):
     return value
 
 
-def compose(deck):
-    """The deck's text with signoff's header and netlist in front and the project's own includes inlined."""
+def compose(deck, parameters=()):
+    """The deck's text with signoff's header and netlist in front, the project's own includes inlined, and
+    the corner's parameters and then the given ones (lines of .param) at the end."""
     path = ROOT / deck
     header = environment("SIGNOFF_HEADER")
     body = []
@@ -50,7 +51,7 @@ def compose(deck):
     corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
-    lines = [body[0], f".include {header}", f".include {environment('SIGNOFF_NETLIST')}", ".include standard_cells.spice", *body[1:], *corner, ".end"]
+    lines = [body[0], f".include {header}", f".include {environment('SIGNOFF_NETLIST')}", ".include standard_cells.spice", *body[1:], *corner, *parameters, ".end"]
     return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
 
 
@@ -94,9 +95,9 @@ def simulate(name, text, folder):
     return output
 
 
-def run_all(decks, folder):
+def run_all(decks, folder, parameters=()):
     """Compose and run the named decks in folder, one after another, and return their logs."""
-    texts = {name: compose(decks[name]) for name in decks}
+    texts = {name: compose(decks[name], parameters) for name in decks}
     standard_cells(texts.values(), folder)
     return {name: simulate(name, text, folder) for name, text in texts.items()}
 
@@ -175,7 +176,7 @@ def charge(time, wave, start, stop):
 
 
 def dac_pulse(folder, vdd):
-    record = waves.load("dac_pulse.txt", ["v(clki)", "dac1", "dac2", "i(vsdac1)", "i(vsdac2)", "i(vsdrivers)"], folder=folder)
+    record = waves.load("dac_pulse.txt", ["v(clki)", "dac1", "dac2", "i(vsdac1)", "i(vsdac2)", "i(vsdrivers)", "node1", "node2"], folder=folder)
     time = record["time"]
     edges = waves.rising(record, "v(clki)", vdd / 2)
     if edges.size < 21:
@@ -213,6 +214,8 @@ def dac_pulse(folder, vdd):
         }
     for name in ("dac1", "dac2", "drivers"):
         found[f"{name}_ua"] = window_mean(time, record[f"i(vs{name})"], edges[2], edges[20]) * 1e6
+    for name in ("node1", "node2"):
+        found[f"{name}_cm"] = window_mean(time, record[name], edges[2], edges[20])
     return found
 
 
@@ -241,8 +244,11 @@ def comparators(folder, vdd):
             if decision[0] or not decision[-1]:
                 raise MeasurementError(f"comparator {bit} decides the wrong way at the ends of its ramp")
             estimates.append((level[zeros - 1] + level[zeros]) / 2)
-        thresholds.append(float(np.mean(estimates)))
-    return np.array(thresholds), window_mean(time, record["i(vscomparators)"], edges[settle], edges[-1]) * 1e6
+        thresholds.append(estimates)
+    # the rising ramp reads the threshold plus the hysteresis, the falling one minus it
+    thresholds = np.array(thresholds)
+    hysteresis = np.maximum((thresholds[:, 0] - thresholds[:, 1]) / 2, 0.0)
+    return thresholds.mean(axis=1), hysteresis, window_mean(time, record["i(vscomparators)"], edges[settle], edges[-1]) * 1e6
 
 
 def noise(folder, text):
@@ -261,10 +267,13 @@ def measure(folder):
     current at each code and the benches' own figures."""
     folder = Path(folder)
     vdd = float(environment("SIGNOFF_VDD"))
-    texts = run_all(DECKS, folder)
-    filter_values, supply = loop_filter(folder)
+    # the dac pulse bench finds the nodes' common mode in the loop, and the others hold the nodes there
+    texts = run_all({"dac_pulse": DECKS["dac_pulse"]}, folder)
     dacs = dac_pulse(folder, vdd)
-    thresholds, comparators_ua = comparators(folder, vdd)
+    common = [f".param node1_cm={dacs['node1_cm']:.6f} node2_cm={dacs['node2_cm']:.6f}"]
+    texts.update(run_all({name: deck for name, deck in DECKS.items() if name != "dac_pulse"}, folder, common))
+    filter_values, supply = loop_filter(folder)
+    thresholds, hysteresis, comparators_ua = comparators(folder, vdd)
     white, corner, noise_uv = noise(folder, texts["noise"])
     dac1, dac2 = dacs["dac1"], dacs["dac2"]
     from . import model
@@ -291,6 +300,7 @@ def measure(folder):
         thresholds=thresholds,
         noise_white=white,
         noise_corner=corner,
+        hysteresis=hysteresis,
     )
     figures = {
         "gm1_us": float(filter_values["gm1"][1] * 1e6),
@@ -308,9 +318,12 @@ def measure(folder):
         "dac1_superposition_pct": dac1["superposition"] * 100,
         "trim_na": filter_values["trim"] * 1e9,
         "threshold_offset_mv": float(np.max(np.abs(thresholds - (3 - np.arange(7)) * 0.0625)) * 1e3),
+        "hysteresis_mv": float(np.max(hysteresis) * 1e3),
         "noise_white_nv": float(np.sqrt(white) * 1e9),
         "noise_corner_hz": corner,
         "noise_uv": noise_uv,
+        "node1_cm_v": dacs["node1_cm"],
+        "node2_cm_v": dacs["node2_cm"],
     }
     supply.update({"dac1_ua": dacs["dac1_ua"], "dac2_ua": dacs["dac2_ua"], "drivers_ua": dacs["drivers_ua"], "comparators_ua": comparators_ua})
     figures.update({f"supply_{name}": value for name, value in supply.items()})

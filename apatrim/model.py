@@ -1,7 +1,7 @@
 """Behavioural model of the loop: the two Gm-C nodes solved exactly between the clock's events."""
 
 import bisect
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from typing import NamedTuple
 
 import numpy as np
@@ -32,7 +32,8 @@ class Parameters:
         c2 dv2/dt = gm2_offset + gm2 v1 - g2 v2 + idac2
 
     gm1 holds ascending polynomial coefficients in u (A, A/V, A/V^2 ...). Bit k is high when v2 > thresholds[k]
-    at a sampling instant, and the code is the count of high bits. The code's pulse runs from pulse_on after its
+    at a sampling instant, with thresholds[k] raised by hysteresis[k] while bit k was low at the instant before
+    and lowered by it while it was high; the code is the count of high bits. The code's pulse runs from pulse_on after its
     sampling instant to pulse_off after the next one; during it idac = idle + the sum of step[k] over the high
     bits, and outside it idac = off. The input noise has the one-sided density noise_white (1 + noise_corner / f).
     """
@@ -59,21 +60,25 @@ class Parameters:
     thresholds: np.ndarray
     noise_white: float
     noise_corner: float
+    hysteresis: np.ndarray = field(default_factory=lambda: np.zeros(ELEMENTS))
 
     def __post_init__(self):
         self.gm1 = np.array(self.gm1, dtype=float)
         self.dac1_step = np.array(self.dac1_step, dtype=float)
         self.dac2_step = np.array(self.dac2_step, dtype=float)
         self.thresholds = np.array(self.thresholds, dtype=float)
+        self.hysteresis = np.array(self.hysteresis, dtype=float)
         if self.gm1.ndim != 1 or not 1 <= self.gm1.size <= 6:
             raise ValueError(f"gm1 needs 1 to 6 coefficients, got shape {self.gm1.shape}")
-        for name in ("dac1_step", "dac2_step", "thresholds"):
+        for name in ("dac1_step", "dac2_step", "thresholds", "hysteresis"):
             if getattr(self, name).shape != (ELEMENTS,):
                 raise ValueError(f"{name} needs {ELEMENTS} values, got shape {getattr(self, name).shape}")
         if min(self.period, self.c1, self.c2) <= 0:
             raise ValueError("the period and the capacitances must be positive")
         if not 0 < self.pulse_on < self.period or not self.pulse_on - self.period < self.pulse_off < self.pulse_on:
             raise ValueError("the pulse must start inside the clock and end after it starts and before the next one starts")
+        if np.any(self.hysteresis < 0) or np.any(np.diff(np.sort(self.thresholds)) <= 2 * self.hysteresis.max()):
+            raise ValueError("each hysteresis must be positive or zero, and less than half the gap between thresholds")
         if self.noise_white < 0 or self.noise_corner < 0:
             raise ValueError("the noise density and corner must not be negative")
 
@@ -262,13 +267,20 @@ def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=T
         kicks = series[:, :1] * noise_gain[0] + series[:, 1:] * noise_gain[1]
     else:
         kicks = np.zeros((clocks, step.shape[0]))
-    thresholds = sorted(params.thresholds.tolist())
+    order = np.argsort(params.thresholds, kind="stable")
+    # the thresholds in force after each code: the bits of the code's lowest thresholds were high
+    rank = np.arange(ELEMENTS)
+    shifted = {
+        previous: sorted((params.thresholds[order] + params.hysteresis[order] * np.where(rank < min(previous, ELEMENTS), -1, 1)).tolist())
+        for previous in range(measure.LEVELS)
+    }
+    shifted[NO_CODE] = sorted(params.thresholds.tolist())
     codes = np.empty(clocks, dtype=int)
     nodes = np.empty((clocks, 2))
     previous = NO_CODE
     for n in range(clocks):
         nodes[n] = state[:2]
-        code = bisect.bisect_left(thresholds, state[1])
+        code = bisect.bisect_left(shifted[previous], state[1])
         codes[n] = code
         state = step @ state + drive[previous, code] + kicks[n]
         previous = code
@@ -330,7 +342,7 @@ def tone_sndr(params, clocks=2**15, seed=1, noise=True):
 def idealised(params, keep=()):
     """The loop without the impairments not named in keep: "gm1" (the terms above the slope at u = 0),
     "dac" (the spread of the element currents about their mean), "comparators" (the thresholds' spread about
-    their straight line), "noise" (the input noise). Timing, finite gain, offsets and RC stay."""
+    their straight line, and their hysteresis), "noise" (the input noise). Timing, finite gain, offsets and RC stay."""
     changes = {}
     if "gm1" not in keep:
         changes["gm1"] = np.pad(params.gm1, (0, 1))[:2]
@@ -340,6 +352,7 @@ def idealised(params, keep=()):
     if "comparators" not in keep:
         line = np.polynomial.Polynomial.fit(np.arange(ELEMENTS), params.thresholds, 1)
         changes["thresholds"] = line(np.arange(ELEMENTS))
+        changes["hysteresis"] = np.zeros(ELEMENTS)
     if "noise" not in keep:
         changes["noise_white"] = 0.0
     return replace(params, **changes)

@@ -207,3 +207,11 @@ def test_spectrum_holds_the_tone_power():
     assert frequency[1] == pytest.approx(128e3 / 2**13)
     levels = measure.codes_to_levels(codes) * measure.SPAN_V
     assert density.sum() * frequency[1] == pytest.approx(levels.var(), rel=0.03)
+
+
+def test_hysteresis_keeps_the_dc_reading_and_costs_little_sqnr():
+    plain = model.ideal()
+    sticky = replace(plain, hysteresis=np.full(model.ELEMENTS, 8e-3))
+    levels = measure.codes_to_levels(model.simulate(sticky, 32 + 4096, dc=5e-3, noise=False)[32:])
+    assert abs(levels.mean() * measure.SPAN_V - 5e-3) < 30e-6
+    assert model.tone_sndr(sticky, noise=False)[0] > model.tone_sndr(plain, noise=False)[0] - 3

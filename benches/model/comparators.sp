@@ -24,11 +24,13 @@ vclock clocksource 0 pulse(0 {vdd} {edge} 2n 2n {period/2-2n} {period})
 xclocksource clocksource 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xclock clk 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
 
-* each comparator gets its own input about the ladder's middle tap: its ideal threshold (tap k
-* minus tap 8-k, 4-k quarters of refp - refn) plus a ramp that rises across +-40 mV in 80 clocks
-* and falls back, since mismatch samples put thresholds beyond 12 mV off; the first 16 clocks
-* let the bias settle, because some decisions in the first 15 came out high at -10 mV
-ehold hold 0 tap4 0 1
+* each comparator gets its own input about node 2's common mode in the loop, from the dac pulse
+* bench: its ideal threshold (tap k minus tap 8-k, 4-k quarters of refp - refn) plus a ramp that
+* rises across +-40 mV in 80 clocks and falls back, since mismatch samples put thresholds beyond
+* 12 mV off; the first 16 clocks let the bias settle, because some decisions in the first 15 came
+* out high at -10 mV
+.param node2_cm=0.9
+vhold hold 0 {node2_cm}
 vramp ramp 0 pwl(0 {-span/2} {16*period} {-span/2} {(16+clocks)*period} {span/2} {(16+2*clocks)*period} {-span/2})
 b1p in1p 0 v = v(hold) + (3*lsb + v(ramp)) / 2
 b1n in1n 0 v = v(hold) - (3*lsb + v(ramp)) / 2

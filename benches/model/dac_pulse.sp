@@ -1,4 +1,4 @@
-Feedback DAC pulses for the model
+Feedback DAC pulses and the nodes' common mode for the model
 
 .param period=7.8125u
 .param edge={period/2}
@@ -12,11 +12,6 @@ vrefn refn 0 {refn}
 xbias refp refn igm1 igm2 igm3 idac1 idac2 itrim vbn vdd 0 ibias
 xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 
-* the other bias outputs into their blocks' reference diodes
-xlgm1 igm1 igm1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlgm2 igm2 igm2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlgm3 igm3 igm3 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xltrim itrim itrim 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * clock through a bench buffer and the top level's clock buffer; rising edges at (n + 1/2) periods
 vclock clocksource 0 pulse(0 {vdd} {edge} 2n 2n {period/2-2n} {period})
@@ -52,15 +47,37 @@ xtb6 bit6 0 0 vdd vdd tb6 sky130_fd_sc_hd__inv_1
 xdrivers t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 clki
 + p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6 n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 ck ckb sdrivers 0 drivers
 
-* both dacs wired to their nodes as in the top level, the nodes held at the common mode
-ehold hold 0 tap4 0 1
-vdac1p x1p hold 0
-vdac1n x1n hold 0
-xdac1 x1n x1p tap4 p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6
+* both nodes as in the top level, each held at zero difference by a floating source, so that its
+* common mode sits where the integrators' common-mode feedback puts it with every block's current
+vcm vcmin 0 {vcm}
+vnode1 x1p x1n 0
+vnode2 x2p x2n 0
+xgm1 vcmin vcmin x1p x1n x1p x1n tap4 igm1 vdd 0 gm1
+xc1a x1p x1n sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
+xc1b x1n x1p sky130_fd_pr__cap_mim_m3_1 w=88.4 l=88.4
+xgm3 x2n x2p x1p x1n igm3 vdd 0 gm3
+xgm2 x1p x1n x2p x2n x2p x2n tap4 igm2 vdd 0 gm2
+xc2a x2p x2n sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
+xc2b x2n x2p sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
+vlow low 0 0
+vhigh high 0 {vdd}
+xs6 high 0 0 vdd vdd s6 sky130_fd_sc_hd__buf_1
+xs5 low 0 0 vdd vdd s5 sky130_fd_sc_hd__buf_1
+xs4 low 0 0 vdd vdd s4 sky130_fd_sc_hd__buf_1
+xs3 low 0 0 vdd vdd s3 sky130_fd_sc_hd__buf_1
+xs2 low 0 0 vdd vdd s2 sky130_fd_sc_hd__buf_1
+xs1 low 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_1
+xs0 low 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_1
+xtrim x1n x1p s0 s1 s2 s3 s4 s5 s6 itrim vdd 0 trimdac
+
+* the dacs through their own ammeters
+vdac1p dac1p x1p 0
+vdac1n dac1n x1n 0
+xdac1 dac1n dac1p tap4 p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6
 + n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 ck ckb idac1 sdac1 0 dac
-vdac2p x2p hold 0
-vdac2n x2n hold 0
-xdac2 x2n x2p tap4 p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6
+vdac2p dac2p x2p 0
+vdac2n dac2n x2n 0
+xdac2 dac2n dac2p tap4 p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6
 + n0 n1 n2 n3 n4 n5 n6 nb0 nb1 nb2 nb3 nb4 nb5 nb6 ck ckb idac2 sdac2 0 dac2
 
 * trapezoidal integration rings on the clock edges at coarse steps
@@ -70,12 +87,14 @@ xdac2 x2n x2p tap4 p0 p1 p2 p3 p4 p5 p6 pb0 pb1 pb2 pb3 pb4 pb5 pb6
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clki) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n) i(vsdac1) i(vsdac2) i(vsdrivers)
+save v(clki) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n) i(vsdac1) i(vsdac2) i(vsdrivers) v(x1p) v(x1n) v(x2p) v(x2n)
 * stop 0.4 of a period after the twenty-first rising edge
 tran 5n 163.3u 0 20n
 * currents into each node pair, (iP - iN) / 2
 let dac1 = (i(vdac1p) - i(vdac1n)) / 2
 let dac2 = (i(vdac2p) - i(vdac2n)) / 2
-wrdata dac_pulse.txt v(clki) dac1 dac2 i(vsdac1) i(vsdac2) i(vsdrivers)
+let node1 = (v(x1p) + v(x1n)) / 2
+let node2 = (v(x2p) + v(x2n)) / 2
+wrdata dac_pulse.txt v(clki) dac1 dac2 i(vsdac1) i(vsdac2) i(vsdrivers) node1 node2
 .endc
 .end

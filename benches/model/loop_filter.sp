@@ -39,14 +39,16 @@ vin vin 0 0
 einp gp vcmin vin 0 0.5
 einn gn vcmin vin 0 -0.5
 
-* both nodes held about the ladder's middle tap, where the cmfb loops put them
-ehold hold 0 tap4 0 1
+* both nodes held about the common mode at which the dac pulse bench finds the loop
+.param node1_cm=0.9 node2_cm=0.9
+vhold1 hold1 0 {node1_cm}
+vhold2 hold2 0 {node2_cm}
 vnode1 o1 0 dc 0 ac 1
 vnode2 o2 0 dc 0 ac 0
-enode1p x1p hold o1 0 0.5
-enode1n x1n hold o1 0 -0.5
-enode2p x2p hold o2 0 0.5
-enode2n x2n hold o2 0 -0.5
+enode1p x1p hold1 o1 0 0.5
+enode1n x1n hold1 o1 0 -0.5
+enode2p x2p hold2 o2 0 0.5
+enode2n x2n hold2 o2 0 -0.5
 
 * node 1: each block through its own pair of ammeters, wired as in the top level
 vgm1p gm1p x1p 0
