@@ -90,6 +90,18 @@ Design failures
    * - The start-up bench read 238 to 277 us against 100 us (277 us at ss).
      - Every bias current settled within 11.2 us; the two integrator common modes settled last, at 257 and 260 us at tt, behind DAC1's source gate node, which settled at 264 us. That node holds the gates of every DAC1 source stack, about 30 pF, and only one unit sink (88 nA) pulled it down from the supply. DAC2's smaller gate node settled at 39 us. The times are from ``signoff sim`` of a scratch copy of the start-up deck that also reads the gate nodes, which is not committed.
      - The source reference is ten source legs fed by ten sink legs, as the sink reference is, so ten unit currents charge the node for about twice the gate load. The unit source became four 3.2/20 segments, the same W/L over the stack in 256 um2 instead of 400, because the kit's statistical models stop at L = 20 um and a drawn unit splits into two mirrored halves of two segments. ``startup`` now reads 64.2 us at tt, 71.3 us at ss and 58.1 us at ff (``signoff sim signoff/apatrim.toml startup`` at each corner), and a reference of four legs, with the earlier source of five 4/20 segments, read 108 us at tt and 119 us at ss. ``dac_sigma`` moved from 0.116 % to 0.180 % (40 samples at tt), against 0.3 %; the source reference adds 0.79 uA.
+   * - The model's first loop-filter deck, with both DACs, the drivers and the comparators on the held nodes, took 155 s at tt, and its ``.dc`` sweeps read hundreds of uA in every block beyond 0.12 V on node 1 and 0.2 V on node 2.
+     - The operating points of the latches and the extracted DAC1 needed gmin stepping at each point, and beyond those levels ngspice returned points that no block can carry, such as 18 uA through the open reset switches.
+     - The loop-filter deck holds only Gm1, Gm2, Gm3, the trim DAC, the capacitors and the reset switches, over +-0.12 V on node 1 and +-0.3 V on node 2; the DACs' currents come from their own transient. It takes about 7 s.
+   * - The model's comparator deck read decisions that came out wrong on some edges at up to 10 mV beyond the threshold, and with mismatch some comparators never changed over a +-12 mV ramp.
+     - At ngspice's default trtol of 7 the StrongARM latches settle in their other state on some edges, as in the whole circuit before trtol was lowered; the deck has no bridge to set it to 1. Mismatch puts thresholds up to 26 mV off the ladder's ideal.
+     - ``.options trtol=1`` in the deck, 16 clocks for the bias to settle, and ramps over +-40 mV in 1 mV steps, up and down. ``benches/comparator.sp`` got trtol 1 as well; it now reads its thresholds, but its resolution-delay search still finds no crossing (listed).
+   * - The model's SNDR at ss read 40.8 dB in sample 2 (``signoff sim ... model_sndr --corner ss``, trim at code 64).
+     - Sample 2's Gm1 offset is -3.5 mV at the input, so the -1 dBFS tone with it reaches the DAC span and the loop overloads.
+     - The model runs the calibration's search first (``model.calibrate``), as the circuit does after every reset: 56.1 and 53.5 dB in the same samples.
+   * - model_agree read 0.70 % at ss and +8 mV, and 0.98 and 1.13 % at ff and 0 and +8 mV, with the model's parameters measured with both nodes held at the ladder's middle tap (``signoff sim ... agree``).
+     - In the whole circuit node 1 sits at 0.817 V and node 2 at 0.832 V at ss (a scratch copy of the agree deck that saved the nodes, not committed), not at 0.9 V; at 0.817 V node 1's conductance reads 22.4 nS against 9.0 nS at 0.9 V, and the leak moves the DC reading.
+     - The DAC pulse deck holds each node at zero difference with a floating source, so its common mode settles where the common-mode feedback puts it with every block's current (0.817 and 0.834 V at ss), and the other decks hold the nodes there: 0.28 % at ss and +8 mV and 0 % at ff and 0 mV.
 
 Drawn DAC
 ---------
@@ -216,6 +228,42 @@ The top level carries one estimated capacitance to VSS on every net between bloc
      - 6, 40, 8, 40 fF
 
 The start-up, noise and stability benches build their own top level and carry no wire loads (listed). With the loads, ``signoff sim`` of the convert bench at tt (schematic DAC, trtol 1) read offset_after 3.4 and 40.9 uV, convert_gain 1.56 and 2.48 %, loop_stable 3.59 and 3.83 LSB, and the tone bench 59.1 dB and 154.5 uW, against 10.2 and 40.9 uV, 1.56 and 2.44 %, 3.53 and 3.79 LSB without them.
+
+Model
+-----
+
+The model (``apatrim/model.py``) is the loop in differential quantities: node 1 and node 2 with their measured capacitances and DC conductances, Gm1 as a fifth-order polynomial of its measured curve over +-15.5 mV, Gm2 and Gm3 as lines with offsets, the trim DAC's current at its code, the pulse charge of each DAC1 and DAC2 element in each state with one pulse width and centre, each comparator's threshold and hysteresis, and the front end's input noise as a white floor and a flicker corner fitted to the noise bench's density. Between the sampling instant, the end of the last pulse and the start of the next one the linear part is advanced by matrix exponentials, with the tone's harmonics through Gm1's polynomial as oscillator states, so only the noise is held over each half clock. The model_sndr bench runs the calibration search on the model before the tone, as the logic does on the circuit; the agree bench holds the trim at code 64 as the override pins do.
+
+The parameters come from four decks that each model bench runs in its own folder, with the corner's models and the sample's mismatch, through ``apatrim/blocks.py``: ``benches/model/dac_pulse.sp`` (DAC1, DAC2 and the drivers over 21 clocks, every element alone, with Gm1, Gm2, Gm3, C1, C2 and the trim DAC on the nodes and each node held at zero difference by a floating source), ``benches/model/loop_filter.sp`` (``.dc`` sweeps of Gm1's input, of each node and of the trim code, and the nodes' admittance at 10 kHz), ``benches/model/comparators.sp`` (the seven comparators on slow ramps up and down across their thresholds) and ``benches/noise.sp``. The last three hold the nodes at the common mode that the first finds. The DAC1 array is its extraction. The nodes' wire loads (34 and 25 fF) and the DACs' and comparators' share of the node capacitance are not in the model, about 0.3 % and an estimated 1 to 3 % of C1 and C2.
+
+The model's figures at ss, from ``signoff sim signoff/apatrim.toml model_sndr --corner ss`` on commit 55ff38e (two mismatch samples; model, parameters from the schematic with DAC1 extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Sample 1
+     - Sample 2
+   * - quantisation alone (idealised elements, offsets and finite gain kept)
+     - 58.80 dB, 7.23 uV
+     - 58.61 dB, 7.40 uV
+   * - with input noise (4.16 and 4.18 uV in band)
+     - 57.78 dB
+     - 57.22 dB
+   * - with Gm1's curve
+     - 59.03 dB
+     - 58.34 dB
+   * - with DAC element mismatch
+     - 58.20 dB
+     - 58.31 dB
+   * - with comparator thresholds and hysteresis
+     - 56.08 dB
+     - 54.23 dB
+   * - all
+     - 55.12 dB, 11.05 uV
+     - 53.90 dB, 12.72 uV
+
+56 dB is 10.0 uV of noise and distortion for the -1 dBFS tone. Quantisation and noise alone take 8.5 and 8.7 uV of it. The comparators' thresholds lie up to 26 mV (0.4 LSB) from the ladder's ideal in these samples and their hysteresis is 4 to 4.5 mV at ss (7 to 9 mV at tt); the model puts 6.8 and 9.8 uV on them. The sndr row is missed at ss in both samples and stays on ``signoff/pending`` with the runs below.
 
 Crossing runs
 -------------
