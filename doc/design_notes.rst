@@ -236,34 +236,31 @@ The model (``apatrim/model.py``) is the loop in differential quantities: node 1 
 
 The parameters come from four decks that each model bench runs in its own folder, with the corner's models and the sample's mismatch, through ``apatrim/blocks.py``: ``benches/model/dac_pulse.sp`` (DAC1, DAC2 and the drivers over 21 clocks, every element alone, with Gm1, Gm2, Gm3, C1, C2 and the trim DAC on the nodes and each node held at zero difference by a floating source), ``benches/model/loop_filter.sp`` (``.dc`` sweeps of Gm1's input, of each node and of the trim code, and the nodes' admittance at 10 kHz), ``benches/model/comparators.sp`` (the seven comparators on slow ramps up and down across their thresholds) and ``benches/noise.sp``. The last three hold the nodes at the common mode that the first finds. The DAC1 array is its extraction. The nodes' wire loads (34 and 25 fF) and the DACs' and comparators' share of the node capacitance are not in the model, about 0.3 % and an estimated 1 to 3 % of C1 and C2.
 
-The model's figures at ss, from ``signoff sim signoff/apatrim.toml model_sndr --corner ss`` on commit 55ff38e (two mismatch samples; model, parameters from the schematic with DAC1 extracted):
+The sndr row (at least 56 dB at ss, both samples) took these runs of ``signoff sim signoff/apatrim.toml model_sndr --corner ss``, each with two mismatch samples; the model's parameters come from the schematic with DAC1 extracted.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
+   * - Run
      - Sample 1
      - Sample 2
-   * - quantisation alone (idealised elements, offsets and finite gain kept)
-     - 58.80 dB, 7.23 uV
-     - 58.61 dB, 7.40 uV
-   * - with input noise (4.16 and 4.18 uV in band)
-     - 57.78 dB
-     - 57.22 dB
-   * - with Gm1's curve
-     - 59.03 dB
-     - 58.34 dB
-   * - with DAC element mismatch
-     - 58.20 dB
-     - 58.31 dB
-   * - with comparator thresholds and hysteresis
-     - 56.08 dB
-     - 54.23 dB
-   * - all
-     - 55.12 dB, 11.05 uV
-     - 53.90 dB, 12.72 uV
+   * - the model with the trim at code 64
+     - 57.1 dB
+     - 40.8 dB
+   * - the model running the calibration's search first
+     - 56.1 dB
+     - 53.5 dB
+   * - the nodes held at the loop's common mode, and the comparators' hysteresis (commit 55ff38e)
+     - 55.1 dB
+     - 53.9 dB
+   * - attempt 1: the comparator preamplifier's loads at L = 16 um (a scratch copy)
+     - 56.7 dB
+     - 55.9 dB
+   * - attempt 2: the loads at L = 16 um and the input pairs at 1/20 um (commit 3dc7403)
+     - 56.4 dB
+     - 56.2 dB
 
-56 dB is 10.0 uV of noise and distortion for the -1 dBFS tone. Quantisation and noise alone take 8.5 and 8.7 uV of it. The comparators' thresholds lie up to 26 mV (0.4 LSB) from the ladder's ideal in these samples and their hysteresis is 4 to 4.5 mV at ss (7 to 9 mV at tt); the model puts 6.8 and 9.8 uV on them. The sndr row is missed at ss in both samples and stays on ``signoff/pending`` with the runs below.
+In the third run the model put 6.8 and 9.8 uV of the 11.1 and 12.7 uV of noise and distortion on the comparators, whose thresholds lay up to 26 mV (0.4 LSB) off the ladder's ideal with 4 to 4.5 mV of hysteresis at ss (7 to 9 mV at tt). 56 dB is 10.0 uV for the -1 dBFS tone, and quantisation and noise alone take 8.5 and 8.7 uV of it at ss, where the RC product is 1.27 and the NTF zeros sit near 1.8 kHz. The preamplifier's diode and cross-coupled loads were the largest share of the offset: at L = 16 um their gm and their threshold spread both halve. With the input pairs grown as well the thresholds lie within 8.5 mV with 2 mV of hysteresis, and the row is met with 0.2 dB to spare in sample 2. The plan's C1 and C2 trim, which takes out the RC spread, is the step that would give margin.
 
 Crossing runs
 -------------
