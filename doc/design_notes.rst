@@ -262,6 +262,11 @@ The sndr row (at least 56 dB at ss, both samples) took these runs of ``signoff s
 
 In the third run the model put 6.8 and 9.8 uV of the 11.1 and 12.7 uV of noise and distortion on the comparators, whose thresholds lay up to 26 mV (0.4 LSB) off the ladder's ideal with 4 to 4.5 mV of hysteresis at ss (7 to 9 mV at tt). 56 dB is 10.0 uV for the -1 dBFS tone, and quantisation and noise alone take 8.5 and 8.7 uV of it at ss, where the RC product is 1.27 and the NTF zeros sit near 1.8 kHz. The preamplifier's diode and cross-coupled loads were the largest share of the offset: at L = 16 um their gm and their threshold spread both halve. With the input pairs grown as well the thresholds lie within 8.5 mV with 2 mV of hysteresis, and the row is met with 0.2 dB to spare in sample 2. The plan's C1 and C2 trim, which takes out the RC spread, is the step that would give margin.
 
+Calibration logic
+-----------------
+
+The calibration testbench (``benches/logic``) runs the logic in Icarus around a bit-true loop: the plan's loop in discrete time, whose code is exactly u z^-1 + (1 - 2cos(theta) z^-1 + z^-2) e, with a 3-bit flash, a +-12.6 mV span, a trim of 126 uV a code with an optional DNL at the carry from 63 to 64, the input switch, and a 30 uV rms seeded dither a sample. The triangular sum then reads 10.3 uV rms. Over 49 cases and 466 checks the largest residual is 69.8 uV without DNL and 94.5 uV with 0.5 step of DNL at the carry; the review's cases end at 28.0 uV (-2051 uV, code 47) and 8.0 uV (+102.5 uV with 0.5 step of DNL, code 64). The sum is always even, so the threshold falls at 9 counts (59.6 uV) rather than 9.5. Calibration ends 248 edges of the logic's clock after RST_N rises: the release synchroniser adds two to the planned 246, and the convert bench counts 247 rising edges of CLK because RST_N rises while CLK is high. On a scratch copy of the logic that decides on the sign of the sum alone (not committed), the testbench reads 197.0 uV at +102.5 uV with 0.5 step of DNL and 29 failed checks, as the review found. TRIM_OVR is not synchronised: it is meant to change only while RST_N is low, as the datasheet says. The logic's OpenROAD flow on sky130hd at 128 kHz closes with no routing or antenna violation, 1934 ns of setup slack (ss, -40 C, 1.60 V) and 0.109 ns of hold slack (ff, 100 C, 1.95 V), on 93 x 93 um with 3885 um2 of cells. These figures are from ``make logic-bench`` and ``make flow`` on commit 1c01f77 (register-level simulation and routed layout); the flow repairs at ss_100C_1v60 and ff_n40C_1v95, the kit's nearest to 1.62 and 1.98 V, and times each Liberty file at both of its temperatures.
+
 Crossing runs
 -------------
 
