@@ -1,15 +1,9 @@
-"""The agree bench: the model against the whole transistor circuit, calibration bypassed, at one DC input.
-
-Both convert the input for 256 cycles after 32 cycles of settling from reset. The transistor circuit's trim is
-held at code 64 by the override pins, and the model takes the trim DAC's current at that code from its own
-bench. The transient has no device noise, so the model runs without noise too."""
+"""The agree bench: the model against the whole transistor circuit at one DC input, calibration bypassed."""
 
 import json
-import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from . import blocks, measure, model, waves
 from .measure import MeasurementError
@@ -32,6 +26,8 @@ def transistor_codes(folder, vdd):
 
 
 def main():
+    # both run 32 cycles from reset and then 256; the transient has no device noise, so neither has the model,
+    # and the override pins hold the trim at code 64, the code of the model's trim current
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
         vdd = float(blocks.environment("SIGNOFF_VDD"))

@@ -1,9 +1,4 @@
-"""Parameters of the loop model, measured by the block benches at one corner and mismatch sample.
-
-The benches are plain decks in benches/model/ and benches/noise.sp. Each runs in its own ngspice
-process, in the folder given, from the models and cells that signoff hands a command bench in
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST; the kit's standard cells come from $PDK_ROOT.
-"""
+"""Parameters of the loop model from the block benches, run through signoff's header and netlist at one corner and sample."""
 
 import os
 import re

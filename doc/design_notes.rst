@@ -102,6 +102,9 @@ Design failures
    * - model_agree read 0.70 % at ss and +8 mV, and 0.98 and 1.13 % at ff and 0 and +8 mV, with the model's parameters measured with both nodes held at the ladder's middle tap (``signoff sim ... agree``).
      - In the whole circuit node 1 sits at 0.817 V and node 2 at 0.832 V at ss (a scratch copy of the agree deck that saved the nodes, not committed), not at 0.9 V; at 0.817 V node 1's conductance reads 22.4 nS against 9.0 nS at 0.9 V, and the leak moves the DC reading.
      - The DAC pulse deck holds each node at zero difference with a floating source, so its common mode settles where the common-mode feedback puts it with every block's current (0.817 and 0.834 V at ss), and the other decks hold the nodes there: 0.28 % at ss and +8 mV and 0 % at ff and 0 mV.
+   * - The model's SNDR at ss read 55.1 and 53.9 dB once the nodes sat at the loop's common mode and the comparators' hysteresis was in (commit 55ff38e).
+     - The comparators' thresholds lay up to 26 mV (0.4 LSB) from the ladder's ideal in the mismatch samples, with 4 to 9 mV of hysteresis; the model put 6.8 and 9.8 uV of in-band error on them, against a 10 uV total for 56 dB. Most of the offset came from the preamplifier's 1/4 um lvt loads, whose gm was above the input pairs' and whose area was 4 um2.
+     - The loads are 1/16 um (diode) and 0.75/16 um (cross-coupled), and the input pairs 1/20 um instead of 0.5/16 um: 56.7 and 55.9 dB with the loads alone, 56.4 and 56.2 dB with both (the model section). In the clean-clone run of 53ee7db loop_stable read 4.95 LSB at ff (4.90 before), convert_gain 3.66 % at ff, tone_sndr 58.6 dB, and offset_after at most 58.0 uV, which now meets the 60 uV stretch row.
 
 Drawn DAC
 ---------
@@ -261,6 +264,8 @@ The sndr row (at least 56 dB at ss, both samples) took these runs of ``signoff s
      - 56.2 dB
 
 In the third run the model put 6.8 and 9.8 uV of the 11.1 and 12.7 uV of noise and distortion on the comparators, whose thresholds lay up to 26 mV (0.4 LSB) off the ladder's ideal with 4 to 4.5 mV of hysteresis at ss (7 to 9 mV at tt). 56 dB is 10.0 uV for the -1 dBFS tone, and quantisation and noise alone take 8.5 and 8.7 uV of it at ss, where the RC product is 1.27 and the NTF zeros sit near 1.8 kHz. The preamplifier's diode and cross-coupled loads were the largest share of the offset: at L = 16 um their gm and their threshold spread both halve. With the input pairs grown as well the thresholds lie within 8.5 mV with 2 mV of hysteresis, and the row is met with 0.2 dB to spare in sample 2. The plan's C1 and C2 trim, which takes out the RC spread, is the step that would give margin.
+
+The clean-clone run of ``.ci/run`` on commit 53ee7db read the same 56.42 and 56.22 dB. Its agree bench read at most 0.42 % at tt (-8 mV), 0.14 % at ss (+8 mV), 0.28 and 0.14 % at ff for -8 and 0 mV, and 0.84 % at ff and +8 mV, where the transistors read a mean code of 5.637 and the model 5.613. That miss is on ``signoff/pending`` with its runs: the model's gain at ff is 0.6 % below the transistors', and the node-1 charge balance of a scratch copy of that deck, which saved the nodes (not committed), leaves 1.3 nA between Gm1's measured current and DAC1's measured charge once the transistors' own mean node voltages are put in. A copy of the DAC pulse deck with 75 mV on node 1 moved DAC1's charge by under 0.2 nA, Gm3 is linear to 0.5 V on node 2, and the same deck without device bypass read the same codes; in the transistor loop node 2 is 20 mV lower at the sampling edges than in the model, and if its mean moved as much the Gm3 term would move by about 0.6 nA.
 
 Calibration logic
 -----------------
