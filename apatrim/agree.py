@@ -4,7 +4,6 @@ import json
 import sys
 from pathlib import Path
 
-
 from . import blocks, measure, model, waves
 from .measure import MeasurementError
 
