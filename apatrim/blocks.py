@@ -214,13 +214,13 @@ def dac_pulse(folder, vdd):
     return found
 
 
-def comparators(folder, vdd):
+def comparators(folder, vdd, clocks=80):
     bits = [f"v(t{bit})" for bit in range(7)]
     inputs = [f"in{bit + 1}" for bit in range(7)]
     record = waves.load("comparators.txt", ["i(vscomparators)", "v(clki)", *bits, *inputs], folder=folder)
     time = record["time"]
     edges = waves.rising(record, "v(clki)", vdd / 2)
-    settle, clocks = 16, 80
+    settle = 16
     if edges.size < settle + 2 * clocks:
         raise MeasurementError(f"the comparator bench shows {edges.size} rising clock edges, not {settle + 2 * clocks}")
     rising = edges[settle:settle + clocks]
@@ -257,19 +257,24 @@ def noise(folder, text):
     return float(white), float(flicker / white), printed(text, ["vn_uv"])["vn_uv"]
 
 
-def measure(folder):
+def measure(folder, noisy=True, reach=40):
     """Run every block bench in folder and return the model's parameters (trim at code 64), the trim DAC's
-    current at each code and the benches' own figures."""
+    current at each code and the benches' own figures. Without noisy the noise bench is not run and the
+    model has no input noise; reach is the comparator ramps' half span in mV, at 1 mV a clock."""
     folder = Path(folder)
     vdd = float(environment("SIGNOFF_VDD"))
     # the dac pulse bench finds the nodes' common mode in the loop, and the others hold the nodes there
     texts = run_all({"dac_pulse": DECKS["dac_pulse"]}, folder)
     dacs = dac_pulse(folder, vdd)
-    common = [f".param node1_cm={dacs['node1_cm']:.6f} node2_cm={dacs['node2_cm']:.6f}"]
-    texts.update(run_all({name: deck for name, deck in DECKS.items() if name != "dac_pulse"}, folder, common))
+    common = [
+        f".param node1_cm={dacs['node1_cm']:.6f} node2_cm={dacs['node2_cm']:.6f}",
+        f".param span={2 * reach}m clocks={2 * reach}",
+    ]
+    rest = {name: deck for name, deck in DECKS.items() if name != "dac_pulse" and (noisy or name != "noise")}
+    texts.update(run_all(rest, folder, common))
     filter_values, supply = loop_filter(folder)
-    thresholds, hysteresis, comparators_ua = comparators(folder, vdd)
-    white, corner, noise_uv = noise(folder, texts["noise"])
+    thresholds, hysteresis, comparators_ua = comparators(folder, vdd, 2 * reach)
+    white, corner, noise_uv = noise(folder, texts["noise"]) if noisy else (0.0, 0.0, 0.0)
     dac1, dac2 = dacs["dac1"], dacs["dac2"]
     from . import model
     parameters = model.Parameters(

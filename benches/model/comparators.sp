@@ -3,6 +3,7 @@ Comparator thresholds for the model
 .param period=7.8125u
 .param edge={period/2}
 .param span=80m clocks=80
+.csparam stop={edge + (16 + 2*clocks)*period + period/2}
 .param lsb={(refp - refn) / 4}
 
 vdd vdd 0 {vdd}
@@ -26,9 +27,9 @@ xclock clk 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
 
 * each comparator gets its own input about node 2's common mode in the loop, from the dac pulse
 * bench: its ideal threshold (tap k minus tap 8-k, 4-k quarters of refp - refn) plus a ramp that
-* rises across +-40 mV in 80 clocks and falls back, since mismatch samples put thresholds beyond
-* 12 mV off; the first 16 clocks let the bias settle, because some decisions in the first 15 came
-* out high at -10 mV
+* rises across the span in 1 mV steps and falls back; mismatch samples put thresholds beyond 12 mV
+* off; the first 16 clocks let the bias settle, because some decisions in the first 15 came out
+* high at -10 mV
 .param node2_cm=0.9
 vhold hold 0 {node2_cm}
 vramp ramp 0 pwl(0 {-span/2} {16*period} {-span/2} {(16+clocks)*period} {span/2} {(16+2*clocks)*period} {-span/2})
@@ -66,8 +67,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vscomparators) v(clki) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(in1p) v(in1n) v(in2p) v(in2n) v(in3p) v(in3n) v(in4p) v(in4n) v(in5p) v(in5n) v(in6p) v(in6n) v(in7p) v(in7n)
-* 176 clocks and a half
-tran 10n 1.383m 0 200n
+* half a clock past the last decision
+tran 10n $&stop 0 200n
 let in1 = v(in1p) - v(in1n)
 let in2 = v(in2p) - v(in2n)
 let in3 = v(in3p) - v(in3n)
