@@ -156,16 +156,16 @@ The calibration logic runs on the falling edge of CLK. A rising edge of RST_N pa
      - 248
      - CAL_DONE rises, the shunt opens, INN is connected and the trim holds until the next reset.
 
-The search takes 8 + 7 × 34 = 246 cycles after the synchroniser. A higher trim code pulls node 1 down, so a bit is kept unless S shows the offset below minus half a trim step. Half a step is about 9.5 counts of S, and S is always even because the weights sum to 272, so the threshold of −10 keeps a bit exactly when S ≥ −8. The search therefore ends on the code nearest zero offset instead of the code just below it. In the convert bench (run C) RST_N rises about 0.2 ns before a falling edge of CLK, which is then the first edge, and CAL_DONE rises 1.6 ns after the 248th. The bench counts 247 rising edges of CLK from the release to CAL_DONE (the cal_cycles row), 1.93 ms at 128 kHz.
+The search takes 8 + 7 × 34 = 246 cycles after the synchroniser. A higher trim code pulls node 1 down, so a bit is kept unless S shows the offset below minus half a trim step. Half a step is about 9.5 counts of S, and S is always even because the weights sum to 272, so the threshold of −10 keeps a bit exactly when S ≥ −8. The search therefore ends on the code nearest zero offset instead of the code just below it. In the convert bench (run A, tt, sample 1) RST_N rises 0.23 ns before a falling edge of CLK, which is then the first edge, and CAL_DONE rises 1.6 ns after the 248th. The bench counts 247 rising edges of CLK from the release to CAL_DONE (the cal_cycles row), 1.93 ms at 128 kHz.
 
-With TRIM_OVR high the trim code follows TRIM[6:0] at once, even while RST_N is low. After a release the synchroniser's two edges pass, and at the third falling edge CAL_DONE rises and the input is connected, with no search (15.6 µs after the release in the convert bench). When TRIM_OVR falls, the trim returns to the search's own register, which holds code 64 if no search ran, and no search runs until the next reset. TRIM_OVR should therefore be held for as long as the pins' code is wanted, and changed only while RST_N is low.
+With TRIM_OVR high the trim code follows TRIM[6:0] at once, even while RST_N is low. After a release the synchroniser's two edges pass, and at the third falling edge CAL_DONE rises and the input is connected, with no search (15.6 µs after the release in the same convert run). When TRIM_OVR falls, the trim returns to the search's own register, which holds code 64 if no search ran, and no search runs until the next reset. TRIM_OVR should therefore be held for as long as the pins' code is wanted, and changed only while RST_N is low.
 
 The trim DAC has seven binary-weighted elements steered between the two sides of node 1. Its input-referred step is 126 µV nominal and its span about ±8 mV, which bounds the offset that calibration can cancel.
 
 Results
 -------
 
-Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads, and the dac_match and stability benches also take DAC1 from its extraction. The runs are listed after the table. A row marked (pending) has no bench yet.
+Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads. The dac_match, noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, without the wire loads; the gm1_lin and trim_transfer benches have no DAC. The runs are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -180,21 +180,21 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - Status
    * - offset_after, residual input offset after calibration
      - at most 150 µV
-     - 92.0 µV (37.5 µV at tt)
+     - 57.95 µV (40.91 µV at tt)
      - ss, sample 2
      - whole circuit, DAC1 extracted
      - A
      - met
    * - offset_after_stretch (stretch)
      - at most 60 µV
-     - 92.0 µV
+     - 57.95 µV
      - ss, sample 2
      - whole circuit, DAC1 extracted
      - A
-     - missed, gates nothing
+     - met
    * - offset_before, input offset at trim code 64, nominal trim removed
      - at most 8000 µV
-     - 1208 µV
+     - 1198 µV
      - ss, sample 1
      - whole circuit, DAC1 extracted
      - A
@@ -208,58 +208,58 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - met
    * - convert_gain, gain error at +8.9 mV after calibration
      - at most 5 %
-     - 3.78 % (0.59 % at tt)
+     - 3.66 % (1.05 % at tt)
      - ff, sample 2
      - whole circuit, DAC1 extracted
      - A
      - met
    * - loop_stable, peak quantiser input at the sampling edges at +8.9 mV
      - at most 5 LSB
-     - 4.90 LSB (4.20 LSB at tt)
-     - ff, sample 1
+     - 4.95 LSB (3.57 LSB at tt)
+     - ff, sample 2
      - whole circuit, DAC1 extracted
      - A
      - met
    * - tone_sndr, -1 dBFS 1 kHz tone over 512 clocks, no device noise
      - at least 56 dB
-     - 58.0 dB
+     - 58.6 dB
      - tt
      - whole circuit, DAC1 extracted
      - A
      - met
    * - power, supply and references while converting
      - at most 250 µW
-     - 151.5 µW
+     - 151.7 µW
      - tt
      - whole circuit, DAC1 extracted
      - A
      - met
-   * - sndr, -1 dBFS in-band tone
+   * - sndr, -1 dBFS in-band tone, calibrated
      - at least 56 dB
-     - (pending)
-     - ss, 2 samples
+     - 56.2 dB
+     - ss, sample 2
      - model
-     - (pending)
-     - pending
+     - A
+     - met
    * - sndr_stretch (stretch)
      - at least 62 dB
-     - (pending)
-     - ss, 2 samples
+     - 56.2 dB
+     - ss, sample 2
      - model
-     - (pending)
-     - pending
+     - A
+     - missed, gates nothing
    * - model_agree, mean code over 256 cycles at -8, 0 and +8 mV, trim overridden
      - at most 0.5 % of 10 mV
-     - (pending)
-     - tt, ss, ff
-     - model against whole circuit
-     - (pending)
-     - pending
+     - 0.84 %
+     - ff, +8 mV
+     - model against whole circuit, DAC1 extracted
+     - A
+     - missed at ff, +8 mV; on signoff/pending
    * - noise, input-referred, 10 Hz to 4 kHz, source excluded, an estimate from .noise
      - at most 6 µV
-     - 4.04 µV (3.46 µV at tt and ff)
+     - 4.04 µV (3.46 µV at tt)
      - ss
-     - schematic
+     - schematic, DAC1 extracted on node 1
      - A
      - met
    * - gm1_linearity, deviation from small-signal Gm1 over ±15 mV
@@ -292,7 +292,7 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - met
    * - pm_cmfb2, phase margin of Gm2's common-mode loop
      - at least 45 deg
-     - 53.9 deg
+     - 56.4 deg
      - ff
      - schematic, DAC1 extracted on node 1
      - A
@@ -308,7 +308,7 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - at most 100 µs
      - 74.2 µs
      - ss
-     - schematic
+     - schematic, DAC1 extracted
      - A
      - met
    * - trim_step, mean input-referred trim step
@@ -341,41 +341,41 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - met
    * - logic_bench, failed checks of the logic's self-checking testbench
      - 0
-     - (pending)
-     - logic simulation
-     - logic
-     - (pending)
-     - pending
+     - 0 of 467 checks in 49 cases
+     - no corner
+     - register-level simulation
+     - A
+     - met
    * - logic_reset, outputs unknown after reset in Icarus
      - 0
-     - (pending)
-     - logic simulation
-     - logic
-     - (pending)
-     - pending
+     - 0 in 634 samples
+     - no corner
+     - register-level simulation
+     - A
+     - met
    * - flow_violations, routing and DRC violations of the logic's flow
      - 0
-     - (pending)
-     - the flow's own corners
+     - 0 (routing DRC 0, antenna 0)
+     - routed logic
      - placed and routed logic
-     - (pending)
-     - pending
+     - A
+     - met
    * - flow_setup, worst setup slack, 5 % derate
      - at least 0 ns
-     - (pending)
-     - the flow's slow and fast corners
+     - 1934.2 ns
+     - ss, −40 C, 1.60 V
      - placed and routed logic
-     - (pending)
-     - pending
+     - A
+     - met
    * - flow_hold, worst hold slack, 5 % derate
      - at least 0 ns
-     - (pending)
-     - the flow's slow and fast corners
+     - 0.109 ns
+     - ff, 100 C, 1.95 V
      - placed and routed logic
-     - (pending)
-     - pending
+     - A
+     - met
 
-The trim rows are the project's own, from the trim DAC's nominal step and span and a DNL bound of half a step. The whole-circuit rows at the corners run two fixed-seed mismatch samples each. The convert bench holds the input at +8.9 mV in the first sample and −8.9 mV in the second from before the calibration reset until CAL_DONE, so a shunt that failed to close would leave about 8.9 mV of residual. The tone record is 512 clocks long and holds 12 noise bins in band, and its SNDR moves by a few dB with the simulator's settings (design notes, CPU time).
+The trim rows are the project's own, from the trim DAC's nominal step and span and a DNL bound of half a step. The whole-circuit rows at the corners run two fixed-seed mismatch samples each, and so do the sndr rows, whose model takes its parameters from the block benches in each sample. The convert bench holds the input at +8.9 mV in the first sample and −8.9 mV in the second from before the calibration reset until CAL_DONE, so a shunt that failed to close would leave about 8.9 mV of residual. The tone record is 512 clocks long and holds 12 noise bins in band, and its SNDR moves by a few dB with the simulator's settings (design notes, CPU time). The flow times the placed and routed logic at the kit's Liberty corners ss at 1.60 V and ff at 1.95 V, each at −40 C and 100 C, and the logic rows have no process corner.
 
 .. list-table::
    :header-rows: 1
@@ -384,48 +384,184 @@ The trim rows are the project's own, from the trim DAC's nominal step and span a
    * - Run
      - What was run
    * - A
-     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit 4da9854. It ended in SIGNOFF OPEN, with only the rows marked (pending) and the parts that they need open. The commits since change no circuit, stimulus or measured figure: they add documents, the plotting script and its tests, and waveforms that the convert and trim_transfer benches write.
+     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit 53ee7db. It ended in SIGNOFF FAIL with one failed row, model_agree at ff and +8 mV (0.84 % against 0.5 %); every other row was met or, for sndr_stretch, missed as a stretch row, and the three planted faults were caught (Gm1's common-mode feedback inputs swapped, by pm_cmfb1 at −124.6 deg at ff; Gm1's degeneration shortened, by sndr at 9.5 dB; the search's sign reversed, by logic_bench with 103 failed checks). The model_agree row is now on the pending list with its runs; the commits after 53ee7db change only the pending list and documents.
    * - B
-     - ``signoff run signoff/dac.toml`` in the same run of ``.ci/run``. It ended in SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's full rules, LVS (206 devices, 36 ports), extraction and the planted missing cascode strap, which LVS catches.
-   * - C
-     - ``signoff sim signoff/apatrim.toml convert --corner tt -j 1 --out build/tt_convert`` on the tree of commit be50d51, two mismatch samples, DAC1 extracted. Its worst figures at tt equal run A's: offset_after 37.5 µV, cal_cycles 247, convert_gain 0.59 % and loop_stable 4.20 LSB.
-   * - D
-     - ``signoff sim signoff/apatrim.toml trim_transfer --corner tt -j 1 --out build/tt_trim`` on the tree of commit be50d51, two mismatch samples, schematic. It read a step of 133.9 and 130.6 µV, a span of 8.50 and 8.30 mV and a DNL of 0.43 and 0.12 step.
+     - ``signoff run signoff/dac.toml`` in the same run of ``.ci/run``. It ended in SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's full rules, LVS (206 devices, 36 ports), extraction (3846 fF of wiring), dac_sigma, and the planted missing cascode strap, which LVS catches.
+
+Model
+~~~~~
+
+The model is a behavioural model of the loop in Python that solves the two Gm-C nodes exactly between the clock's events, with parameters that the block benches measure at the corner and mismatch sample of the run: the loop filter deck, the DAC pulse deck, the comparator deck and the noise deck, on the schematic with DAC1 extracted and without the top level's wire loads. The sndr rows run it calibrated, for 32768 clocks of a 1003.9 Hz tone at −1 dBFS. The budget below runs the same tone with one impairment at a time (run A, model_sndr at ss). The quantisation case keeps only the loop's timing, finite gain, offsets and RC; each further case adds one impairment to it: the input noise, Gm1's terms above its slope, the DAC elements' spread about their mean, or the comparators' threshold spread and hysteresis. Added is the input-referred in-band noise and distortion that a case adds to the quantisation case's, √(rms² − rms_q²), zero when negative. A change to the loop moves the quantisation noise by a few tenths of a dB on its own, so a term well under the quantisation noise is not resolved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - SNDR, sample 1
+     - Added, sample 1
+     - SNDR, sample 2
+     - Added, sample 2
+   * - quantisation
+     - 58.3 dB
+     - 0 (7.66 µV rms)
+     - 58.8 dB
+     - 0 (7.27 µV rms)
+   * - noise
+     - 57.7 dB
+     - 2.99 µV
+     - 57.4 dB
+     - 4.44 µV
+   * - gm1
+     - 58.8 dB
+     - 0
+     - 59.0 dB
+     - 0
+   * - dac
+     - 58.4 dB
+     - 0
+     - 58.5 dB
+     - 1.98 µV
+   * - comparators
+     - 58.7 dB
+     - 0
+     - 57.5 dB
+     - 4.28 µV
+   * - all
+     - 56.4 dB
+     - 5.66 µV
+     - 56.2 dB
+     - 6.49 µV
+
+The block benches' own figures in the same runs stand beside the transistor rows that bound each impairment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Impairment
+     - Block benches at ss, samples 1 and 2 (run A, model_sndr)
+     - Transistor row (run A)
+   * - Noise
+     - 4.16 and 4.18 µV, 10 Hz to 4 kHz
+     - noise 4.04 µV at ss, noise bench, no mismatch sample
+   * - Gm1
+     - a fifth-order fit of Gm1's current over ±15 mV
+     - gm1_linearity 0.0059 % at ss, 0.024 % at ff
+   * - DAC
+     - DAC1's seven element currents spread by 0.11 and 0.17 % (sigma over mean)
+     - dac_sigma 0.190 %, unit current over 40 samples at tt
+   * - Comparators
+     - thresholds at most 6.0 and 8.5 mV from their nominal levels, hysteresis at most 2.0 mV
+     - no row in the specification
+
+The agree bench (run A) runs the whole circuit and the model for 256 cycles after 32 of settling, with the trim held at code 64 by the override pins and no device noise in either; the model takes its parameters from the block benches at the same corner, with no mismatch sample. One code in 256 cycles is 0.14 % of 10 mV. The difference is model minus transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input
+     - Transistors, mean code
+     - Model, mean code
+     - Difference, % of 10 mV
+   * - tt
+     - −8 mV
+     - 1.2422
+     - 1.2539
+     - +0.42
+   * - tt
+     - 0 mV
+     - 3.4805
+     - 3.4805
+     - 0
+   * - tt
+     - +8 mV
+     - 5.7188
+     - 5.7109
+     - −0.28
+   * - ss
+     - −8 mV
+     - 1.1875
+     - 1.1875
+     - 0
+   * - ss
+     - 0 mV
+     - 3.4844
+     - 3.4844
+     - 0
+   * - ss
+     - +8 mV
+     - 5.7813
+     - 5.7852
+     - +0.14
+   * - ff
+     - −8 mV
+     - 1.3359
+     - 1.3438
+     - +0.28
+   * - ff
+     - 0 mV
+     - 3.4844
+     - 3.4805
+     - −0.14
+   * - ff
+     - +8 mV
+     - 5.6367
+     - 5.6133
+     - −0.84
 
 Power
 -----
 
-The IP draws 151.5 µW from VDD, REFP and REFN together while converting at tt (run A, tone bench, whole circuit with DAC1 extracted). The power of each block has not been read yet.
+The IP draws 151.7 µW from VDD, REFP and REFN together while converting at tt (run A, tone bench, whole circuit with DAC1 extracted; the power row). Over the same 512 clocks of that bench's record, VDD delivers 85.9 µA (154.6 µW), REFP 0.50 µA (0.51 µW), and REFN takes 4.49 µA back (−3.48 µW); the row is the sum of the three, so the current returned into REFN counts against it. The bias generator's reference resistor ends on REFN.
+
+The table gives each block deck's current at tt inside the agree bench (run A, agree at tt and 0 mV), with one supply source for each block: the loop filter deck at its operating point, DAC1, DAC2 and the drivers averaged over the DAC pulse bench's clocks, and the seven comparators averaged over their ramps. These are the block benches' currents, not the whole circuit's, and their sum comes from a different bench than the power row. The bias generator's current includes the reference currents that it sends to the other blocks, the trim DAC's among them. The input switch draws no static current. The calibration logic is co-simulated at register level and has no transistor power in these benches, and the clock and reset buffers are not in them.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
+     - Current at tt
      - Power at tt
    * - Bias generator
-     - (pending)
-   * - Ladder
-     - (pending)
+     - 10.09 µA
+     - 18.16 µW
+   * - Ladder, from REFP at 1.025 V
+     - 0.50 µA
+     - 0.51 µW
    * - Input switch
-     - (pending)
+     - no static current
+     - 0
    * - Gm1
-     - (pending)
+     - 43.78 µA
+     - 78.80 µW
    * - Gm2
-     - (pending)
+     - 15.56 µA
+     - 28.00 µW
    * - Gm3
-     - (pending)
+     - 4.11 µA
+     - 7.40 µW
    * - DAC1
-     - (pending)
+     - 2.00 µA
+     - 3.61 µW
    * - DAC2
-     - (pending)
+     - 1.25 µA
+     - 2.24 µW
    * - Trim DAC
-     - (pending)
-   * - Comparators
-     - (pending)
+     - 0.0003 µA
+     - 0.0005 µW
+   * - Comparators, seven
+     - 7.06 µA
+     - 12.72 µW
    * - DAC drivers
-     - (pending)
+     - 0.027 µA
+     - 0.049 µW
    * - Calibration logic, clock and reset buffers
-     - (pending)
+     - not in these benches
+     - not in these benches
+   * - Sum of the blocks
+     - 83.87 µA from VDD, 0.50 µA from REFP
+     - 151.5 µW
 
 Area
 ----
@@ -437,29 +573,35 @@ Area
      - Area
      - Source
    * - DAC1 unit array
-     - 39045 µm² (139 × 289 µm)
+     - 39045 µm² (135 × 289 µm)
      - drawn, run B
-   * - Calibration logic, placed
-     - (pending)
-     - (pending)
+   * - Calibration logic, placed and routed
+     - 8657 µm² of die, with a core of 90.62 × 87.04 µm and 3885 µm² of standard cells
+     - the logic's flow, run A
 
 The other blocks are not drawn. The wire loads of the top level come from a floorplan estimate of 500 × 450 µm (design notes, wire loads), which is not a layout.
 
 Curves
 ------
 
-The PNGs are made by ``doc/plots.py`` from a run's output folder (``make plots`` reads ``build/signoff/apatrim``), except the DAC layout, which ``make layout-png`` draws from the built GDS.
+The PNGs are made by ``doc/plots.py`` from a run's output folder (``make plots`` reads ``build/signoff/apatrim``), except the DAC layout, which ``make layout-png`` draws from the built GDS. The four below were made from run A's folder.
 
 .. figure:: calibration_trace.png
 
-   Calibration at tt, sample 1, from run C (whole circuit, DAC1 extracted). Top: each code and the running triangular mean of 32 codes, both referred to the input, and the bridge input. Bottom: the trim code and CAL_DONE. The dotted lines mark the two releases of RST_N. After the first, TRIM_OVR is high with the pins at code 64, and the mean reads the offset before calibration (offset_before 1113 µV in this sample, with the trim's nominal value at code 64 removed). The second starts the calibration with the bridge at +8.9 mV, and the search goes 64, 96, 80, 72, 76, 74, 73 and ends on 72. After CAL_DONE the input returns to 0 mV, where the residual read 0.0 µV (offset_after), and then steps to +8.9 mV.
+   Calibration at tt, sample 1, from run A's convert bench (whole circuit, DAC1 extracted). Top: each code and the running triangular mean of 32 codes, both referred to the input, and the bridge input. Bottom: the trim code and CAL_DONE. The dotted lines mark the two releases of RST_N. After the first, TRIM_OVR is high with the pins at code 64, and the mean reads the offset before calibration (offset_before 1116 µV in this sample, with the trim's nominal value at code 64 removed). The second starts the calibration with the bridge at +8.9 mV, and the search goes 64, 96, 80, 72, 76, 74, 73 and ends on 72, with CAL_DONE 1.93 ms after the release. The +8.9 mV input then reaches the loop for about 70 µs before it returns to 0 mV, where the residual read 17.0 µV (offset_after), and then steps to +8.9 mV (convert_gain 1.05 % in this sample).
 
 .. figure:: trim_transfer.png
 
-   Trim DAC transfer at tt, both mismatch samples, from run D (schematic). Top: the differential input that nulls node 1's current at each code, with Gm1 in the bench, so each curve also carries Gm1's own offset in that sample. Bottom: each step in units of the mean step over the 128 codes. The steps alternate because element 0, two devices in series, reads about 1.1 mean steps in both samples, and sample 1's smallest step (0.57) is the major carry at code 64.
+   Trim DAC transfer at tt, both mismatch samples, from run A's trim_transfer bench (schematic). Top: the differential input that nulls node 1's current at each code, with Gm1 in the bench, so each curve also carries Gm1's own offset in that sample. Bottom: each step in units of the mean step over the 128 codes. The samples read a mean step of 133.9 and 130.6 µV, a span of 8.50 and 8.30 mV and a DNL of 0.43 and 0.12 step. The steps alternate because element 0, two devices in series, reads 1.10 and 1.09 mean steps in the two samples, and sample 1's smallest step (0.57) is the major carry at code 64.
+
+.. figure:: model_spectrum.png
+
+   The model's output spectrum at ss, sample 1, from run A's model_sndr bench (model, parameters from the block benches): 32768 clocks of the calibrated model with a −1 dBFS tone at 1003.9 Hz, Hann window, 3.91 Hz bins, in dBFS against 10 mV. This sample reads 56.4 dB; sample 2, the sndr row's worst, reads 56.2 dB.
+
+.. figure:: dc_transfer.png
+
+   DC transfer of the whole circuit (dots) and the model (lines) at tt, ss and ff, from run A's agree bench (whole circuit with DAC1 extracted; model). Top: the mean code over 256 cycles at −8, 0 and +8 mV with the trim held at code 64. Bottom: model minus transistors in % of 10 mV, with the limit of ±0.5 % dashed. Every point is within it except ff at +8 mV, −0.84 %.
 
 .. figure:: dac_layout.png
 
    DAC1's drawn unit array as signed off in run B, drawn by ``layout/plot.py`` from the GDS that ``make`` builds.
-
-The model's output spectrum at ss (``model_spectrum.png``, from the model_sndr bench) and the DC transfer of model and transistors at each corner (``dc_transfer.png``, from the agree bench) are (pending), because neither bench exists yet.

@@ -20,28 +20,35 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4da9854, which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The first ended in SIGNOFF OPEN with only the parts not yet built on `signoff/pending` (the model, the logic's testbench, reset test and flow); the second ended in SIGNOFF PASS. The commits after it change only documents. The whole-circuit benches (convert, tone) and the dac_match and stability benches simulate DAC1 from its extracted layout and every other block from its schematic, with the estimated wire loads in the convert and tone benches; the block benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 53ee7db, which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The first ended in SIGNOFF FAIL with one failed row, model_agree at ff and +8 mV, which is now on `signoff/pending` with its runs; the second ended in SIGNOFF PASS. The commits after 53ee7db change only the pending list and documents. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the dac_match, noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 58.0 dB | tt | whole circuit, DAC1 extracted | met |
-| power while converting | at most 250 uW | 151.5 uW | tt | whole circuit, DAC1 extracted | met |
-| offset_after | at most 150 uV | 92.0 uV (37.5 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met; the 60 uV stretch row is missed at ss |
+| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 58.6 dB | tt | whole circuit, DAC1 extracted | met |
+| power while converting | at most 250 uW | 151.7 uW | tt | whole circuit, DAC1 extracted | met |
+| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 56.2 dB | ss, sample 2 | model | met; the 62 dB stretch row is missed |
+| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | 0.84 % | ff, +8 mV | model against whole circuit, DAC1 extracted | missed at ff, +8 mV; on `signoff/pending` |
+| offset_after | at most 150 uV | 57.95 uV (40.91 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met; the 60 uV stretch row is met too |
 | cal_cycles | at most 256 | 247 | every corner | whole circuit, DAC1 extracted | met |
-| offset_before | at most 8000 uV | 1208 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
-| convert_gain | at most 5 % | 3.78 % (0.59 % at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
-| loop_stable | at most 5 LSB | 4.90 LSB (4.20 LSB at tt) | ff, sample 1 | whole circuit, DAC1 extracted | met |
-| noise, estimate from .noise | at most 6 uV | 4.04 uV (3.46 uV at tt and ff) | ss | schematic | met |
+| offset_before | at most 8000 uV | 1198 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
+| convert_gain | at most 5 % | 3.66 % (1.05 % at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
+| loop_stable | at most 5 LSB | 4.95 LSB (3.57 LSB at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
+| noise, estimate from .noise | at most 6 uV | 4.04 uV (3.46 uV at tt) | ss | schematic, DAC1 extracted | met |
 | gm1_linearity | at most 1 % | 0.024 % | ff | schematic | met |
 | dac_sigma, 40 samples | at most 0.3 % | 0.184 % (dac.toml), 0.190 % (apatrim.toml) | tt | extracted layout | met |
-| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 56.3, 53.9, 83.5 deg | ff | schematic, DAC1 extracted on node 1 | met |
-| startup | at most 100 us | 74.2 us | ss | schematic | met |
+| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 56.3, 56.4, 83.5 deg | ff | schematic, DAC1 extracted on node 1 | met |
+| startup | at most 100 us | 74.2 us | ss | schematic, DAC1 extracted | met |
 | trim_step (own row) | 113.4 to 138.6 uV | 129.9 to 135.5 uV | ff, sample 1 | schematic | met |
 | trim_span (own row) | at least 8 mV | 8.25 mV | ss, sample 2 | schematic | met |
 | trim_dnl (own row) | at most 0.5 step | 0.44 step | ss, sample 1 | schematic | met |
 | trim_monotonic (own row), smallest step | above 0 | 0.56 step | ss, sample 1 | schematic | met |
+| logic_bench, failed checks | 0 | 0 of 467 | no corner | register-level simulation | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | no corner | register-level simulation | met |
+| flow_violations, routing DRC and antenna | 0 | 0 | routed logic | placed and routed logic | met |
+| flow_setup, 5 % derate | at least 0 ns | 1934.2 ns | ss, -40 C, 1.60 V | placed and routed logic | met |
+| flow_hold, 5 % derate | at least 0 ns | 0.109 ns | ff, 100 C, 1.95 V | placed and routed logic | met |
 
-The model rows (sndr, model_agree), the logic rows (logic_bench, logic_reset) and the flow rows have no bench yet. The planted CMFB fault is caught at tt, ss and ff, and the planted layout fault (a missing cascode gate strap) by LVS. The whole run took 17 minutes and 90 CPU-minutes on eight cores. A whole-circuit clock costs 0.87 s of CPU on the convert bench at tt (see `doc/design_notes.rst`).
+The model's parameters come from block benches run at the same corner and mismatch sample (schematic, DAC1 extracted), and the logic rows come from the logic's self-checking testbench and reset test in Icarus and from its OpenROAD flow, which places the logic on 8657 um2. The three planted faults are caught: swapped common-mode feedback inputs in Gm1 by pm_cmfb1 at tt, ss and ff, a shortened Gm1 degeneration by sndr (9.5 dB), and a reversed search sign by logic_bench (103 failed checks); the planted layout fault (a missing cascode gate strap) is caught by LVS. The whole run took 41 minutes and 220 CPU-minutes on eight cores, and its last six minutes shared the machine with another run. A whole-circuit clock cost 0.87 s of CPU on the convert bench at tt on the tree of commit 4da9854 (see `doc/design_notes.rst`, CPU time).
 
 ## Set-up and use
 
