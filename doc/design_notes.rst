@@ -111,7 +111,7 @@ Drawn DAC
 
 DAC1 is drawn by ``layout/dac.py`` (gdstk) into ``build/layout/dac.gds``; ``doc/dac_layout.png`` shows it. Every leg is split into two series halves, the sink's eight segments four and four and the source's four two and two. Row A holds a leg at column p and row B at column n - 1 - p, so every leg, the reference fingers among them, has its centroid at the array's centre and linear gradients cancel. The reference fingers are interleaved with the units and tied at every series node, so they are parallel devices. The units sit three sink columns and two source columns apart, which puts each unit's source and sink drains at the same x with the switch rows facing each other across the output, clock and tie rails. The dummy units take the outer unit places, shorted dummy columns close every row at both sides, each cascode gate has its own strap, and the 880 um bias resistor is four 220 um segments. The column ends have no dummy gates: every column ends the same way.
 
-``signoff run signoff/dac.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (206 devices and 36 ports), extraction (3846 fF of wiring) and the planted fault (one unit's cascode gate strap left out, caught by LVS). The array is 39045 um2 (139 x 289 um). dac_sigma reads 0.184 % over 40 samples at tt on the extracted array in the clean-clone run of commit 4da9854. The whole-circuit benches simulate the extraction with the fingers merged (see the failures above), and the wire loads inside DAC1's array are left out of the top level's estimate.
+``signoff run signoff/dac.toml`` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (206 devices and 36 ports), extraction (3846 fF of wiring) and the planted fault (one unit's cascode gate strap left out, caught by LVS). The array is 39045 um2 (135 x 289 um). dac_sigma reads 0.184 % over 40 samples at tt on the extracted array in the clean-clone run of commit 4da9854. The whole-circuit benches simulate the extraction with the fingers merged (see the failures above), and the wire loads inside DAC1's array are left out of the top level's estimate.
 
 Wire loads
 ----------
@@ -147,7 +147,7 @@ The top level carries one estimated capacitance to VSS on every net between bloc
      - 95 x 95
    * - DAC1
      - 150, 145
-     - 200 x 200 (drawn: 139 x 289)
+     - 200 x 200 (drawn: 135 x 289)
    * - Comparators, a column of seven
      - 360, 145
      - 30 x 140
@@ -311,7 +311,7 @@ Crossing runs
      - 70.6 us
      - 135.3 uV, 8.59 mV, 0.112
 
-Every row judged there is met. dac_match reads 88 nA at every crossing, which shows only that the block runs, since these runs have no mismatch. The comparator bench gave no figures at any crossing, as at tt (listed), so ``make crossing`` exits non-zero. One whole-circuit convert run at ff_lowv without mismatch read convert_gain -4.16 %, offset_after 54.5 uV and loop_stable 3.77 LSB; no whole-circuit run was made at the other crossings.
+Every row judged there is met. dac_match reads 88 nA at every crossing, which shows only that the block runs, since these runs have no mismatch. The comparator bench gave no figures at any crossing, as at tt (listed), so ``make crossing`` exits non-zero. One whole-circuit convert run at ff_lowv without mismatch read convert_gain -4.16 %, offset_after 54.5 uV and loop_stable 3.77 LSB; no whole-circuit run was made at the other crossings. These runs were made before the comparator's preamplifier was enlarged, and have not been repeated since.
 
 CPU time
 --------

@@ -14,23 +14,23 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
    * - A PMOS-input bias amplifier with its inputs at REFP = 1.15 V and a resistor tail sits below threshold at ss, 1.62 V and 0 C, and every current in the IP collapses with it.
      - fatal
      - The bias amplifier has an NMOS input pair whose tail is mirrored from a resistor to VDD. REFP is 1.025 V.
-     - ``startup`` and ``pm_bias`` at tt, ss and ff. The slow-cold crossing run of ``ibias`` is not run yet and is listed in ``signoff/pending``.
+     - ``startup`` and ``pm_bias`` at tt, ss and ff, and the start-up and stability benches at the slow-cold crossing with low passives (``ss_rclow``, 1.62 V, 0 C) in ``make crossing`` (design notes).
    * - A search that keeps a bit on the sign of the sum alone stops on the code just below zero, leaving up to a whole 126 uV step (154 uV at an offset of -2051 uV).
      - serious
      - A bit is kept while the triangular sum stays above minus half a step (9.5 counts, ``HALF_STEP`` in the logic). The trim DAC is sized for a DNL under 0.25 LSB.
-     - ``offset_after`` at tt, ss and ff with two mismatch samples. The logic testbench cases at those offsets and the trim DNL row are not built yet and are listed.
+     - ``offset_after`` at tt, ss and ff with two mismatch samples; the logic testbench (``logic_bench``) with the offsets -2051 uV and +102.5 uV at 0.5 step of DNL at the major carry, and codes either side of the carry; the trim rows ``trim_dnl`` and ``trim_monotonic``.
    * - Steering one current between the outputs moves the differential current by I, not 2I, which halves the trim span to 4 mV.
      - serious
      - Each trim element is a source-and-sink pair, so flipping element 0 moves 3.15 nA (126 uV) and the span is 8.0 mV.
-     - ``offset_before`` and ``offset_after`` at every corner. The trim transfer bench (step, span, DNL over 128 codes) is not built yet and is listed in ``signoff/pending``.
+     - ``offset_before`` and ``offset_after`` at every corner, and the trim transfer bench's rows (step, span, DNL and smallest step over the 128 codes) at tt, ss and ff with two samples.
    * - Node 2 keeps integrating after the decision, so its waveform peaks near twice the sampled value and leaves DAC2 and Gm2 out of saturation.
      - serious
      - ``loop_stable`` reads node 2 at the sampling edges. The quantiser LSB is 62.5 mV (REFP - REFN = 0.25 V) and C2 is 10 pF.
-     - ``loop_stable`` at tt, ss and ff. The headroom run at ff passives and 1.62 V is not run yet and is listed.
+     - ``loop_stable`` at tt, ss and ff, and the block benches at the fast crossing with low passives and 1.62 V (``ff_lowv``) in ``make crossing``, where one whole-circuit convert run read loop_stable 3.77 LSB (design notes).
    * - The SQNR at the slow corner was overstated (57.8 to 59.5 dB, not 61.2 dB), and DAC1 mismatch at 0.3 % sigma fails a two-sample SNDR row about once in three.
      - serious
      - The budget takes 59.5 dB, a 4 uV noise target and DAC1 units sized for 0.15 % sigma.
-     - ``dac_sigma`` with 40 samples and ``noise``. The ``sndr`` row needs the model, which is not built yet and is listed.
+     - ``dac_sigma`` with 40 samples, ``noise``, and ``sndr`` at ss with two samples through the model, whose parameters come from block benches at the same corner and sample. The model also put the comparators' threshold spread among the largest terms at ss, and the comparator's preamplifier was enlarged for it (design notes, model).
    * - The resonator's DC gain of 0.978 and a strong-inversion Gm1 pair put the gain error at -4.8 to -7.3 % at ff and 70 C.
      - serious
      - The Gm1 pair sits in its own p-well with its body on its source, which removes the body-effect factor on the degeneration; its 2/gm (moderate inversion, about 13 % of 1/Gm1) is centred by running DAC1 at 0.96 of the input scale.
