@@ -265,7 +265,7 @@ The sndr row (at least 56 dB at ss, both samples) took these runs of ``signoff s
 
 In the third run the model put 6.8 and 9.8 uV of the 11.1 and 12.7 uV of noise and distortion on the comparators, whose thresholds lay up to 26 mV (0.4 LSB) off the ladder's ideal with 4 to 4.5 mV of hysteresis at ss (7 to 9 mV at tt). 56 dB is 10.0 uV for the -1 dBFS tone, and quantisation and noise alone take 8.5 and 8.7 uV of it at ss, where the RC product is 1.27 and the NTF zeros sit near 1.8 kHz. The preamplifier's diode and cross-coupled loads were the largest share of the offset: at L = 16 um their gm and their threshold spread both halve. With the input pairs grown as well the thresholds lie within 8.5 mV with 2 mV of hysteresis, and the row is met with 0.2 dB to spare in sample 2. The plan's C1 and C2 trim, which takes out the RC spread, is the step that would give margin.
 
-The clean-clone run of ``.ci/run`` on commit 53ee7db read the same 56.42 and 56.22 dB. Its agree bench read at most 0.42 % at tt (-8 mV), 0.14 % at ss (+8 mV), 0.28 and 0.14 % at ff for -8 and 0 mV, and 0.84 % at ff and +8 mV, where the transistors read a mean code of 5.637 and the model 5.613. That miss is on ``signoff/pending`` with its runs: the model's gain at ff is 0.6 % below the transistors', and the node-1 charge balance of a scratch copy of that deck, which saved the nodes (not committed), leaves 1.3 nA between Gm1's measured current and DAC1's measured charge once the transistors' own mean node voltages are put in. A copy of the DAC pulse deck with 75 mV on node 1 moved DAC1's charge by under 0.2 nA, Gm3 is linear to 0.5 V on node 2, and the same deck without device bypass read the same codes; in the transistor loop node 2 is 20 mV lower at the sampling edges than in the model, and if its mean moved as much the Gm3 term would move by about 0.6 nA.
+The clean-clone runs of ``.ci/run`` on commits 53ee7db and ffbc99b read the same 56.42 and 56.22 dB. Its agree bench read at most 0.42 % at tt (-8 mV), 0.14 % at ss (+8 mV), 0.28 and 0.14 % at ff for -8 and 0 mV (0.14 % at -8 mV in the run of ffbc99b, whose comparator ramps were shorter), and 0.84 % at ff and +8 mV, where the transistors read a mean code of 5.637 and the model 5.613. That miss is on ``signoff/pending`` with its runs: the model's gain at ff is 0.6 % below the transistors', and the node-1 charge balance of a scratch copy of that deck, which saved the nodes (not committed), leaves 1.3 nA between Gm1's measured current and DAC1's measured charge once the transistors' own mean node voltages are put in. A copy of the DAC pulse deck with 75 mV on node 1 moved DAC1's charge by under 0.2 nA, Gm3 is linear to 0.5 V on node 2, and the same deck without device bypass read the same codes; in the transistor loop node 2 is 20 mV lower at the sampling edges than in the model, and if its mean moved as much the Gm3 term would move by about 0.6 nA.
 
 Calibration logic
 -----------------
@@ -315,6 +315,8 @@ Every row judged there is met. dac_match reads 88 nA at every crossing, which sh
 
 CPU time
 --------
+
+The clean-clone run of ``.ci/run`` on commit ffbc99b, with an empty HOME, took 69 minutes of wall time and 246 CPU-minutes (14629 s user and 123 s system from ``/usr/bin/time``), with ``signoff run -j 4`` on eight cores; it ended in SIGNOFF OPEN (apatrim, model_agree at ff and +8 mV listed) and SIGNOFF PASS (dac). That is over the 180 CPU-minutes that CI allows, and it is listed in ``signoff/pending``. The run of 53ee7db the same day, with all eight cores, took 41 minutes and 220 CPU-minutes, the last six minutes beside another run. Its nine agree runs took 561 to 644 s each (about 190 s of block decks and 430 s for the 307 clocks of the whole circuit), its six convert runs 596 to 830 s and the tone run 847 s. On that day the host ran slower than when the figures below were taken: a 100-clock cut of the convert deck of commit 4da9854 (``build/cpu_final``, run straight in ngspice beside the CI run's four simulations) took 178.7 s of CPU, 1.77 s a clock against the 0.87 s measured on it before, and the same cut of the present agree deck took 149.4 s, 1.48 s a clock. At the earlier speed the whole run would be near 120 CPU-minutes; that is an estimate from one deck's ratio, not a measurement. Neither figure shows the whole-circuit clock under 1 s of CPU on the present tree. The agree bench leaves out the noise deck and ramps its comparators over +-20 mV, which took about 50 s off each of its runs.
 
 On the tree of commit 4da9854, with the estimated wire loads, DAC1 from its extraction with the fingers merged and trtol 2, a whole-circuit clock of the convert bench at tt costs 0.87 s of CPU: the two mismatch samples of the clean-clone run's decks, run straight in ngspice with only each other on the eight cores, took 478 and 387 s for 498 clocks each. In the clean-clone run of ``.ci/run`` on that commit, with up to eight simulations on the eight cores, the convert runs took 413 to 581 s of wall time and the tone run 590 s for 563 clocks; the whole run took 17 minutes and 90 CPU-minutes. The agreement runs still to come add nine whole-circuit runs of about 290 clocks, near 40 CPU-minutes at this cost. The steps that led here: Magic's unmerged extraction cost about 1.5 times the schematic, the merged one about 1.2 times, the wire loads added 39 % more time points, and trtol 2 took 20 % off (see the failures above).
 

@@ -20,7 +20,7 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 53ee7db, which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The first ended in SIGNOFF FAIL with one failed row, model_agree at ff and +8 mV, which is now on `signoff/pending` with its runs; the second ended in SIGNOFF PASS. The commits after 53ee7db change only the pending list and documents. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the dac_match, noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ffbc99b, which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The first ended in SIGNOFF OPEN, with one failed row, model_agree at ff and +8 mV, on `signoff/pending` with its runs; the second ended in SIGNOFF PASS. The commits after ffbc99b change only documents and a comment in `.ci/run`. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the dac_match, noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 53
 | flow_setup, 5 % derate | at least 0 ns | 1934.2 ns | ss, -40 C, 1.60 V | placed and routed logic | met |
 | flow_hold, 5 % derate | at least 0 ns | 0.109 ns | ff, 100 C, 1.95 V | placed and routed logic | met |
 
-The model's parameters come from block benches run at the same corner and mismatch sample (schematic, DAC1 extracted), and the logic rows come from the logic's self-checking testbench and reset test in Icarus and from its OpenROAD flow, which places the logic on 8657 um2. The three planted faults are caught: swapped common-mode feedback inputs in Gm1 by pm_cmfb1 at tt, ss and ff, a shortened Gm1 degeneration by sndr (9.5 dB), and a reversed search sign by logic_bench (103 failed checks); the planted layout fault (a missing cascode gate strap) is caught by LVS. The whole run took 41 minutes and 220 CPU-minutes on eight cores, and its last six minutes shared the machine with another run. A whole-circuit clock cost 0.87 s of CPU on the convert bench at tt on the tree of commit 4da9854 (see `doc/design_notes.rst`, CPU time).
+The model's parameters come from block benches run at the same corner and mismatch sample (schematic, DAC1 extracted), and the logic rows come from the logic's self-checking testbench and reset test in Icarus and from its OpenROAD flow, which places the logic on 8657 um2. The three planted faults are caught: swapped common-mode feedback inputs in Gm1 by pm_cmfb1 at tt, ss and ff, a shortened Gm1 degeneration by sndr (9.5 dB), and a reversed search sign by logic_bench (103 failed checks); the planted layout fault (a missing cascode gate strap) is caught by LVS. The whole run took 69 minutes and 246 CPU-minutes with four simulations at a time on eight cores, over the 180 CPU-minutes that CI allows (listed in `signoff/pending`). On the same day a 100-clock cut of the convert deck of commit 4da9854, whose whole clock cost 0.87 s of CPU when it was measured, took 1.77 s a clock, and one of the present agree deck 1.48 s (see `doc/design_notes.rst`, CPU time).
 
 ## Set-up and use
 
