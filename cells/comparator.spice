@@ -3,13 +3,13 @@
 * difference-difference preamplifier
 XTA TA VBN VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.5 uA tail, same unit as the vbn diode
 XTB TB VBN VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 0.5 uA tail
-XA1 ON INP TA VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2.5 times the area of a 0.5/16 device for the offset; its gate-source voltage is 56 mv lower at tt, and the outer comparators still read within 6 mv at ss
+XA1 ON INP TA VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2.5 times the area of a 0.5/16 device for the offset; its gate-source voltage is 56 mv lower at tt, and without mismatch the outer comparators read within 2.5 mv of the ladder at ss
 XA2 OP INN TA VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ lvt leaves tail headroom at ss and 0.9 v
 XB1 OP REFP TB VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to the input pair
 XB2 ON REFN TB VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to the input pair
 XLP OP OP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load, lvt keeps the pair saturated at 1.62 v; l=16 halves its gm and its threshold spread, a quarter of the offset at the input
 XLN ON ON VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode load
-XXP OP ON VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.75 as=0.22 ad=0.22 ps=2.08 pd=2.08 $ cross-coupled at 0.75 of the diode, gain without hysteresis
+XXP OP ON VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.75 as=0.22 ad=0.22 ps=2.08 pd=2.08 $ cross-coupled at 0.75 of the diode for gain; the comparator still reads up to 2 mv of hysteresis at ss
 XXN ON OP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.75 as=0.22 ad=0.22 ps=2.08 pd=2.08 $ cross-coupled
 XCP OP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF: the latch's kickback flipped 2 mV decisions with the bare node
 XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against kickback
