@@ -384,7 +384,7 @@ The trim rows are the project's own, from the trim DAC's nominal step and span a
    * - Run
      - What was run
    * - A
-     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit ffbc99b. It ended in SIGNOFF OPEN: the one failed row, model_agree at ff and +8 mV (0.84 % against 0.5 %), is on the pending list with its runs; every other row was met or, for sndr_stretch, missed as a stretch row, and the three planted faults were caught (Gm1's common-mode feedback inputs swapped, by pm_cmfb1 at −124.6 deg at ff; Gm1's degeneration shortened, by sndr at 9.5 dB; the search's sign reversed, by logic_bench with 103 failed checks). The commits after ffbc99b change only documents and a comment in ``.ci/run``.
+     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit ffbc99b. It ended in SIGNOFF OPEN: the one failed row, model_agree at ff and +8 mV (0.84 % against 0.5 %), is on the pending list with its runs; every other row was met or, for sndr_stretch, missed as a stretch row, and the three planted faults were caught (Gm1's common-mode feedback inputs swapped, by pm_cmfb1 at −124.6 deg at ff; Gm1's degeneration shortened, by sndr at 9.5 dB; the search's sign reversed, by logic_bench with 103 failed checks). The commits after ffbc99b change only documents, the pending list and comments in ``.ci/run`` and ``cells/comparator.spice``.
    * - B
      - ``signoff run signoff/dac.toml`` in the same run of ``.ci/run``. It ended in SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's full rules, LVS (206 devices, 36 ports), extraction (3846 fF of wiring), dac_sigma, and the planted missing cascode strap, which LVS catches.
 

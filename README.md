@@ -20,7 +20,7 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ffbc99b, which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The first ended in SIGNOFF OPEN, with one failed row, model_agree at ff and +8 mV, on `signoff/pending` with its runs; the second ended in SIGNOFF PASS. The commits after ffbc99b change only documents and a comment in `.ci/run`. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the dac_match, noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ffbc99b, which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The first ended in SIGNOFF OPEN, with one failed row, model_agree at ff and +8 mV, on `signoff/pending` with its runs; the second ended in SIGNOFF PASS. The commits after ffbc99b change only documents, the pending list and comments in `.ci/run` and `cells/comparator.spice`. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the dac_match, noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
