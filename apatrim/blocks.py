@@ -166,16 +166,32 @@ def window_mean(time, wave, start, stop):
 
 
 def charge(time, wave, start, stop):
-    grid = np.linspace(start, stop, 4001)
+    """The integral of the piecewise-linear wave from start to stop over its own time points. A uniform grid
+    would step over the switching spikes at the pulse edges, which are under a nanosecond wide, and catch or
+    miss them by where the solver's points fall."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
     return integral(np.interp(grid, time, wave), grid)
 
 
+# the codes of the deck's clocks 20 to 43, one a clock as the loop applies them
+CODE_CLOCKS = 20
+CODES = [0, 7, 0, 7, 1, 6, 1, 6, 2, 5, 2, 5, 3, 4, 3, 4, 0, 1, 2, 3, 4, 5, 6, 7]
+
+
 def dac_pulse(folder, vdd):
-    record = waves.load("dac_pulse.txt", ["v(clki)", "dac1", "dac2", "i(vsdac1)", "i(vsdac2)", "i(vsdrivers)", "node1", "node2"], folder=folder)
+    bits = [f"v(t{bit})" for bit in range(7)]
+    record = waves.load("dac_pulse.txt", ["v(clki)", *bits, "dac1", "dac2", "i(vsdac1)", "i(vsdac2)", "i(vsdrivers)", "node1", "node2"], folder=folder)
     time = record["time"]
     edges = waves.rising(record, "v(clki)", vdd / 2)
-    if edges.size < 21:
-        raise MeasurementError(f"the dac pulse bench shows {edges.size} rising clock edges, not 21")
+    clocks = CODE_CLOCKS + len(CODES) + 1
+    if edges.size < clocks:
+        raise MeasurementError(f"the dac pulse bench shows {edges.size} rising clock edges, not {clocks}")
+    # the code held through each pulse, read from the bits at mid-pulse
+    middle = edges[CODE_CLOCKS:CODE_CLOCKS + len(CODES)] + 3 * PERIOD / 4
+    held = sum((np.interp(middle, time, record[bit]) > vdd / 2).astype(int) for bit in bits)
+    if not np.array_equal(held, CODES):
+        raise MeasurementError(f"the dac pulse bench held the codes {held.tolist()}, not {CODES}")
     # the second clock of each state: all low, bit k alone, all high
     states = [3] + [5 + 2 * bit for bit in range(7)] + [19]
     found = {}
@@ -193,12 +209,20 @@ def dac_pulse(folder, vdd):
         low, high = rows[0], rows[-1]
         # the pulse is the width and centre that carry the charge of the all-high state over the all-low one
         width = ((high[0] - low[0]) - (high[1] - low[1]) * PERIOD) / ((high[2] - low[2]) - (high[1] - low[1]))
-        offset = np.linspace(PERIOD / 4, 5 * PERIOD / 4, 4001)
+        offset = [time - edges[index] for index in (states[0], states[-1])]
+        offset = np.unique(np.concatenate([[PERIOD / 4, 5 * PERIOD / 4], *[o[(o > PERIOD / 4) & (o < 5 * PERIOD / 4)] for o in offset]]))
         difference = (np.interp(edges[states[-1]] + offset, time, current) - high[1]) - (np.interp(edges[states[0]] + offset, time, current) - low[1])
         centre = integral(offset * difference, offset) / integral(difference, offset)
         pulse = rows[:, 1] + (rows[:, 0] - rows[:, 1] * PERIOD) / width
         idle = pulse[0]
         steps = pulse[1:8] - idle
+        # each code's charge over its clock against the all-low charge plus the bit-alone steps of its bits
+        sequence = np.array([charge(time, current, edges[index] + PERIOD / 4, edges[index + 1] + PERIOD / 4) for index in range(CODE_CLOCKS, CODE_CLOCKS + len(CODES))])
+        expected = low[0] + np.concatenate([[0.0], np.cumsum(rows[1:8, 0] - low[0])])[CODES]
+        unit = abs(np.mean(rows[1:8, 0] - low[0]))
+        departure = (sequence - expected) / unit
+        codes = np.array([sequence[np.array(CODES) == code].mean() for code in range(8)]) / PERIOD
+        spread = max(np.ptp(departure[np.array(CODES) == code]) for code in range(8))
         found[name] = {
             "idle": float(idle),
             "step": steps,
@@ -206,6 +230,9 @@ def dac_pulse(folder, vdd):
             "width": float(width),
             "centre": centre,
             "superposition": float((pulse[8] - idle - steps.sum()) / (pulse[8] - idle)),
+            "codes": codes,
+            "code_departure": float(np.max(np.abs(departure))),
+            "code_spread": float(spread),
         }
     for name in ("dac1", "dac2", "drivers"):
         found[f"{name}_ua"] = window_mean(time, record[f"i(vs{name})"], edges[2], edges[20]) * 1e6
@@ -316,6 +343,9 @@ def measure(folder, noisy=True, reach=40):
         "pulse_width_ns": dac1["width"] * 1e9,
         "pulse_delay_ns": (dac1["centre"] - dac1["width"] / 2 - PERIOD / 2) * 1e9,
         "dac1_superposition_pct": dac1["superposition"] * 100,
+        "dac1_code_pct": dac1["code_departure"] * 100,
+        "dac2_code_pct": dac2["code_departure"] * 100,
+        "dac1_history_pct": dac1["code_spread"] * 100,
         "trim_na": filter_values["trim"] * 1e9,
         "threshold_offset_mv": float(np.max(np.abs(thresholds - (3 - np.arange(7)) * 0.0625)) * 1e3),
         "hysteresis_mv": float(np.max(hysteresis) * 1e3),

@@ -56,12 +56,12 @@ vhold2n outn2 0 {vcm}
 
 .control
 set num_threads=1
-save i(vmeasp) v(clk)
+save i(vmeasp) i(vmeasn) v(clk)
 tran 5n 44.92u 0 20n
 
 * each window is the settled part of a low half, away from the switching edges;
 * the record is put on a 5 ns grid and averaged by index, so no measure prints its own line
-linearize i(vmeasp)
+linearize i(vmeasp) i(vmeasn)
 let grid = 5e-9
 let tclk = 7.8125e-6
 let current = i(vmeasp)
@@ -76,6 +76,17 @@ let others = (ic-ib)/12
 if unit0 > 0 & others > 0
   let i_unit = 86.25*unit0/others
   print i_unit
+end
+
+* with every unit low each source feeds outn and each sink draws from outp, so the sum of the two
+* output currents is seven sources less seven sinks and their difference fourteen half-sums
+let total = i(vmeasp) + i(vmeasn)
+let split = i(vmeasn) - i(vmeasp)
+let sum_b = mean(total[floor(3.05*tclk/grid),floor(3.45*tclk/grid)])
+let split_b = mean(split[floor(3.05*tclk/grid),floor(3.45*tclk/grid)])
+if split_b > 0
+  let source_pct = 200*sum_b/split_b
+  print source_pct
 end
 .endc
 
