@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+import scipy.signal
 
 from . import waves
 from .measure import MeasurementError
@@ -214,36 +215,113 @@ def dac_pulse(folder, vdd):
     return found
 
 
+SETTLE = 16
+FAST = 28
+SLEW = 30e3
+GRID = 10e-9
+
+
+def crossing(level, decision, name):
+    """The level halfway between the last low and the first high decision, with the levels sorted."""
+    order = np.argsort(level)
+    level, decision = level[order], decision[order]
+    zeros = int(np.count_nonzero(~decision))
+    if zeros in (0, level.size):
+        raise MeasurementError(f"{name} did not change over its ramp of {level[0] * 1e3:.1f} to {level[-1] * 1e3:.1f} mV")
+    if decision[0] or not decision[-1]:
+        raise MeasurementError(f"{name} decides the wrong way at the ends of its ramp")
+    return (level[zeros - 1] + level[zeros]) / 2
+
+
+def lagged(time, wave, instants, lag, start):
+    """The wave through a first-order lag, dq/dt = (wave - q)/lag from q = wave at start, at the instants;
+    exact for the wave linear between the points of a 10 ns grid."""
+    if lag <= 0:
+        return np.interp(instants, time, wave)
+    grid = np.arange(start, instants.max() + GRID, GRID)
+    values = np.interp(grid, time, wave)
+    decay = np.exp(-GRID / lag)
+    ramp = lag * (1 - decay) / GRID
+    q = scipy.signal.lfilter([1 - ramp, ramp - decay], [1, -decay], values, zi=[ramp * values[0]])[0]
+    return np.interp(instants, grid, q)
+
+
+def solve_lag(reading, target, rising, longest=5e-6):
+    """The lag at which reading(lag) meets target, by bisection; a rising ramp reads lower with more lag."""
+    low, high = 0.0, longest
+    if (reading(low) - target) * (reading(high) - target) > 0:
+        raise MeasurementError(f"no lag up to {longest * 1e6:.0f} us explains a threshold of {target * 1e3:.2f} mV on the fast ramp")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if (reading(middle) > target) == rising:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def decision_delay(time, latch, instants, vdd):
+    """Time from each rising clock edge to the latch's outputs parting by half the supply."""
+    delays = []
+    for instant in instants:
+        inside = (time >= instant) & (time <= instant + PERIOD / 2)
+        found = waves.edges(time[inside], np.abs(latch[inside]), vdd / 2)
+        delays.append(found[0] - instant if found.size else np.nan)
+    return np.array(delays)
+
+
 def comparators(folder, vdd, clocks=80):
+    """Thresholds and hysteresis from the slow ramps, the lag from the fast triangles (one value a comparator,
+    the mean of both signs), the decision delay at 1 mV overdrive of each comparator, and the supply current."""
     bits = [f"v(t{bit})" for bit in range(7)]
     inputs = [f"in{bit + 1}" for bit in range(7)]
-    record = waves.load("comparators.txt", ["i(vscomparators)", "v(clki)", *bits, *inputs], folder=folder)
+    latches = [f"latch{bit + 1}" for bit in range(7)]
+    record = waves.load("comparators.txt", ["i(vscomparators)", "v(clki)", *bits, *inputs, *latches], folder=folder)
     time = record["time"]
-    edges = waves.rising(record, "v(clki)", vdd / 2)
-    settle = 16
-    if edges.size < settle + 2 * clocks:
-        raise MeasurementError(f"the comparator bench shows {edges.size} rising clock edges, not {settle + 2 * clocks}")
-    rising = edges[settle:settle + clocks]
-    falling = edges[settle + clocks:settle + 2 * clocks]
-    thresholds = []
-    for bit, name in zip(bits, inputs):
-        estimates = []
-        for ramp in (rising, falling):
-            level = np.interp(ramp, time, record[name])
-            decision = np.interp(ramp + PERIOD / 4, time, record[bit]) > vdd / 2
-            order = np.argsort(level)
-            level, decision = level[order], decision[order]
-            zeros = int(np.count_nonzero(~decision))
-            if zeros in (0, level.size):
-                raise MeasurementError(f"comparator {bit} did not change over its ramp of {level[0] * 1e3:.1f} to {level[-1] * 1e3:.1f} mV")
-            if decision[0] or not decision[-1]:
-                raise MeasurementError(f"comparator {bit} decides the wrong way at the ends of its ramp")
-            estimates.append((level[zeros - 1] + level[zeros]) / 2)
-        thresholds.append(estimates)
-    # the rising ramp reads the threshold plus the hysteresis, the falling one minus it
-    thresholds = np.array(thresholds)
-    hysteresis = np.maximum((thresholds[:, 0] - thresholds[:, 1]) / 2, 0.0)
-    return thresholds.mean(axis=1), hysteresis, window_mean(time, record["i(vscomparators)"], edges[settle], edges[-1]) * 1e6
+    clock = waves.rising(record, "v(clki)", vdd / 2)
+    start = SETTLE + 2 * clocks
+    if clock.size < start + 1 + 2 * FAST:
+        raise MeasurementError(f"the comparator bench shows {clock.size} rising clock edges, not {start + 1 + 2 * FAST}")
+    ramps = (clock[SETTLE:SETTLE + clocks], clock[SETTLE + clocks:start])
+    # the first clock of the falling triangles starts from the rising ones' level
+    fast = (clock[start + 1:start + 1 + FAST], clock[start + 2 + FAST:start + 1 + 2 * FAST])
+    origin = clock[SETTLE // 2]
+
+    def decisions(instants, bit):
+        return np.interp(instants + PERIOD / 4, time, record[bit]) > vdd / 2
+
+    thresholds, hysteresis, lags, resolution = [], [], [], []
+    for bit, name, latch in zip(bits, inputs, latches):
+        label = f"comparator {bit[3]}"
+        lag = 0.0
+        # the slow ramps' levels carry the lag too, so the static reads and the lag are solved twice
+        for _ in range(2):
+            static = [crossing(lagged(time, record[name], ramp, lag, origin), decisions(ramp, bit), label) for ramp in ramps]
+            found = []
+            for rising, instants, target in zip((True, False), fast, static):
+                def reading(trial, instants=instants):
+                    return crossing(lagged(time, record[name], instants, trial, origin), decisions(instants, bit), f"{label} on the fast triangle")
+                found.append(solve_lag(reading, target, rising))
+            lag = float(np.mean(found))
+        # the rising ramp reads the threshold plus the hysteresis, the falling one minus it
+        thresholds.append((static[0] + static[1]) / 2)
+        hysteresis.append(max((static[0] - static[1]) / 2, 0.0))
+        lags.append(found)
+
+        # overdrive against the threshold in force, which the previous decision moved
+        instants = np.concatenate(ramps)
+        level = lagged(time, record[name], instants, lag, origin)
+        high = decisions(instants, bit)
+        previous = np.concatenate([[False], high[:-1]])
+        overdrive = np.abs(level - thresholds[-1] - np.where(previous, -1, 1) * hysteresis[-1])
+        delay = decision_delay(time, record[latch], instants, vdd)
+        near = (overdrive > 0.2e-3) & (overdrive < 10e-3) & np.isfinite(delay)
+        if np.count_nonzero(near) < 4:
+            raise MeasurementError(f"{label} has {np.count_nonzero(near)} decisions within 0.2 to 10 mV of its threshold, not 4")
+        slope, intercept = np.polyfit(np.log(overdrive[near] / 1e-3), delay[near], 1)
+        resolution.append(intercept)
+    current = window_mean(time, record["i(vscomparators)"], clock[SETTLE], clock[-1]) * 1e6
+    return np.array(thresholds), np.array(hysteresis), np.array(lags), np.array(resolution), current
 
 
 def noise(folder, text):
@@ -273,7 +351,7 @@ def measure(folder, noisy=True, reach=40):
     rest = {name: deck for name, deck in DECKS.items() if name != "dac_pulse" and (noisy or name != "noise")}
     texts.update(run_all(rest, folder, common))
     filter_values, supply = loop_filter(folder)
-    thresholds, hysteresis, comparators_ua = comparators(folder, vdd, 2 * reach)
+    thresholds, hysteresis, lags, resolution, comparators_ua = comparators(folder, vdd, 2 * reach)
     white, corner, noise_uv = noise(folder, texts["noise"]) if noisy else (0.0, 0.0, 0.0)
     dac1, dac2 = dacs["dac1"], dacs["dac2"]
     from . import model
@@ -301,6 +379,7 @@ def measure(folder, noisy=True, reach=40):
         noise_white=white,
         noise_corner=corner,
         hysteresis=hysteresis,
+        lag=float(lags.mean()),
     )
     figures = {
         "gm1_us": float(filter_values["gm1"][1] * 1e6),
@@ -319,6 +398,13 @@ def measure(folder, noisy=True, reach=40):
         "trim_na": filter_values["trim"] * 1e9,
         "threshold_offset_mv": float(np.max(np.abs(thresholds - (3 - np.arange(7)) * 0.0625)) * 1e3),
         "hysteresis_mv": float(np.max(hysteresis) * 1e3),
+        **{f"threshold{bit}_mv": float(value * 1e3) for bit, value in enumerate(thresholds)},
+        "lag_ns": float(lags.mean() * 1e9),
+        "lag_rising_ns": float(lags[:, 0].mean() * 1e9),
+        "lag_falling_ns": float(lags[:, 1].mean() * 1e9),
+        "lag_spread_ns": float((lags.max() - lags.min()) * 1e9),
+        "resolution_ns": float(resolution.max() * 1e9),
+        "ntf_zero_khz": float(np.abs(model.ntf_zeros(parameters).imag).max() / 1e3),
         "noise_white_nv": float(np.sqrt(white) * 1e9),
         "noise_corner_hz": corner,
         "noise_uv": noise_uv,

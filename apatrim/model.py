@@ -31,8 +31,12 @@ class Parameters:
         c1 dv1/dt = gm1(u) + gm3_offset + gm3 v2 - g1 v1 + trim + idac1 + inoise
         c2 dv2/dt = gm2_offset + gm2 v1 - g2 v2 + idac2
 
-    gm1 holds ascending polynomial coefficients in u (A, A/V, A/V^2 ...). Bit k is high when v2 > thresholds[k]
-    at a sampling instant, with thresholds[k] raised by hysteresis[k] while bit k was low at the instant before
+    gm1 holds ascending polynomial coefficients in u (A, A/V, A/V^2 ...). The quantiser sees node 2 through the
+    comparators' preamplifier lag,
+
+        lag dvq/dt = v2 - vq            (vq = v2 when lag is 0)
+
+    and bit k is high when vq > thresholds[k] at a sampling instant, with thresholds[k] raised by hysteresis[k] while bit k was low at the instant before
     and lowered by it while it was high; the code is the count of high bits. The code's pulse runs from pulse_on after its
     sampling instant to pulse_off after the next one; during it idac = idle + the sum of step[k] over the high
     bits, and outside it idac = off. The input noise has the one-sided density noise_white (1 + noise_corner / f).
@@ -61,6 +65,7 @@ class Parameters:
     noise_white: float
     noise_corner: float
     hysteresis: np.ndarray = field(default_factory=lambda: np.zeros(ELEMENTS))
+    lag: float = 0.0
 
     def __post_init__(self):
         self.gm1 = np.array(self.gm1, dtype=float)
@@ -79,16 +84,19 @@ class Parameters:
             raise ValueError("the pulse must start inside the clock and end after it starts and before the next one starts")
         if np.any(self.hysteresis < 0) or np.any(np.diff(np.sort(self.thresholds)) <= 2 * self.hysteresis.max()):
             raise ValueError("each hysteresis must be positive or zero, and less than half the gap between thresholds")
+        if self.lag < 0:
+            raise ValueError("the lag must not be negative")
         if self.noise_white < 0 or self.noise_corner < 0:
             raise ValueError("the noise density and corner must not be negative")
 
 
 class Run(NamedTuple):
-    """Codes and node voltages v1, v2 at the sampling instants."""
+    """Codes, node voltages v1, v2 and the quantiser's input vq at the sampling instants."""
 
     codes: np.ndarray
     node1: np.ndarray
     node2: np.ndarray
+    quantiser: np.ndarray
 
 
 def ideal(rc=1.0):
@@ -191,17 +199,21 @@ def _dac_currents(idle, step, off, order):
 
 def _clock_map(params, frequency, cosine, sine, constant):
     """One clock as x(t_n+1) = M x(t_n) + drive[previous code, code] + noise[0] w(2n) + noise[1] w(2n+1),
-    with x = [v1, v2, cos(w t), sin(w t), ... cos(m w t), sin(m w t)] and w the input noise voltage of each
-    half clock. The tone's harmonics are oscillator states, so the system is linear and autonomous between
-    events and M, drive and noise are exact products of matrix exponentials."""
+    with x = [v1, v2, vq, cos(w t), sin(w t), ... cos(m w t), sin(m w t)] (vq only with a lag) and w the input
+    noise voltage of each half clock. The tone's harmonics are oscillator states, so the system is linear and
+    autonomous between events and M, drive and noise are exact products of matrix exponentials."""
     harmonics = cosine.size if frequency > 0 else 0
-    size = 2 + 2 * harmonics
+    first = _first_harmonic(params)
+    size = first + 2 * harmonics
     a = np.zeros((size, size))
     a[:2, :2] = _loop_matrix(params)
-    for m in range(1, harmonics + 1):
-        a[0, 2 * m : 2 * m + 2] = cosine[m - 1] / params.c1, sine[m - 1] / params.c1
-        a[2 * m, 2 * m + 1] = -2 * np.pi * m * frequency
-        a[2 * m + 1, 2 * m] = 2 * np.pi * m * frequency
+    if params.lag > 0:
+        a[2, 1], a[2, 2] = 1 / params.lag, -1 / params.lag
+    for m in range(harmonics):
+        row = first + 2 * m
+        a[0, row : row + 2] = cosine[m] / params.c1, sine[m] / params.c1
+        a[row, row + 1] = -2 * np.pi * (m + 1) * frequency
+        a[row + 1, row] = 2 * np.pi * (m + 1) * frequency
     b = np.zeros((size, 2))
     b[0, 0], b[1, 1] = 1 / params.c1, 1 / params.c2
     scale = min(params.c1, params.c2) / params.period
@@ -232,6 +244,10 @@ def _clock_map(params, frequency, cosine, sine, constant):
     return after, drive, noise
 
 
+def _first_harmonic(params):
+    return 3 if params.lag > 0 else 2
+
+
 def _input_noise(params, halves, seed):
     """Input noise voltage held over each half clock.
 
@@ -252,16 +268,22 @@ def _input_noise(params, halves, seed):
 
 def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=True, start=None):
     """Codes and node voltages at the sampling instants t_n = n T for u(t) = dc + amplitude sin(2 pi frequency t),
-    from [v1, v2] = start (zeros after reset) at t = 0, with no DAC pulse before the first decision."""
+    from [v1, v2] or [v1, v2, vq] = start (zeros after reset; vq = v2 if not given) at t = 0, with no DAC pulse
+    before the first decision."""
     if clocks < 1:
         raise ValueError("run at least one clock")
     if frequency <= 0:
         amplitude = 0.0
     constant, cosine, sine = _harmonics(params.gm1, dc, amplitude)
     step, drive, noise_gain = _clock_map(params, frequency, cosine, sine, constant)
+    first = _first_harmonic(params)
     state = np.zeros(step.shape[0])
-    state[:2] = (0.0, 0.0) if start is None else start
-    state[2::2] = 1.0
+    begin = (0.0, 0.0) if start is None else tuple(start)
+    state[:2] = begin[:2]
+    if first == 3:
+        state[2] = begin[2] if len(begin) > 2 else begin[1]
+    state[first::2] = 1.0
+    quantiser = 2 if first == 3 else 1
     if noise and params.noise_white > 0:
         series = _input_noise(params, 2 * clocks, seed).reshape(clocks, 2)
         kicks = series[:, :1] * noise_gain[0] + series[:, 1:] * noise_gain[1]
@@ -276,15 +298,15 @@ def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=T
     }
     shifted[NO_CODE] = sorted(params.thresholds.tolist())
     codes = np.empty(clocks, dtype=int)
-    nodes = np.empty((clocks, 2))
+    nodes = np.empty((clocks, 3))
     previous = NO_CODE
     for n in range(clocks):
-        nodes[n] = state[:2]
-        code = bisect.bisect_left(shifted[previous], state[1])
+        nodes[n] = state[0], state[1], state[quantiser]
+        code = bisect.bisect_left(shifted[previous], state[quantiser])
         codes[n] = code
         state = step @ state + drive[previous, code] + kicks[n]
         previous = code
-    return Run(codes, nodes[:, 0], nodes[:, 1])
+    return Run(codes, nodes[:, 0], nodes[:, 1], nodes[:, 2])
 
 
 def simulate(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=True, start=None):
@@ -309,7 +331,7 @@ def calibrate(params, trim_currents, seed=None, noise=True, settle=8, skip=2, co
         trial = fixed if fixed is not None else code | 1 << bit
         segment_seed = None if seed is None else seed + index
         found = run(replace(params, trim=float(trim_currents[trial])), clocks, seed=segment_seed, noise=noise, start=start)
-        start = (found.node1[-1], found.node2[-1])
+        start = (found.node1[-1], found.node2[-1], found.quantiser[-1])
         if fixed is None and np.dot(weights, 2 * found.codes[skip:] - ELEMENTS) > -half_step:
             code = trial
     return code

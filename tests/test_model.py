@@ -41,16 +41,18 @@ def reference(params, clocks, dc, amplitude, frequency, start):
 
     def currents(time, nodes, high1, high2):
         u = dc + amplitude * np.sin(2 * np.pi * frequency * time)
-        v1, v2 = nodes
+        v1, v2, vq = nodes
         i1 = polynomial.polyval(u, params.gm1) + params.gm3_offset + params.gm3 * v2 - params.g1 * v1 + params.trim + high1
         i2 = params.gm2_offset + params.gm2 * v1 - params.g2 * v2 + high2
-        return [i1 / params.c1, i2 / params.c2]
+        return [i1 / params.c1, i2 / params.c2, (v2 - vq) / params.lag if params.lag > 0 else 0.0]
 
-    nodes, codes, sampled = np.array(start, dtype=float), [], []
+    nodes, codes, sampled = np.array([*start, start[1]], dtype=float), [], []
     earlier = (params.dac1_off, params.dac2_off)
     for n in range(clocks):
+        if params.lag == 0:
+            nodes[2] = nodes[1]
         sampled.append(nodes.copy())
-        bits = nodes[1] > params.thresholds
+        bits = nodes[2] > params.thresholds
         codes.append(int(bits.sum()))
         present = (params.dac1_idle + params.dac1_step[bits].sum(), params.dac2_idle + params.dac2_step[bits].sum())
         off = (params.dac1_off, params.dac2_off)
@@ -134,6 +136,31 @@ def test_event_solution_matches_solve_ivp():
     assert list(found.codes) == list(codes)
     assert found.node1 == pytest.approx(nodes[:, 0], abs=1e-10)
     assert found.node2 == pytest.approx(nodes[:, 1], abs=1e-10)
+
+
+def test_lagged_quantiser_matches_solve_ivp():
+    params = replace(impaired(), lag=0.9e-6)
+    arguments = dict(dc=1.5e-3, amplitude=9e-3, frequency=2.5e3, start=(0.06, 0.15))
+    found = model.run(params, 12, noise=False, **arguments)
+    codes, nodes = reference(params, 12, **arguments)
+    assert len(set(codes)) >= 3
+    assert list(found.codes) == list(codes)
+    assert found.node2 == pytest.approx(nodes[:, 1], abs=1e-10)
+    assert found.quantiser == pytest.approx(nodes[:, 2], abs=1e-10)
+    assert np.abs(found.quantiser - found.node2).max() > 5e-3
+
+
+@pytest.mark.parametrize("lag, slope", [(1e-6, 30e3), (0.4e-6, -50e3)])
+def test_quantiser_lags_a_ramp_by_the_lag(lag, slope):
+    """Node 2 ramps at slope from zero with no DAC and no coupling, so vq = slope (t - lag (1 - exp(-t / lag)))
+    and after a few lags the quantiser reads the ramp as it was lag earlier."""
+    base = model.ideal()
+    params = replace(base, lag=lag, gm2=0.0, gm3=0.0, gm2_offset=slope * base.c2, dac2_idle=0.0, dac2_step=np.zeros(model.ELEMENTS))
+    found = model.run(params, 6, noise=False)
+    time = np.arange(6) * params.period
+    assert found.node2 == pytest.approx(slope * time, rel=1e-9, abs=1e-12)
+    assert found.quantiser == pytest.approx(slope * (time - lag * (1 - np.exp(-time / lag))), rel=1e-9, abs=1e-12)
+    assert found.node2[-1] - found.quantiser[-1] == pytest.approx(slope * lag, rel=1e-6)
 
 
 def test_a_pulse_that_ends_before_the_sampling_instant_matches_solve_ivp():
