@@ -70,9 +70,10 @@ signoff: all
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges;
-# outside CI, one nominal simulation at a time, a summary line for every row and figure
+# outside CI, one nominal simulation at a time, a summary line for every row and figure; the
+# comparators' figures come from the model's block benches inside model_sndr
 CROSSING_CORNERS := ss ff_lowv ss_rclow ff_rchigh
-CROSSING_BENCHES := gm1_lin noise stability startup dac_match trim_transfer comparator
+CROSSING_BENCHES := gm1_lin noise stability startup dac_match trim_transfer model_sndr
 
 crossing: all
 	mkdir -p build/crossing

@@ -266,8 +266,8 @@ def _input_noise(params, halves, seed):
     return series
 
 
-def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=True, start=None):
-    """Codes and node voltages at the sampling instants t_n = n T for u(t) = dc + amplitude sin(2 pi frequency t),
+def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=True, start=None, phase=0.0):
+    """Codes and node voltages at the sampling instants t_n = n T for u(t) = dc + amplitude sin(2 pi frequency t + phase),
     from [v1, v2] or [v1, v2, vq] = start (zeros after reset; vq = v2 if not given) at t = 0, with no DAC pulse
     before the first decision."""
     if clocks < 1:
@@ -282,7 +282,9 @@ def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=T
     state[:2] = begin[:2]
     if first == 3:
         state[2] = begin[2] if len(begin) > 2 else begin[1]
-    state[first::2] = 1.0
+    harmonics = np.arange(1, (state.size - first) // 2 + 1)
+    state[first::2] = np.cos(harmonics * phase)
+    state[first + 1::2] = np.sin(harmonics * phase)
     quantiser = 2 if first == 3 else 1
     if noise and params.noise_white > 0:
         series = _input_noise(params, 2 * clocks, seed).reshape(clocks, 2)
@@ -309,9 +311,9 @@ def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=T
     return Run(codes, nodes[:, 0], nodes[:, 1], nodes[:, 2])
 
 
-def simulate(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=True, start=None):
+def simulate(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=True, start=None, phase=0.0):
     """Codes 0 to 7 at the sampling instants; see run."""
-    return run(params, clocks, dc, amplitude, frequency, seed, noise, start).codes
+    return run(params, clocks, dc, amplitude, frequency, seed, noise, start, phase).codes
 
 
 def mean_code(params, vin, settle=32, count=256, seed=None, noise=True):

@@ -1,25 +1,37 @@
-"""Figures of the tone bench: SNDR of a -1 dBFS tone and the supply power while converting."""
+"""The tone bench: SNDR of a -1 dBFS tone and the supply power while converting, with the model on the same record."""
 
+import json
 import sys
+from pathlib import Path
 
-from . import measure, waves
+import numpy as np
+
+from . import blocks, measure, model, waves
 from .measure import MeasurementError
 
+WHOLE = {"tone": "benches/tone.sp"}
 SAMPLE_RATE = 128e3
 BAND = 4e3
 TONE = 1e3
+AMPLITUDE = 8.9e-3
 SETTLE = 32
 RECORD = 512
+NAMES = ["v(clk)", "v(rst_n)", "v(code2)", "v(code1)", "v(code0)", "v(vdd)", "v(refp)", "v(refn)", "i(vsupply)", "i(vrefp)", "i(vrefn)"]
 
 
-def figures(record, vdd):
+def recorded_codes(record, vdd):
+    """The record's sampling instants and codes, SETTLE clocks after the reset release."""
     half = vdd / 2
     clock = waves.rising(record, "v(clk)", half)
     releases = waves.rising(record, "v(rst_n)", half)
     if releases.size != 1:
         raise MeasurementError(f"expected one reset release, found {releases.size}")
     instants = waves.window(clock, releases[0], SETTLE, RECORD)
-    codes = waves.codes_at(record, instants, ["v(code2)", "v(code1)", "v(code0)"], half)
+    return instants, waves.codes_at(record, instants, ["v(code2)", "v(code1)", "v(code0)"], half)
+
+
+def figures(record, vdd):
+    instants, codes = recorded_codes(record, vdd)
     time = record["time"]
     inside = (time >= instants[0]) & (time <= instants[-1])
     # currents are into each source's positive terminal, so delivered power is minus v times i
@@ -32,13 +44,37 @@ def figures(record, vdd):
     }
 
 
+def model_codes(parameters):
+    """The model on the bench's record: the tone starts at the reset release, half a clock before the loop's
+    first decision, and the record is the same SETTLE and RECORD clocks after it."""
+    phase = 2 * np.pi * TONE * model.PERIOD / 2
+    return model.simulate(parameters, SETTLE + RECORD, amplitude=AMPLITUDE, frequency=TONE, noise=False, phase=phase)[SETTLE:]
+
+
 def main():
-    names = ["v(clk)", "v(rst_n)", "v(code2)", "v(code1)", "v(code0)", "v(vdd)", "v(refp)", "v(refn)", "i(vsupply)", "i(vrefp)", "i(vrefn)"]
+    # the transient has no device noise and holds the trim at code 64, and so does the model
     try:
-        found = figures(waves.load("tone.txt", names), waves.supply())
-    except MeasurementError as error:
+        folder = Path(blocks.environment("SIGNOFF_DIR"))
+        vdd = float(blocks.environment("SIGNOFF_VDD"))
+        parameters, _, block_figures = blocks.measure(folder, noisy=False, reach=20)
+        blocks.run_all(WHOLE, folder)
+        record = waves.load("tone.txt", NAMES, folder=folder)
+        found = figures(record, vdd)
+        codes = recorded_codes(record, vdd)[1]
+        predicted = model_codes(parameters)
+        found["model_sndr_db"] = measure.sndr(predicted, SAMPLE_RATE, BAND, TONE)
+    except (MeasurementError, ValueError) as error:
         print(f"error: tone: {error}")
         return 1
+    found["model_mean_code"] = float(predicted.mean())
+    found["model_difference_db"] = found["model_sndr_db"] - found["sndr_db"]
+    (folder / "tone.json").write_text(json.dumps({
+        **found,
+        "transistor_codes": codes.tolist(),
+        "model_codes": predicted.tolist(),
+        "figures": block_figures,
+        "parameters": blocks.as_dictionary(parameters),
+    }, indent=1) + "\n")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
