@@ -15,13 +15,14 @@ BITS = ["v(code2)", "v(code1)", "v(code0)"]
 
 
 def transistor_codes(folder, vdd):
-    record = waves.load("agree.txt", ["v(clk)", "v(rst_n)", *BITS], folder=folder)
+    """The transistor run's codes and its latch flips from the reset release on."""
+    record = waves.load("agree.txt", ["v(clk)", "v(rst_n)", *BITS, *waves.DECIDED, *waves.HELD], folder=folder)
     half = vdd / 2
     releases = waves.rising(record, "v(rst_n)", half)
     if releases.size != 1:
         raise MeasurementError(f"expected one reset release, found {releases.size}")
     instants = waves.window(waves.rising(record, "v(clk)", half), releases[0], SETTLE, RECORD)
-    return waves.codes_at(record, instants, BITS, half)
+    return waves.codes_at(record, instants, BITS, half), waves.flips(record, vdd, [(releases[0], record["time"][-1])])
 
 
 def main():
@@ -34,7 +35,7 @@ def main():
         # thresholds without mismatch lie within a few mV of the ladder's, so the ramps reach 20 mV
         parameters, _, figures = blocks.measure(folder, noisy=False, reach=20)
         blocks.run_all(WHOLE, folder)
-        codes = transistor_codes(folder, vdd)
+        codes, flips = transistor_codes(folder, vdd)
         predicted = model.simulate(parameters, SETTLE + RECORD, dc=vin, noise=False)[SETTLE:]
     except (MeasurementError, ValueError) as error:
         print(f"error: agree: {error}")
@@ -54,6 +55,7 @@ def main():
     print(f"transistor_mean_code = {codes.mean():.6g}")
     print(f"model_mean_code = {predicted.mean():.6g}")
     print(f"err_pct = {abs(difference) * step / FULL_SCALE * 100:.6g}")
+    print(f"latch_flips = {flips}")
     return 0
 
 

@@ -64,10 +64,21 @@ def figures(record, vdd):
     }
 
 
+def latch_flips(record, vdd):
+    """Latch flips while the integrators run: from each reset release to the next reset or the end."""
+    releases = waves.rising(record, "v(rst_n)", vdd / 2)
+    asserts = waves.falling(record, "v(rst_n)", vdd / 2)
+    if releases.size != 2 or asserts.size != 1:
+        raise MeasurementError(f"expected two reset releases and one reset between them, found {releases.size} and {asserts.size}")
+    return waves.flips(record, vdd, [(releases[0], asserts[0]), (releases[1], record["time"][-1])])
+
+
 def main():
     names = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.x2p)", "v(xdut.x2n)", "v(sp)", "v(sn)"]
     try:
-        found = figures(waves.load("convert.txt", names), waves.supply())
+        record, vdd = waves.load("convert.txt", names + waves.DECIDED + waves.HELD), waves.supply()
+        found = figures(record, vdd)
+        found["latch_flips"] = latch_flips(record, vdd)
     except MeasurementError as error:
         print(f"error: convert: {error}")
         return 1

@@ -142,3 +142,34 @@ def sample(time, wave, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasurementError("an instant lies outside the record")
     return np.interp(instants, time, wave)
+
+
+def latch_flips(time, clock, decided, held, vdd, period, windows):
+    """Rising clock edges within the windows at which the code held through the DAC pulse, read at
+    mid-pulse (three quarters of a period after the edge), differs from the code decided, read a quarter
+    period after the edge once the SR latches have settled. decided and held list the comparator outputs
+    and the drivers' pulse outputs bit for bit."""
+    time, clock = _finite("time", time, 2), _finite("clock", clock, 2)
+    if clock.shape != time.shape or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the clock needs one value for each rising time")
+    if not decided or len(decided) != len(held):
+        raise MeasurementError(f"give one pulse output for each comparator output, got {len(decided)} and {len(held)}")
+    waves = [_finite("bit", wave, 2) for wave in [*decided, *held]]
+    if any(wave.shape != time.shape for wave in waves):
+        raise MeasurementError("each bit needs one value for each time")
+    rising = edges(time, clock, vdd / 2, rising=True)
+    inside = np.zeros(rising.size, dtype=bool)
+    for start, stop in windows:
+        inside |= (rising > start) & (rising + 0.75 * period <= min(stop, time[-1]))
+    rising = rising[inside]
+    if rising.size == 0:
+        raise MeasurementError("no rising clock edge lies within the windows")
+    decision, pulse = rising + 0.25 * period, rising + 0.75 * period
+    if np.any(sample(time, clock, decision) < 0.75 * vdd) or np.any(sample(time, clock, pulse) > 0.25 * vdd):
+        raise MeasurementError("the clock is not high a quarter period after its rising edges and low at three quarters")
+    levels = np.array([sample(time, wave, decision) for wave in waves[:len(decided)]] + [sample(time, wave, pulse) for wave in waves[len(decided):]])
+    # a bit between the logic levels is no decision, so its edge counts against the latches
+    undecided = np.any(np.abs(levels - vdd / 2) < vdd / 4, axis=0)
+    high = levels > vdd / 2
+    differs = np.any(high[:len(decided)] != high[len(decided):], axis=0)
+    return int(np.count_nonzero(differs | undecided))

@@ -35,7 +35,9 @@ def figures(record, vdd):
 def main():
     names = ["v(clk)", "v(rst_n)", "v(code2)", "v(code1)", "v(code0)", "v(vdd)", "v(refp)", "v(refn)", "i(vsupply)", "i(vrefp)", "i(vrefn)"]
     try:
-        found = figures(waves.load("tone.txt", names), waves.supply())
+        record, vdd = waves.load("tone.txt", names + waves.DECIDED + waves.HELD), waves.supply()
+        found = figures(record, vdd)
+        found["latch_flips"] = waves.flips(record, vdd, [(waves.rising(record, "v(rst_n)", vdd / 2)[0], record["time"][-1])])
     except MeasurementError as error:
         print(f"error: tone: {error}")
         return 1

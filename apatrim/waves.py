@@ -5,7 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, edges, sample
+from .measure import MeasurementError, edges, latch_flips, sample
+
+PERIOD = 7.8125e-6
+DECIDED = [f"v(xdut.t{bit})" for bit in range(7)]
+HELD = [f"v(xdut.p{bit})" for bit in range(7)]
 
 
 def load(name, wanted, scale="time", folder=None):
@@ -58,3 +62,8 @@ def rising(waves, name, threshold):
 
 def falling(waves, name, threshold):
     return edges(waves["time"], waves[name], threshold, rising=False)
+
+
+def flips(record, vdd, windows):
+    """Latch flips of a whole-circuit record: comparator outputs against the drivers' pulse outputs."""
+    return latch_flips(record["time"], record["v(clk)"], [record[name] for name in DECIDED], [record[name] for name in HELD], vdd, PERIOD, windows)

@@ -56,9 +56,10 @@ if parity = 0
 end
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) i(vsupply) i(vrefp) i(vrefn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0)
+* comparator and pulse bits for the latch-flip count
+save v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) i(vsupply) i(vrefp) i(vrefn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
 * stop is 3892.8 us
 tran 1u 3.893m 0 1u
-wrdata convert.txt v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0)
+wrdata convert.txt v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
 .endc
 .end

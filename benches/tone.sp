@@ -40,9 +40,10 @@ set num_threads=1
 set xtrtol=2
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn)
+* comparator and pulse bits for the latch-flip count
+save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
 * stop is release plus 546 periods, 4400.6 us
 tran 1u 4.401m 0 1u
-wrdata tone.txt v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn)
+wrdata tone.txt v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
 .endc
 .end

@@ -71,3 +71,14 @@ def write(record, path):
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
         np.savetxt(stream, data, fmt="%.9e")
+
+
+def with_latch_bits(record, code=4):
+    """The record with comparator outputs that hold one code and pulse outputs that carry it while the clock is low."""
+    low = record["v(clk)"] < VDD / 2
+    found = dict(record)
+    for bit in range(7):
+        level = VDD if code > bit else 0.0
+        found[f"v(xdut.t{bit})"] = np.full(record["time"].size, level)
+        found[f"v(xdut.p{bit})"] = np.where(low, level, 0.0)
+    return found

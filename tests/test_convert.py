@@ -67,7 +67,7 @@ def test_waves_load_rejects_missing_and_garbled_files(tmp_path, monkeypatch):
 
 
 def test_convert_main_round_trip(tmp_path, monkeypatch, capsys):
-    record = synthetic.convert_record(offset=2e-3, residual=30e-6, gain=0.98, node2_peak=0.2)
+    record = synthetic.with_latch_bits(synthetic.convert_record(offset=2e-3, residual=30e-6, gain=0.98, node2_peak=0.2))
     synthetic.write(record, tmp_path / "convert.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -75,6 +75,16 @@ def test_convert_main_round_trip(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["offset_before_uv"]) == pytest.approx(2000, abs=15)
     assert int(printed["cal_cycles"]) == 248
+    assert int(printed["latch_flips"]) == 0
+
+
+def test_convert_main_fails_without_latch_bits(tmp_path, monkeypatch, capsys):
+    record = synthetic.convert_record(offset=2e-3, residual=30e-6, gain=0.98, node2_peak=0.2)
+    synthetic.write(record, tmp_path / "convert.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert convert.main() == 1
+    assert "error:" in capsys.readouterr().out
 
 
 def test_convert_main_fails_without_supply(tmp_path, monkeypatch, capsys):
