@@ -136,7 +136,11 @@ def loop_filter(folder):
     load1 = node1["gm1"] + node1["c1"] + node1["gm3"] + node1["trim"]
     load2 = node2["gm2"] + node2["c2"]
     g1 = -fit_line(v1, load1, 0.1)[0]
-    g2 = -fit_line(v2, load2, 0.3)[0]
+    if np.max(np.abs(v2)) < 0.6 * (1 - 1e-9):
+        raise MeasurementError("the node 2 sweep does not reach 0.6 V")
+    # the lines are fitted where node 2 is sampled, and read against the whole sweep to its swing between edges
+    leak2, leak2_offset = fit_line(v2, load2, 0.3)
+    g2 = -leak2
     gm2, gm2_offset = fit_line(v1, node1["gm2"], 0.15)
     gm3, gm3_offset = fit_line(v2, node2["gm3"], 0.3)
     return {
@@ -151,7 +155,14 @@ def loop_filter(folder):
         "gm3_offset": gm3_offset,
         "c1": capacitance["c1_pf"] * 1e-12,
         "c2": capacitance["c2_pf"] * 1e-12,
+        "g2_dev_pct": line_deviation(v2, load2, leak2, leak2_offset),
+        "gm3_dev_pct": line_deviation(v2, node2["gm3"], gm3, gm3_offset),
     }, supply
+
+
+def line_deviation(x, y, slope, intercept):
+    """Largest departure of y from the line over the whole sweep, in % of the line's reach at the sweep's end."""
+    return float(np.max(np.abs(y - (slope * x + intercept))) / (abs(slope) * np.max(np.abs(x))) * 100)
 
 
 def integral(wave, time):

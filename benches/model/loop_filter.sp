@@ -82,6 +82,35 @@ xreset2p c2p high c2n vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 as=0.29 ad=0.29 ps=2
 vg3p g3p x2p 0
 vg3n g3n x2n 0
 
+* estimated wire loads as in the top level, 0.1 ff/um of metal 2
+* the node wires sit on the capacitor branches, so that c1 and c2 hold them
+cwire_x1p c1p 0 34f $ 340 um, gm1, c1, gm3, gm2, trim dac and dac1's edge
+cwire_x1n c1n 0 34f $ 340 um, gm1, c1, gm3, gm2, trim dac and dac1's edge
+cwire_x2p c2p 0 25f $ 250 um, gm2, c2, gm3, comparator column, dac2
+cwire_x2n c2n 0 25f $ 250 um, gm2, c2, gm3, comparator column, dac2
+cwire_refp refp 0 50f $ 505 um, pin to bias and ladder
+cwire_refn refn 0 50f $ 505 um, pin to bias and ladder
+cwire_tap1 tap1 0 18f $ 180 um, ladder up the comparator column
+cwire_tap2 tap2 0 18f $ 180 um, ladder up the comparator column
+cwire_tap3 tap3 0 18f $ 180 um, ladder up the comparator column
+cwire_tap4 tap4 0 83f $ 830 um, comparators, gm1, gm2, dac1 and dac2 dump
+cwire_tap5 tap5 0 18f $ 180 um, ladder up the comparator column
+cwire_tap6 tap6 0 18f $ 180 um, ladder up the comparator column
+cwire_tap7 tap7 0 18f $ 180 um, ladder up the comparator column
+cwire_igm1 igm1 0 20f $ 205 um, bias to gm1
+cwire_igm2 igm2 0 50f $ 505 um, bias to gm2
+cwire_igm3 igm3 0 50f $ 495 um, bias to gm3
+cwire_itrim itrim 0 8f $ 80 um, bias to trim dac
+cwire_gp gp 0 3f $ 30 um, input switch to gm1
+cwire_gn gn 0 3f $ 30 um, input switch to gm1
+cwire_s0 s0 0 20f $ 205 um, logic to trim dac
+cwire_s1 s1 0 20f $ 205 um, logic to trim dac
+cwire_s2 s2 0 20f $ 205 um, logic to trim dac
+cwire_s3 s3 0 20f $ 205 um, logic to trim dac
+cwire_s4 s4 0 20f $ 205 um, logic to trim dac
+cwire_s5 s5 0 20f $ 205 um, logic to trim dac
+cwire_s6 s6 0 20f $ 205 um, logic to trim dac
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -110,7 +139,8 @@ let trim = (i(vtrimp) - i(vtrimn)) / 2
 let gm2 = (i(vgm2p) - i(vgm2n)) / 2
 wrdata node1_sweep.txt gm1 c1 gm3 trim gm2
 
-dc vnode2 -300m 300m 50m
+* node 2 reaches about 0.6 v differential between the sampling edges
+dc vnode2 -600m 600m 50m
 let gm2 = (i(vgm2p) - i(vgm2n)) / 2
 let c2 = (i(vc2p) - i(vc2n)) / 2
 let gm3 = (i(vgm3p) - i(vgm3n)) / 2
