@@ -48,6 +48,63 @@ bt5 t5 0 v = {vdd} * (floor(v(code) / 32) - 2 * floor(v(code) / 64))
 bt6 t6 0 v = {vdd} * floor(v(code) / 64)
 xtrim x1n x1p t0 t1 t2 t3 t4 t5 t6 itrim vdd 0 trimdac
 
+* estimated wire loads as in the top level, 0.1 ff/um of metal 2
+cwire_refp refp 0 50f $ 505 um, pin to bias and ladder
+cwire_refn refn 0 50f $ 505 um, pin to bias and ladder
+cwire_tap1 tap1 0 18f $ 180 um, ladder up the comparator column
+cwire_tap2 tap2 0 18f $ 180 um, ladder up the comparator column
+cwire_tap3 tap3 0 18f $ 180 um, ladder up the comparator column
+cwire_tap4 tap4 0 83f $ 830 um, comparators, gm1, gm2, dac1 and dac2 dump
+cwire_tap5 tap5 0 18f $ 180 um, ladder up the comparator column
+cwire_tap6 tap6 0 18f $ 180 um, ladder up the comparator column
+cwire_tap7 tap7 0 18f $ 180 um, ladder up the comparator column
+cwire_igm1 igm1 0 20f $ 205 um, bias to gm1
+cwire_igm2 igm2 0 50f $ 505 um, bias to gm2
+cwire_igm3 igm3 0 50f $ 495 um, bias to gm3
+cwire_idac1 idac1 0 6f $ 60 um, bias to dac1's edge
+cwire_itrim itrim 0 8f $ 80 um, bias to trim dac
+cwire_inp inp 0 2f $ 20 um, pin to input switch
+cwire_inn inn 0 2f $ 20 um, pin to input switch
+cwire_gp gp 0 3f $ 30 um, input switch to gm1
+cwire_gn gn 0 3f $ 30 um, input switch to gm1
+cwire_x1p x1p 0 34f $ 340 um, gm1, c1, gm3, gm2, trim dac and dac1's edge
+cwire_x1n x1n 0 34f $ 340 um, gm1, c1, gm3, gm2, trim dac and dac1's edge
+cwire_x2p x2p 0 25f $ 250 um, gm2, c2, gm3, comparator column, dac2
+cwire_x2n x2n 0 25f $ 250 um, gm2, c2, gm3, comparator column, dac2
+cwire_p0 p0 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p1 p1 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p2 p2 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p3 p3 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p4 p4 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p5 p5 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_p6 p6 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb0 pb0 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb1 pb1 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb2 pb2 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb3 pb3 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb4 pb4 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb5 pb5 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_pb6 pb6 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n0 n0 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n1 n1 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n2 n2 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n3 n3 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n4 n4 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n5 n5 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_n6 n6 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb0 nb0 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb1 nb1 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb2 nb2 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb3 nb3 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb4 nb4 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb5 nb5 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_nb6 nb6 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_ck ck 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_ckb ckb 0 10f $ 100 um, drivers to dac1's edge and dac2
+cwire_clk clk 0 36f $ 355 um, clock buffer to comparators and drivers
+cwire_short short 0 43f $ 430 um, logic to input switch
+cwire_shortb shortb 0 43f $ 430 um, logic to input switch
+
 .control
 set num_threads=1
 
