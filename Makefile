@@ -69,10 +69,12 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# each block's shortest bench at the crossings of the supply, temperature and passive ranges;
-# outside CI, one nominal simulation at a time, a summary line for every row and figure
+# each block's shortest bench, nominal, at the crossings of the supply, temperature and passive ranges,
+# and convert with two mismatch samples; outside CI, one simulation at a time, a summary line for every row and figure
 CROSSING_CORNERS := ss ff_lowv ss_rclow ff_rchigh
 CROSSING_BENCHES := gm1_lin noise stability startup dac_match trim_transfer comparator
+# the whole circuit where node 2 swings furthest with the least headroom, with two mismatch samples
+CROSSING_CONVERT := ff_lowv
 
 crossing: all
 	mkdir -p build/crossing
@@ -83,6 +85,11 @@ crossing: all
 	      > build/crossing/$$corner-$$bench.log 2>&1 || status=1; \
 	    grep -E "^(row |$$bench )" build/crossing/$$corner-$$bench.log || { echo "$$bench $$corner: no figures"; status=1; }; \
 	  done; \
+	done; \
+	for corner in $(CROSSING_CONVERT); do \
+	  signoff sim signoff/crossing.toml convert --corner $$corner --samples 2 -j 1 --out build/crossing/$$corner/convert \
+	    > build/crossing/$$corner-convert.log 2>&1 || status=1; \
+	  grep -E "^(row |convert )" build/crossing/$$corner-convert.log || { echo "convert $$corner: no figures"; status=1; }; \
 	done; \
 	exit $$status
 
