@@ -58,8 +58,9 @@ def main():
         vdd = float(blocks.environment("SIGNOFF_VDD"))
         parameters, _, block_figures = blocks.measure(folder, noisy=False, reach=20)
         blocks.run_all(WHOLE, folder)
-        record = waves.load("tone.txt", NAMES, folder=folder)
+        record = waves.load("tone.txt", NAMES + waves.DECIDED + waves.HELD, folder=folder)
         found = figures(record, vdd)
+        found["latch_flips"] = waves.flips(record, vdd, [(waves.rising(record, "v(rst_n)", vdd / 2)[0], record["time"][-1])])
         codes = recorded_codes(record, vdd)[1]
         predicted = model_codes(parameters)
         found["model_sndr_db"] = measure.sndr(predicted, SAMPLE_RATE, BAND, TONE)
