@@ -84,9 +84,9 @@ Design failures
    * - With the estimated wire loads a whole-circuit clock rose from 108 to 150 accepted time points (a 64-clock cut of the convert deck at tt run straight in ngspice), 1.31 s of CPU a clock on the tone bench.
      - The points are added in the same 1 to 3 ns after each clock edge, not in a longer window: the local truncation error is judged in charge, and the digital nets with a wire load carry three to four times the charge for the same edge. Removing groups of loads in the cut put 1279 of the added points on the clock and reset nets, 992 on the driver outputs and 262 on the comparator outputs. A clkbuf_8 clock buffer changed nothing; ``chgtol=1e-13`` halved the points but loosens the tolerance of node 1 too, so it was not taken.
      - The whole-circuit transients run at trtol 2: the same convert run at tt with the extracted DAC took 536 s of CPU against 667 s at trtol 1 under the same load, read the same figures within the decision noise (offset_after 450 against 457 uV, gain 1.33 against 1.56 %, loop_stable 3.41 against 3.38 LSB), and the latch-flip deck of the trtol 7 row, run with the wire loads on the schematic DAC, counted no flips at trtol 2 or 3.
-   * - The comparator bench ``benches/comparator.sp`` reads no figures at any corner, tt included.
-     - Its threshold search takes the SR latches' power-up state for a decision, and its 1 mV resolution test never sees the middle comparator toggle.
-     - Not mended; listed in ``signoff/pending``. The bench is not part of the sign-off configuration.
+   * - The comparator bench ``benches/comparator.sp`` read no figures at any corner, tt included.
+     - Its threshold search took the SR latches' power-up state for a decision, and its 1 mV resolution test never saw the middle comparator toggle.
+     - The bench is deleted. The model's comparator deck gives the thresholds and hysteresis from slow ramps both ways, the lag from triangles at the loop's slew, and a resolution time at 1 mV overdrive from a fit of decision delay against the logarithm of the overdrive, at every corner inside the model benches.
    * - The start-up bench read 238 to 277 us against 100 us (277 us at ss).
      - Every bias current settled within 11.2 us; the two integrator common modes settled last, at 257 and 260 us at tt, behind DAC1's source gate node, which settled at 264 us. That node holds the gates of every DAC1 source stack, about 30 pF, and only one unit sink (88 nA) pulled it down from the supply. DAC2's smaller gate node settled at 39 us. The times are from ``signoff sim`` of a scratch copy of the start-up deck that also reads the gate nodes, which is not committed.
      - The source reference is ten source legs fed by ten sink legs, as the sink reference is, so ten unit currents charge the node for about twice the gate load. The unit source became four 3.2/20 segments, the same W/L over the stack in 256 um2 instead of 400, because the kit's statistical models stop at L = 20 um and a drawn unit splits into two mirrored halves of two segments. ``startup`` now reads 64.2 us at tt, 71.3 us at ss and 58.1 us at ff (``signoff sim signoff/apatrim.toml startup`` at each corner), and a reference of four legs, with the earlier source of five 4/20 segments, read 108 us at tt and 119 us at ss. ``dac_sigma`` moved from 0.116 % to 0.180 % (40 samples at tt), against 0.3 %; the source reference adds 0.79 uA.
@@ -95,7 +95,7 @@ Design failures
      - The loop-filter deck holds only Gm1, Gm2, Gm3, the trim DAC, the capacitors and the reset switches, over +-0.12 V on node 1 and +-0.3 V on node 2; the DACs' currents come from their own transient. It takes about 7 s.
    * - The model's comparator deck read decisions that came out wrong on some edges at up to 10 mV beyond the threshold, and with mismatch some comparators never changed over a +-12 mV ramp.
      - At ngspice's default trtol of 7 the StrongARM latches settle in their other state on some edges, as in the whole circuit before trtol was lowered; the deck has no bridge to set it to 1. Mismatch puts thresholds up to 26 mV off the ladder's ideal.
-     - ``.options trtol=1`` in the deck, 16 clocks for the bias to settle, and ramps over +-40 mV in 1 mV steps, up and down. ``benches/comparator.sp`` got trtol 1 as well; it now reads its thresholds, but its resolution-delay search still finds no crossing (listed).
+     - ``.options trtol=1`` in the deck, 16 clocks for the bias to settle, and ramps over +-40 mV in 1 mV steps, up and down. The comparator bench of that time got trtol 1 as well; it has since been folded into this deck.
    * - The model's SNDR at ss read 40.8 dB in sample 2 (``signoff sim ... model_sndr --corner ss``, trim at code 64).
      - Sample 2's Gm1 offset is -3.5 mV at the input, so the -1 dBFS tone with it reaches the DAC span and the loop overloads.
      - The model runs the calibration's search first (``model.calibrate``), as the circuit does after every reset: 56.1 and 53.5 dB in the same samples.
@@ -231,6 +231,21 @@ The top level carries one estimated capacitance to VSS on every net between bloc
      - 6, 40, 8, 40 fF
 
 The start-up, noise and stability benches build their own top level and carry no wire loads (listed). With the loads, ``signoff sim`` of the convert bench at tt (schematic DAC, trtol 1) read offset_after 3.4 and 40.9 uV, convert_gain 1.56 and 2.48 %, loop_stable 3.59 and 3.83 LSB, and the tone bench 59.1 dB and 154.5 uW, against 10.2 and 40.9 uV, 1.56 and 2.44 %, 3.53 and 3.79 LSB without them.
+   * - The model's DAC element steps read +0.56 % for elements 1 and 2 and -0.22 % for the others at ff, and -0.26 % for elements 1 and 2 at ss, in both DACs and without mismatch; the DAC term led the model's SNDR budget at tt and ff, and the model read 54.2 and 55.4 dB at ff.
+     - The DAC pulse bench's charge of each clock was resampled on a uniform grid of about 2 ns, which caught or missed the sub-nanosecond switching spikes at the pulse edges by where the solver's points fell; it also put every code's charge about 0.3 % high at ff. A 2 ns maximum step on the same deck read the seven elements equal within 0.001 %.
+     - The charge is integrated over the waveform's own points (``charge`` in ``apatrim/blocks.py``). The deck then applies 24 codes a clock at a time as the loop does: their charges match the bit-alone sums within 0.16 % of a step and do not depend on the code before within 0.0013 %. The model at ff with two samples read 62.30 and 61.72 dB before its comparator lag went in (``signoff sim ... model_sndr --corner ff``).
+   * - model_agree still read 0.84 % at ff and +8 mV after the node common modes and the comparator change.
+     - The comparators' preamplifiers lag node 2 by 0.88 to 1.08 us, measured on triangles at 30 mV/us at ff, and node 2 slews during the DAC2 pulse, so the transistor quantiser decides on node 2 as it was about 1 us before; the model decided at the instant.
+     - The model carries the mean lag as a first-order state ahead of its quantiser: 0.5625 % at ff and +8 mV with the lag alone, and 0.42 % with the lag and the DAC charge fix (``signoff sim ... agree --corner ff --at vin_mv=8``).
+   * - Gm3 raised 10 % (output mirrors 1:72.5) to put the NTF zeros at 2.31 kHz read loop_stable 5.25 LSB at ff in convert's first sample (``signoff sim ... convert --corner ff``), against its 5 LSB.
+     - Raising Gm3 raises the resonator's frequency, and the fast corner's loop already ran at 4.95 LSB; the plan's estimate of the peak (4.01 LSB) did not hold on the transistors.
+     - Gm3 is back at 1:80 and the zeros stay where they are (listed); they wait for a trim of C1 and C2.
+   * - The Gm2 cascode sat in triode with node 2 at 1.2 V at 1.62 V (about 0.03 V across it at ss).
+     - The PMOS cascode gates came from a 1.4/20 um LVT diode near 1.25 V below VDD.
+     - A 1.4/5 um diode in Gm2 and 1.4/10 um in Gm1 (0.85 and 1.0 V of source-gate voltage at tt). Every load and cascode now sits at or just above its saturation voltage at ss, ff_lowv and tt. Node 2's leak at ss rose from 1.7 to 11.2 nS and the common-mode DC gains fell (cmfb2 from 75.8 to 41.3 dB at ss); the phase margins rose, and the model's SNDR at ss read 56.96 and 57.07 dB after it.
+   * - The kit's pw2dn junction inside Gm1 drew about 16 uA of unbalanced current at the pair's sources (gm1_lin read 40.26 uS against 24.97 uS at tt).
+     - Alone, reverse-biased, the diode reads picoamperes with its area in um2 and perimeter in um. Its rs of 900e-12 over an area in um2 leaves a near-zero series resistance, and ngspice's operating point gets that internal node wrong; behind a 0 V source, or with rs = 0, it solves correctly.
+     - Not mended: the junction stays out of the schematic (listed), since a copy of the kit's model or a source inside the cell would both stand against the project's rules.
 
 Model
 -----

@@ -87,3 +87,35 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - serious
      - ``layout/dac.py`` draws a common-centroid array with split series halves, interleaved reference fingers, dummies and taps.
      - ``signoff/dac.toml``: DRC, LVS, extraction, ``dac_sigma`` on the extracted array with 40 samples, and the ``dac_strap`` fault caught by LVS.
+   * - The model's quantiser decided on node 2 at the sampling instant, but each comparator's preamplifier lags node 2 by about 1 us, and node 2 slews during the DAC2 pulse, so model_agree missed at ff and +8 mV (0.84 %).
+     - serious
+     - The model's comparator deck drives triangles at 30 mV/us through each threshold, both ways, and fits each comparator's lag (0.88 to 1.08 us); the model carries the mean lag as a first-order state ahead of its quantiser. The same deck gives the thresholds, the hysteresis and a resolution time at 1 mV overdrive, and ``benches/comparator.sp`` is gone.
+     - ``model_agree`` at tt, ss and ff for -8, 0 and +8 mV; the model benches print ``lag_ns``, ``threshold0_mv`` to ``threshold6_mv``, ``hysteresis_mv`` and ``resolution_ns`` at every corner.
+   * - The PMOS cascode gates of Gm1 and Gm2 sat about 1.25 V below VDD, so at 1.62 V the Gm2 cascode was in triode with node 2 at 1.2 V.
+     - serious
+     - The cascode bias diodes are 1.4/5 um in Gm2 and 1.4/10 um in Gm1; every load and cascode is at or above its saturation voltage with node 2 at +-0.6 V and node 1 at +-0.24 V at ss, ff_lowv and tt. The loop-filter deck sweeps node 2 over +-0.6 V and prints the node-2 fits' largest deviations.
+     - ``loop_stable`` and ``convert_gain`` at tt, ss and ff; the convert run at ff_lowv with two samples in ``make crossing`` (design notes).
+   * - The NTF zeros sit at 2.20 kHz at tt, because C1 and C2 carry 32.7 and 10.6 pF against 31.3 and 10 pF, and move with the RC product (1.71 kHz at ss, 2.85 kHz at ff).
+     - serious
+     - Not mended. Gm3 raised 10 % by its output mirrors (1:72.5) read loop_stable 5.25 LSB at ff against its 5 LSB, so the zeros wait for a trim of C1 and C2. Listed in ``signoff/pending``.
+     - ``ntf_zero_khz`` printed by the model benches at every corner.
+   * - The whole-circuit benches saved no comparator bits, so a latch that settled the wrong way would have fed a wrong code back unseen.
+     - moderate
+     - The convert, tone and agree benches save the comparator bits and the drivers' outputs and count the edges at which the code carried at mid-pulse differs from the code decided.
+     - ``latch_flips_convert`` (tt, ss, ff, two samples), ``latch_flips_tone`` (tt) and ``latch_flips_agree`` (every corner and input), each at most 0.
+   * - The DAC source-reference copies put an LVT cascode over an eight-device stack whose drain sits near 0.3 V at 1.62 V, and the source units were thought to run 1 to 3 % below the sinks.
+     - moderate
+     - Not mended. ``dac_match`` now prints ``source_pct``: +1.02 % at ss and -0.02 % at tt, the sources above the sinks. DAC1 without the copy's cascode read +1.11 % in a scratch run, so the cascode is not the cause, which is not found. Listed in ``signoff/pending``.
+     - ``source_pct`` of the dac_match bench at every corner.
+   * - The model's SNDR read 54.2 and 55.4 dB at ff, and the DAC term dominated its budget at tt and ff, from a pattern in the DAC pulse deck's element steps (elements 1 and 2 +0.56 % at ff) present without mismatch. The model read 5 dB below the transistor tone at ff.
+     - serious
+     - The pattern came from the measurement: each clock's charge was resampled on a 2 ns grid, which caught or missed the switching spikes by where the solver's points fell. The charge is now integrated over the solver's own points. The deck also applies codes a clock at a time as the loop does, and their charges match the bit-alone sums within 0.16 % of a step and do not depend on the code before within 0.0013 %. The tone bench runs the model on its own record and prints the difference.
+     - ``sndr_tt`` and ``sndr_ff`` (model, two samples, at least 56 dB) beside the locked ``sndr`` at ss; ``tone.model_difference_db`` at tt in CI, and at ss and ff in the design notes.
+   * - Resizing C1 and C2 to put the NTF zeros at 2.31 kHz makes every loop rate about 5 % faster and takes loop_stable at ff over 5 LSB.
+     - serious
+     - C1 and C2 were not resized. Moving the zeros with Gm3 alone was tried, and it too took loop_stable at ff over its limit (5.25 LSB), against the plan's estimate of 4.01 LSB.
+     - ``loop_stable`` at ff with two samples; ``ntf_zero_khz`` at every corner.
+   * - CI could not stay under its CPU bound with the planned additions (185 CPU-minutes before them).
+     - serious
+     - A per-bench table of runs, clocks and seconds in the design notes, from the clean-clone run. The whole-circuit clock was profiled (design notes, CPU time).
+     - The clean-clone CPU figure and the per-bench table in the design notes; listed in ``signoff/pending`` while over the bound.
