@@ -146,9 +146,9 @@ def sample(time, wave, instants):
 
 def latch_flips(time, clock, decided, held, vdd, period, windows):
     """Rising clock edges within the windows at which the code held through the DAC pulse, read at
-    mid-pulse (three quarters of a period after the edge), differs from the code decided, read a quarter
-    period after the edge once the SR latches have settled. decided and held list the comparator outputs
-    and the drivers' pulse outputs bit for bit."""
+    mid-pulse (three quarters of a period after the edge), differs from the code decided, read just before
+    the falling edge that starts the pulse (0.45 of a period after the rising edge). decided and held list
+    the comparator outputs and the drivers' pulse outputs bit for bit."""
     time, clock = _finite("time", time, 2), _finite("clock", clock, 2)
     if clock.shape != time.shape or np.any(np.diff(time) <= 0):
         raise MeasurementError("the clock needs one value for each rising time")
@@ -164,9 +164,11 @@ def latch_flips(time, clock, decided, held, vdd, period, windows):
     rising = rising[inside]
     if rising.size == 0:
         raise MeasurementError("no rising clock edge lies within the windows")
-    decision, pulse = rising + 0.25 * period, rising + 0.75 * period
+    # read the decision as late as the clock allows: a latch that resolves late but before the pulse
+    # feeds the right code back, and one that turns on the falling edge does not
+    decision, pulse = rising + 0.45 * period, rising + 0.75 * period
     if np.any(sample(time, clock, decision) < 0.75 * vdd) or np.any(sample(time, clock, pulse) > 0.25 * vdd):
-        raise MeasurementError("the clock is not high a quarter period after its rising edges and low at three quarters")
+        raise MeasurementError("the clock is not high 0.45 of a period after its rising edges and low at three quarters")
     levels = np.array([sample(time, wave, decision) for wave in waves[:len(decided)]] + [sample(time, wave, pulse) for wave in waves[len(decided):]])
     # a bit between the logic levels is no decision, so its edge counts against the latches
     undecided = np.any(np.abs(levels - vdd / 2) < vdd / 4, axis=0)

@@ -124,3 +124,13 @@ def test_line_deviation_of_a_bent_sweep():
     slope, intercept = blocks.fit_line(x, y, 0.3)
     assert slope == pytest.approx(2e-8)
     assert blocks.line_deviation(x, y, slope, intercept) == pytest.approx(1e-9 / (2e-8 * 0.6) * 100)
+
+
+def test_a_late_decision_before_the_pulse_is_not_a_flip():
+    # edge 5 keeps code 4's bit 3 until 0.4 of the period, as a latch that resolves late, then settles on code 3
+    found = record([4] * 5 + [3] * 7)
+    time = found["time"]
+    phase = (np.arange(time.size) % STEPS) / STEPS
+    late = (np.arange(time.size) // STEPS == 5) & (phase < 0.4)
+    found["v(xdut.t3)"] = np.where(late, VDD, found["v(xdut.t3)"])
+    assert count(found) == 0
