@@ -250,9 +250,9 @@ The start-up, noise and stability benches build their own top level and carry no
 Model
 -----
 
-The model (``apatrim/model.py``) is the loop in differential quantities: node 1 and node 2 with their measured capacitances and DC conductances, Gm1 as a fifth-order polynomial of its measured curve over +-15.5 mV, Gm2 and Gm3 as lines with offsets, the trim DAC's current at its code, the pulse charge of each DAC1 and DAC2 element in each state with one pulse width and centre, each comparator's threshold and hysteresis, and the front end's input noise as a white floor and a flicker corner fitted to the noise bench's density. Between the sampling instant, the end of the last pulse and the start of the next one the linear part is advanced by matrix exponentials, with the tone's harmonics through Gm1's polynomial as oscillator states, so only the noise is held over each half clock. The model_sndr bench runs the calibration search on the model before the tone, as the logic does on the circuit; the agree bench holds the trim at code 64 as the override pins do.
+The model (``apatrim/model.py``) is the loop in differential quantities: node 1 and node 2 with their measured capacitances and DC conductances, Gm1 as a fifth-order polynomial of its measured curve over +-15.5 mV, Gm2 and Gm3 as lines with offsets, the trim DAC's current at its code, the pulse charge of each DAC1 and DAC2 element in each state with one pulse width and centre, each comparator's threshold and hysteresis, the comparators' mean lag as a first-order state between node 2 and the quantiser, and the front end's input noise as a white floor and a flicker corner fitted to the noise bench's density. Between the sampling instant, the end of the last pulse and the start of the next one the linear part is advanced by matrix exponentials, with the tone's harmonics through Gm1's polynomial as oscillator states, so only the noise is held over each half clock. The model_sndr bench runs the calibration search on the model before the tone, as the logic does on the circuit; the agree bench holds the trim at code 64 as the override pins do.
 
-The parameters come from four decks that each model bench runs in its own folder, with the corner's models and the sample's mismatch, through ``apatrim/blocks.py``: ``benches/model/dac_pulse.sp`` (DAC1, DAC2 and the drivers over 21 clocks, every element alone, with Gm1, Gm2, Gm3, C1, C2 and the trim DAC on the nodes and each node held at zero difference by a floating source), ``benches/model/loop_filter.sp`` (``.dc`` sweeps of Gm1's input, of each node and of the trim code, and the nodes' admittance at 10 kHz), ``benches/model/comparators.sp`` (the seven comparators on slow ramps up and down across their thresholds) and ``benches/noise.sp``. The last three hold the nodes at the common mode that the first finds. The DAC1 array is its extraction. The nodes' wire loads (34 and 25 fF) and the DACs' and comparators' share of the node capacitance are not in the model, about 0.3 % and an estimated 1 to 3 % of C1 and C2.
+The parameters come from four decks that each model bench runs in its own folder, with the corner's models and the sample's mismatch, through ``apatrim/blocks.py``: ``benches/model/dac_pulse.sp`` (DAC1, DAC2 and the drivers over 21 clocks, every element alone, with Gm1, Gm2, Gm3, C1, C2 and the trim DAC on the nodes and each node held at zero difference by a floating source), ``benches/model/loop_filter.sp`` (``.dc`` sweeps of Gm1's input, of each node and of the trim code, and the nodes' admittance at 10 kHz), ``benches/model/comparators.sp`` (the seven comparators on slow ramps up and down across their thresholds, then on triangles at 30 mV/us whose peaks and troughs step through each threshold at the rising edges, for the lag and the decision delay) and ``benches/noise.sp``. The last three hold the nodes at the common mode that the first finds. The DAC1 array is its extraction, and every deck carries the top level's estimated wire loads on the nets it builds. The DAC pulse deck also applies 24 codes a clock at a time, as the loop does, and checks their charge against the bit-alone steps (``dac1_code_pct``, ``dac2_code_pct``, ``dac1_history_pct``).
 
 The sndr row (at least 56 dB at ss, both samples) took these runs of ``signoff sim signoff/apatrim.toml model_sndr --corner ss``, each with two mismatch samples; the model's parameters come from the schematic with DAC1 extracted.
 
@@ -328,8 +328,12 @@ Crossing runs
 
 Every row judged there is met. dac_match reads 88 nA at every crossing, which shows only that the block runs, since these runs have no mismatch. The comparator bench gave no figures at any crossing, as at tt (listed), so ``make crossing`` exits non-zero. One whole-circuit convert run at ff_lowv without mismatch read convert_gain -4.16 %, offset_after 54.5 uV and loop_stable 3.77 LSB; no whole-circuit run was made at the other crossings. These runs were made before the comparator's preamplifier was enlarged, and have not been repeated since.
 
+``make crossing`` now also runs convert at ff_lowv with two mismatch samples, where node 2 swings furthest with the least headroom. With the cascode bias diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1), ``signoff sim signoff/crossing.toml convert --corner ff_lowv --samples 2`` read loop_stable 4.48 and 4.74 LSB, convert_gain 4.01 and 4.20 %, offset_after 6.8 and 34.1 uV, offset_before 284.6 and 1000.5 uV, cal_cycles 247 and no latch flips (whole circuit, DAC1 extracted). The other crossing benches have not been run since the cascode, wire-load and comparator-deck changes, and the comparator bench that they listed is gone: the model_sndr bench, whose block decks print the comparators' figures, takes its place in ``make crossing``.
+
 CPU time
 --------
+
+A 100-clock cut of the convert deck at tt (the first 100 clocks of commit 3484719's deck, run straight in ngspice with ``rusage all``, five other simulations on the eight cores) took 92 s of CPU: 11361 accepted and 3541 rejected time points and 76533 Newton iterations over 5240 equations, with 61 % of the time in loading the devices, 22 % in KLU's factorisation and 6 % in the solves. The circuit holds 921 MOSFETs: 205 in the extracted DAC1, 203 in the seven comparators, 137 in the trim DAC, 104 in DAC2 and 90 in the drivers. About 80 % of the accepted points fall in the 244 ns after each clock edge, 39 after the rising edge and 42 after the falling one, with about 12 over the rest of the clock. The same cut at trtol 3 took 14 % fewer iterations (9452 accepted points), and with ``method=gear`` 28 % more; at trtol 3 the codes took another path from the fourth clock after reset with the same mean code, as a delta-sigma loop does for any small change, so its figures can be compared only at the rows' own level. trtol was left at 2: the saving is about a tenth of the whole-circuit runs and was not reached with figures to compare before the clean-clone run.
 
 The clean-clone run of ``.ci/run`` on commit ffbc99b, with an empty HOME, took 69 minutes of wall time and 246 CPU-minutes (14629 s user and 123 s system from ``/usr/bin/time``), with ``signoff run -j 4`` on eight cores; it ended in SIGNOFF OPEN (apatrim, model_agree at ff and +8 mV listed) and SIGNOFF PASS (dac). That is over the 180 CPU-minutes that CI allows, and it is listed in ``signoff/pending``. The run of 53ee7db the same day, with all eight cores, took 41 minutes and 220 CPU-minutes, the last six minutes beside another run. Its nine agree runs took 561 to 644 s each (about 190 s of block decks and 430 s for the 307 clocks of the whole circuit), its six convert runs 596 to 830 s and the tone run 847 s. On that day the host ran slower than when the figures below were taken: a 100-clock cut of the convert deck of commit 4da9854 (``build/cpu_final``, run straight in ngspice beside the CI run's four simulations) took 178.7 s of CPU, 1.77 s a clock against the 0.87 s measured on it before, and the same cut of the present agree deck took 149.4 s, 1.48 s a clock. At the earlier speed the whole run would be near 120 CPU-minutes; that is an estimate from one deck's ratio, not a measurement. Neither figure shows the whole-circuit clock under 1 s of CPU on the present tree. The agree bench leaves out the noise deck and ramps its comparators over +-20 mV, which took about 50 s off each of its runs.
 
