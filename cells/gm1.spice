@@ -31,7 +31,7 @@ XLP CP LOADG LP VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=100 nf=4 as=29 ad=29 ps=20
 XLN CN LOADG LN VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=100 nf=4 as=29 ad=29 ps=201 pd=201 $ 15 uA, low vdsat
 XCP OUTP VCASP CP VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=100 nf=4 as=29 ad=29 ps=201 pd=201 $ cascode, l for gm*ro
 XCN OUTN VCASP CN VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=100 nf=4 as=29 ad=29 ps=201 pd=201 $ cascode
-XPK VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=10 W=1.4 as=0.41 ad=0.41 ps=3.38 pd=3.38 $ 1.0 v source-gate at tt, more than gm2's since node 1 swings less and the loads drop 0.15 v
+XPK VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.4 as=0.41 ad=0.41 ps=3.38 pd=3.38 $ weak diode, leaves the loads 0.2 v
 
 * common-mode feedback, reference-side drains into the load replica
 XRD VDD LD VSS sky130_fd_pr__res_high_po w=1 l=97.5 $ 3.75 x rl, so the replica carries 4 uA at balance

@@ -31,7 +31,7 @@ XLP CP LOADG LP VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=25 as=7.25 ad=7.25 ps=51 p
 XLN CN LOADG LN VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=25 as=7.25 ad=7.25 ps=51 pd=51 $ 4 uA
 XCP OUTP VCASP CP VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=25 as=7.25 ad=7.25 ps=51 pd=51 $ cascode
 XCN OUTN VCASP CN VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=25 as=7.25 ad=7.25 ps=51 pd=51 $ cascode
-XPK VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=5 W=1.4 as=0.41 ad=0.41 ps=3.38 pd=3.38 $ 0.85 v source-gate at tt: at 1.62 v and node 2 at 1.2 v a side, loads and cascodes keep their vdsat
+XPK VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.4 as=0.41 ad=0.41 ps=3.38 pd=3.38 $ weak diode, leaves the loads 0.2 v
 
 * common-mode feedback, reference-side drains into the load replica
 XRD VDD LD VSS sky130_fd_pr__res_high_po w=1 l=128 $ 2 x rl, so the replica carries 2 uA at balance

@@ -240,9 +240,9 @@ The start-up, noise and stability benches build their own top level and carry no
    * - Gm3 raised 10 % (output mirrors 1:72.5) to put the NTF zeros at 2.31 kHz read loop_stable 5.25 LSB at ff in convert's first sample (``signoff sim ... convert --corner ff``), against its 5 LSB.
      - Raising Gm3 raises the resonator's frequency, and the fast corner's loop already ran at 4.95 LSB; the plan's estimate of the peak (4.01 LSB) did not hold on the transistors.
      - Gm3 is back at 1:80 and the zeros stay where they are (listed); they wait for a trim of C1 and C2.
-   * - The Gm2 cascode sat in triode with node 2 at 1.2 V at 1.62 V (about 0.03 V across it at ss).
-     - The PMOS cascode gates came from a 1.4/20 um LVT diode near 1.25 V below VDD.
-     - A 1.4/5 um diode in Gm2 and 1.4/10 um in Gm1 (0.85 and 1.0 V of source-gate voltage at tt). Every load and cascode now sits at or just above its saturation voltage at ss, ff_lowv and tt. Node 2's leak at ss rose from 1.7 to 11.2 nS and the common-mode DC gains fell (cmfb2 from 75.8 to 41.3 dB at ss); the phase margins rose, and the model's SNDR at ss read 56.96 and 57.07 dB after it.
+   * - The Gm2 cascode sits in triode with node 2 at 1.2 V at 1.62 V (about 0.03 V across it at ss), because the PMOS cascode gates of Gm1 and Gm2 come from a 1.4/20 um LVT diode near 1.25 V below VDD.
+     - A 1.4/5 um diode in Gm2 and 1.4/10 um in Gm1 (0.85 and 1.0 V of source-gate voltage at tt) put every load and cascode at or just above its saturation voltage at ss, ff_lowv and tt, with node 2 at +-0.6 V and node 1 at +-0.24 V (scratch operating points). With them the whole-circuit tone at ss read 46.65 dB at trtol 2 and 53.74 dB at trtol 1, each with one comparator whose SR latch turned on a falling clock edge (``latch_flips`` 1), against 56.67 dB and no flip with the 1.4/20 um diodes, all four from ``signoff sim signoff/apatrim.toml tone --corner ss`` on otherwise the same tree. The model on the same records read 59.14 dB with the smaller diodes and 56.38 dB with the old ones. Node 2's leak at ss had risen from 1.7 to 11.2 nS and the common-mode DC gains had fallen (cmfb2 from 75.8 to 41.3 dB at ss). Why the latches turned is not found.
+     - Not mended: the diodes are back at 1.4/20 um and the headroom at 1.62 V is listed in ``signoff/pending``. The convert run at ff_lowv with the smaller diodes is in the crossing runs below.
    * - The kit's pw2dn junction inside Gm1 drew about 16 uA of unbalanced current at the pair's sources (gm1_lin read 40.26 uS against 24.97 uS at tt).
      - Alone, reverse-biased, the diode reads picoamperes with its area in um2 and perimeter in um. Its rs of 900e-12 over an area in um2 leaves a near-zero series resistance, and ngspice's operating point gets that internal node wrong; behind a 0 V source, or with rs = 0, it solves correctly.
      - Not mended: the junction stays out of the schematic (listed), since a copy of the kit's model or a source inside the cell would both stand against the project's rules.
@@ -328,7 +328,7 @@ Crossing runs
 
 Every row judged there is met. dac_match reads 88 nA at every crossing, which shows only that the block runs, since these runs have no mismatch. The comparator bench gave no figures at any crossing, as at tt (listed), so ``make crossing`` exits non-zero. One whole-circuit convert run at ff_lowv without mismatch read convert_gain -4.16 %, offset_after 54.5 uV and loop_stable 3.77 LSB; no whole-circuit run was made at the other crossings. These runs were made before the comparator's preamplifier was enlarged, and have not been repeated since.
 
-``make crossing`` now also runs convert at ff_lowv with two mismatch samples, where node 2 swings furthest with the least headroom. With the cascode bias diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1), ``signoff sim signoff/crossing.toml convert --corner ff_lowv --samples 2`` read loop_stable 4.48 and 4.74 LSB, convert_gain 4.01 and 4.20 %, offset_after 6.8 and 34.1 uV, offset_before 284.6 and 1000.5 uV, cal_cycles 247 and no latch flips (whole circuit, DAC1 extracted). The other crossing benches have not been run since the cascode, wire-load and comparator-deck changes, and the comparator bench that they listed is gone: the model_sndr bench, whose block decks print the comparators' figures, takes its place in ``make crossing``.
+``make crossing`` now also runs convert at ff_lowv with two mismatch samples, where node 2 swings furthest with the least headroom. With the cascode bias diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1), which were taken back afterwards (design failures above), ``signoff sim signoff/crossing.toml convert --corner ff_lowv --samples 2`` read loop_stable 4.48 and 4.74 LSB, convert_gain 4.01 and 4.20 %, offset_after 6.8 and 34.1 uV, offset_before 284.6 and 1000.5 uV, cal_cycles 247 and no latch flips (whole circuit, DAC1 extracted). The other crossing benches have not been run since the cascode, wire-load and comparator-deck changes, and no convert run at ff_lowv has been made with the 1.4/20 um diodes; the comparator bench that they listed is gone: the model_sndr bench, whose block decks print the comparators' figures, takes its place in ``make crossing``.
 
 CPU time
 --------

@@ -93,8 +93,8 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``model_agree`` at tt, ss and ff for -8, 0 and +8 mV; the model benches print ``lag_ns``, ``threshold0_mv`` to ``threshold6_mv``, ``hysteresis_mv`` and ``resolution_ns`` at every corner.
    * - The PMOS cascode gates of Gm1 and Gm2 sat about 1.25 V below VDD, so at 1.62 V the Gm2 cascode was in triode with node 2 at 1.2 V.
      - serious
-     - The cascode bias diodes are 1.4/5 um in Gm2 and 1.4/10 um in Gm1; every load and cascode is at or above its saturation voltage with node 2 at +-0.6 V and node 1 at +-0.24 V at ss, ff_lowv and tt. The loop-filter deck sweeps node 2 over +-0.6 V and prints the node-2 fits' largest deviations.
-     - ``loop_stable`` and ``convert_gain`` at tt, ss and ff; the convert run at ff_lowv with two samples in ``make crossing`` (design notes).
+     - Not mended. Diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1) put every load and cascode at or above its saturation voltage at ss, ff_lowv and tt, and the convert run at ff_lowv read loop_stable 4.74 LSB, but the whole-circuit tone at ss fell from 56.7 to 46.7 dB with a latch that turned on a falling edge, so the diodes are back at 1.4/20 um (design notes). The loop-filter deck sweeps node 2 over +-0.6 V and prints the node-2 fits' largest deviations. Listed in ``signoff/pending``.
+     - ``loop_stable`` and ``convert_gain`` at tt, ss and ff; convert at ff_lowv with two samples in ``make crossing``; ``g2_dev_pct`` and ``gm3_dev_pct`` from the model benches.
    * - The NTF zeros sit at 2.20 kHz at tt, because C1 and C2 carry 32.7 and 10.6 pF against 31.3 and 10 pF, and move with the RC product (1.71 kHz at ss, 2.85 kHz at ff).
      - serious
      - Not mended. Gm3 raised 10 % by its output mirrors (1:72.5) read loop_stable 5.25 LSB at ff against its 5 LSB, so the zeros wait for a trim of C1 and C2. Listed in ``signoff/pending``.
