@@ -165,7 +165,7 @@ The trim DAC has seven binary-weighted elements steered between the two sides of
 Results
 -------
 
-Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads. The dac_match, noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, without the wire loads; the gm1_lin and trim_transfer benches have no DAC. The runs are listed after the table.
+Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads. The noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, with the top level's wire loads on the nets that each builds; the dac_match bench takes DAC1 from its extraction without them, and the gm1_lin and trim_transfer benches have no DAC. The runs are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,7 @@ The trim rows are the project's own, from the trim DAC's nominal step and span a
 Model
 ~~~~~
 
-The model is a behavioural model of the loop in Python that solves the two Gm-C nodes exactly between the clock's events, with parameters that the block benches measure at the corner and mismatch sample of the run: the loop filter deck, the DAC pulse deck, the comparator deck and the noise deck, on the schematic with DAC1 extracted and without the top level's wire loads. The sndr rows run it calibrated, for 32768 clocks of a 1003.9 Hz tone at −1 dBFS. The budget below runs the same tone with one impairment at a time (run A, model_sndr at ss). The quantisation case keeps only the loop's timing, finite gain, offsets and RC; each further case adds one impairment to it: the input noise, Gm1's terms above its slope, the DAC elements' spread about their mean, or the comparators' threshold spread and hysteresis. Added is the input-referred in-band noise and distortion that a case adds to the quantisation case's, √(rms² − rms_q²), zero when negative. A change to the loop moves the quantisation noise by a few tenths of a dB on its own, so a term well under the quantisation noise is not resolved.
+The model is a behavioural model of the loop in Python that solves the two Gm-C nodes exactly between the clock's events, with parameters that the block benches measure at the corner and mismatch sample of the run: the loop filter deck, the DAC pulse deck, the comparator deck and the noise deck, on the schematic with DAC1 extracted and with the top level's wire loads. The comparators' preamplifiers lag node 2 by about 1 µs, so the model's quantiser decides on node 2 through a first-order lag of the comparators' mean measured time constant. The sndr rows run it calibrated, for 32768 clocks of a 1003.9 Hz tone at −1 dBFS. The budget below runs the same tone with one impairment at a time (run A, model_sndr at ss). The quantisation case keeps only the loop's timing, finite gain, offsets and RC; each further case adds one impairment to it: the input noise, Gm1's terms above its slope, the DAC elements' spread about their mean, or the comparators' threshold spread and hysteresis. Added is the input-referred in-band noise and distortion that a case adds to the quantisation case's, √(rms² − rms_q²), zero when negative. A change to the loop moves the quantisation noise by a few tenths of a dB on its own, so a term well under the quantisation noise is not resolved.
 
 .. list-table::
    :header-rows: 1

@@ -242,3 +242,13 @@ def test_hysteresis_keeps_the_dc_reading_and_costs_little_sqnr():
     levels = measure.codes_to_levels(model.simulate(sticky, 32 + 4096, dc=5e-3, noise=False)[32:])
     assert abs(levels.mean() * measure.SPAN_V - 5e-3) < 30e-6
     assert model.tone_sndr(sticky, noise=False)[0] > model.tone_sndr(plain, noise=False)[0] - 3
+
+
+def test_a_tone_half_a_turn_on_is_the_negated_tone():
+    params = replace(model.ideal(), gm1=np.array([0.0, 25e-6, 0.0, -2e-3]), lag=1e-6)
+    frequency = model.tone_bin(256) / (256 * model.PERIOD)
+    shifted = model.simulate(params, 256, amplitude=8e-3, frequency=frequency, noise=False, phase=np.pi)
+    negated = model.simulate(params, 256, amplitude=-8e-3, frequency=frequency, noise=False)
+    unshifted = model.simulate(params, 256, amplitude=8e-3, frequency=frequency, noise=False)
+    assert np.array_equal(shifted, negated)
+    assert not np.array_equal(shifted, unshifted)
