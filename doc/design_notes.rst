@@ -328,7 +328,7 @@ Crossing runs
 
 Every row judged there is met. dac_match reads 88 nA at every crossing, which shows only that the block runs, since these runs have no mismatch. The comparator bench gave no figures at any crossing, as at tt (listed), so ``make crossing`` exits non-zero. One whole-circuit convert run at ff_lowv without mismatch read convert_gain -4.16 %, offset_after 54.5 uV and loop_stable 3.77 LSB; no whole-circuit run was made at the other crossings. These runs were made before the comparator's preamplifier was enlarged, and have not been repeated since.
 
-``make crossing`` now also runs convert at ff_lowv with two mismatch samples, where node 2 swings furthest with the least headroom. With the cascode bias diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1), which were taken back afterwards (design failures above), ``signoff sim signoff/crossing.toml convert --corner ff_lowv --samples 2`` read loop_stable 4.48 and 4.74 LSB, convert_gain 4.01 and 4.20 %, offset_after 6.8 and 34.1 uV, offset_before 284.6 and 1000.5 uV, cal_cycles 247 and no latch flips (whole circuit, DAC1 extracted). With the 1.4/20 um diodes of the present tree (commit 7165ce3) the same run read loop_stable 4.69 and 4.57 LSB, convert_gain 3.97 and 4.43 %, offset_after 23.9 and 10.2 uV, offset_before 1007 and 332 uV, cal_cycles 247 and no latch flips in samples 1 and 2: every locked row of the convert bench is met at ff_lowv, although the Gm2 cascode leaves saturation at the peaks of node 2 there. The other crossing benches have not been run since the cascode, wire-load and comparator-deck changes, and the comparator bench that they listed is gone: the model_sndr bench, whose block decks print the comparators' figures, takes its place in ``make crossing``.
+``make crossing`` now also runs convert at ff_lowv with two mismatch samples, where node 2 swings furthest with the least headroom. With the cascode bias diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1), which were taken back afterwards (design failures above), ``signoff sim signoff/crossing.toml convert --corner ff_lowv --samples 2`` read loop_stable 4.48 and 4.74 LSB, convert_gain 4.01 and 4.20 %, offset_after 6.8 and 34.1 uV, offset_before 284.6 and 1000.5 uV, cal_cycles 247 and no latch flips (whole circuit, DAC1 extracted). With the 1.4/20 um diodes of the present tree (commit 7165ce3) the same run read loop_stable 4.69 and 4.57 LSB, convert_gain 3.97 and 4.43 %, offset_after 23.9 and 10.2 uV, offset_before 1007 and 332 uV, cal_cycles 247 and no latch flips in samples 1 and 2: every locked row of the convert bench is met at ff_lowv. The other crossing benches have not been run since the cascode, wire-load and comparator-deck changes, and the comparator bench that they listed is gone: the model_sndr bench, whose block decks print the comparators' figures, takes its place in ``make crossing``.
 
 CPU time
 --------
