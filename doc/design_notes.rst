@@ -246,6 +246,9 @@ The start-up, noise and stability benches build their own top level and carry no
    * - The kit's pw2dn junction inside Gm1 drew about 16 uA of unbalanced current at the pair's sources (gm1_lin read 40.26 uS against 24.97 uS at tt).
      - Alone, reverse-biased, the diode reads picoamperes with its area in um2 and perimeter in um. Its rs of 900e-12 over an area in um2 leaves a near-zero series resistance, and ngspice's operating point gets that internal node wrong; behind a 0 V source, or with rs = 0, it solves correctly.
      - Not mended: the junction stays out of the schematic (listed), since a copy of the kit's model or a source inside the cell would both stand against the project's rules.
+   * - The latch-flip count read 1 in convert at ss, sample 2 (clean-clone run of 610dc1a), and 1 in the tone bench at ss with the smaller cascode diodes, at trtol 2 and at trtol 1.
+     - Each time one comparator's SR latch turned on the falling clock edge, after it had held its decision for the rest of the high half clock, so the DAC pulse carried a code one level from the one decided. In the convert run it was the middle comparator with the input shorted during calibration, where node 2 sits at the comparator's own threshold; in a noiseless transient a StrongARM latch whose inputs are that close can stay unresolved for microseconds (one resolved 3.2 us after its edge in an agree run at ss), and the SR stage then takes the precharge edge for a decision.
+     - Not mended; listed in ``signoff/pending``. The count first read the decision a quarter period after the rising edge, which also counted the late resolution in the agree run; it now reads it just before the falling edge, so only a code that changes on the edge of the pulse counts.
 
 Model
 -----
