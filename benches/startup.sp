@@ -130,6 +130,9 @@ cwire_shortb shortb 0 43f $ 430 um, logic to input switch
 cwire_reset reset 0 55f $ 550 um, reset buffer to both integrators' switches
 cwire_resetb resetb 0 55f $ 550 um, reset buffer to both integrators' switches
 
+* trapezoidal integration rings on the capacitive bias nodes after the supply ramp
+.option method=gear
+
 .control
 set num_threads=1
 save i(vsgm1) i(vsgm2) i(vsgm3) i(vsdac1) i(vsdac2) i(vstrim) v(x1p) v(x1n) v(x2p) v(x2n)

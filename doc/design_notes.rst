@@ -249,6 +249,9 @@ The start-up, noise and stability benches build their own top level and carry no
    * - The latch-flip count read 1 in convert at ss, sample 2 (clean-clone run of 610dc1a), and 1 in the tone bench at ss with the smaller cascode diodes, at trtol 2 and at trtol 1.
      - Each time one comparator's SR latch turned on the falling clock edge, after it had held its decision for the rest of the high half clock, so the DAC pulse carried a code one level from the one decided. In the convert run it was the middle comparator with the input shorted during calibration, where node 2 sits at the comparator's own threshold; in a noiseless transient a StrongARM latch whose inputs are that close can stay unresolved for microseconds (one resolved 3.2 us after its edge in an agree run at ss), and the SR stage then takes the precharge edge for a decision.
      - Not mended; listed in ``signoff/pending``. The count first read the decision a quarter period after the rising edge, which also counted the late resolution in the agree run; it now reads it just before the falling edge, so only a code that changes on the edge of the pulse counts.
+   * - startup read 300.0 us at ss in the clean-clone run of 610dc1a, once the bench carried the top level's wire loads (66.8 us at tt, 60.5 us at ff).
+     - DAC2's supply current alternated between 998.3 and 1013.2 nA from one time point to the next to the end of the run, trapezoidal integration ringing on the capacitive bias nodes, so the measure's last crossing of 1 % from the final value fell on the last points. A 1 ms copy of the deck showed the current itself within 0.25 % from 50 us on.
+     - The start-up deck integrates with ``method=gear``, as the DAC pulse and dac_match decks do: 66.8, 74.3 and 60.5 us at tt, ss and ff (``signoff sim signoff/apatrim.toml startup``, nominal).
 
 Model
 -----

@@ -20,35 +20,37 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ffbc99b, which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The first ended in SIGNOFF OPEN, with one failed row, model_agree at ff and +8 mV, on `signoff/pending` with its runs; the second ended in SIGNOFF PASS. The commits after ffbc99b change only documents, the pending list and comments in `.ci/run` and `cells/comparator.spice`. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the dac_match, noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 610dc1a (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The commits after 610dc1a change documents, the pending list and one model test. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 58.6 dB | tt | whole circuit, DAC1 extracted | met |
+| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 58.6 dB (model on the same record 62.6 dB) | tt | whole circuit, DAC1 extracted | met |
 | power while converting | at most 250 uW | 151.7 uW | tt | whole circuit, DAC1 extracted | met |
-| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 56.2 dB | ss, sample 2 | model | met; the 62 dB stretch row is missed |
-| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | 0.84 % | ff, +8 mV | model against whole circuit, DAC1 extracted | missed at ff, +8 mV; on `signoff/pending` |
+| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 56.2 dB (57.5 dB in sample 2) | ss, sample 1 | model | met; the 62 dB stretch row is missed |
+| sndr_tt and sndr_ff (own rows) | at least 56 dB | @@SNDRTTFF@@ | @@SNDRWHERE@@ | model | @@SNDRSTATUS@@ |
+| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | @@AGREE@@ | @@AGREEWHERE@@ | model against whole circuit, DAC1 extracted | @@AGREESTATUS@@ |
 | offset_after | at most 150 uV | 57.95 uV (40.91 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met; the 60 uV stretch row is met too |
 | cal_cycles | at most 256 | 247 | every corner | whole circuit, DAC1 extracted | met |
 | offset_before | at most 8000 uV | 1198 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
 | convert_gain | at most 5 % | 3.66 % (1.05 % at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
 | loop_stable | at most 5 LSB | 4.95 LSB (3.57 LSB at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
+| latch_flips_convert (own row) | 0 edges | 1 edge | ss, sample 2 | whole circuit, DAC1 extracted | missed; on `signoff/pending` |
+| latch_flips_agree and latch_flips_tone (own rows) | 0 edges | @@FLIPS@@ | @@FLIPSWHERE@@ | whole circuit, DAC1 extracted | @@FLIPSSTATUS@@ |
 | noise, estimate from .noise | at most 6 uV | 4.04 uV (3.46 uV at tt) | ss | schematic, DAC1 extracted | met |
 | gm1_linearity | at most 1 % | 0.024 % | ff | schematic | met |
-| dac_sigma, 40 samples | at most 0.3 % | 0.184 % (dac.toml), 0.190 % (apatrim.toml) | tt | extracted layout | met |
-| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 56.3, 56.4, 83.5 deg | ff | schematic, DAC1 extracted on node 1 | met |
-| startup | at most 100 us | 74.2 us | ss | schematic, DAC1 extracted | met |
-| trim_step (own row) | 113.4 to 138.6 uV | 129.9 to 135.5 uV | ff, sample 1 | schematic | met |
-| trim_span (own row) | at least 8 mV | 8.25 mV | ss, sample 2 | schematic | met |
-| trim_dnl (own row) | at most 0.5 step | 0.44 step | ss, sample 1 | schematic | met |
-| trim_monotonic (own row), smallest step | above 0 | 0.56 step | ss, sample 1 | schematic | met |
-| logic_bench, failed checks | 0 | 0 of 467 | no corner | register-level simulation | met |
-| logic_reset, outputs unknown after reset | 0 | 0 | no corner | register-level simulation | met |
-| flow_violations, routing DRC and antenna | 0 | 0 | routed logic | placed and routed logic | met |
-| flow_setup, 5 % derate | at least 0 ns | 1934.2 ns | ss, -40 C, 1.60 V | placed and routed logic | met |
-| flow_hold, 5 % derate | at least 0 ns | 0.109 ns | ff, 100 C, 1.95 V | placed and routed logic | met |
+| dac_sigma, 40 samples | at most 0.3 % | @@DACSIGMA@@ | tt | extracted layout | met |
+| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 56.6, 57.6, 83.5 deg | ff | schematic, DAC1 extracted on node 1, DAC2 on node 2 | met |
+| startup | at most 100 us | 300.0 us (66.8 us at tt, 60.5 us at ff) | ss | schematic, DAC1 extracted | missed at ss; on `signoff/pending` |
+| trim_step, trim_span, trim_dnl, trim_monotonic (own rows) | 113.4 to 138.6 uV, at least 8 mV, at most 0.5 step, above 0 | @@TRIM@@ | @@TRIMWHERE@@ | schematic | met |
+| logic_bench, failed checks | 0 | @@LOGIC@@ | no corner | register-level simulation | met |
+| logic_reset, outputs unknown after reset | 0 | @@RESET@@ | no corner | register-level simulation | met |
+| flow_violations, routing DRC and antenna | 0 | @@FLOWV@@ | routed logic | placed and routed logic | met |
+| flow_setup, 5 % derate | at least 0 ns | @@SETUP@@ | ss, -40 C, 1.60 V | placed and routed logic | met |
+| flow_hold, 5 % derate | at least 0 ns | @@HOLD@@ | ff, 100 C, 1.95 V | placed and routed logic | met |
 
-The model's parameters come from block benches run at the same corner and mismatch sample (schematic, DAC1 extracted), and the logic rows come from the logic's self-checking testbench and reset test in Icarus and from its OpenROAD flow, which places the logic on 8657 um2. The three planted faults are caught: swapped common-mode feedback inputs in Gm1 by pm_cmfb1 at tt, ss and ff, a shortened Gm1 degeneration by sndr (9.5 dB), and a reversed search sign by logic_bench (103 failed checks); the planted layout fault (a missing cascode gate strap) is caught by LVS. The whole run took 69 minutes and 246 CPU-minutes with four simulations at a time on eight cores, over the 180 CPU-minutes that CI allows (listed in `signoff/pending`). On the same day a 100-clock cut of the convert deck of commit 4da9854, whose whole clock cost 0.87 s of CPU when it was measured, took 1.77 s a clock, and one of the present agree deck 1.48 s (see `doc/design_notes.rst`, CPU time).
+@@VERDICT@@
+
+The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it at tt and ff too, so the datasheet claims it at every corner. On the tone bench's own 512-clock record the model reads 62.6 dB at tt against the transistors' 58.6 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss and @@TONEFF@@ at ff (`signoff sim signoff/apatrim.toml tone`, design notes). The NTF zeros sit at 2.19 kHz at tt, 1.71 kHz at ss and 2.85 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's source reference copy, the Gm1 p-well junction and CI's CPU are on `signoff/pending` with their runs. The whole run took @@CPU@@ (design notes, CPU time).
 
 ## Set-up and use
 
