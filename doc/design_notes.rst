@@ -339,6 +339,50 @@ Every row judged there is met. dac_match reads 88 nA at every crossing, which sh
 CPU time
 --------
 
+The clean-clone run of ``.ci/run`` on commit 610dc1a, with an empty HOME, took 62.4 minutes of wall time and 224.8 CPU-minutes (13379.5 s user and 108.8 s system from ``/usr/bin/time``) with ``signoff run -j 4`` on eight cores, for part of the time beside two to four other simulations. It is over the 150 CPU-minutes allowed, and listed. The run time of each bench in that run, from the first to the last file of each run's folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each, s
+     - Total, min
+   * - agree
+     - 9
+     - 518 to 617
+     - 85.9
+   * - convert
+     - 6
+     - 418 to 1016
+     - 65.0
+   * - model_sndr
+     - 6
+     - 248 to 276
+     - 26.0
+   * - tone
+     - 1
+     - 861
+     - 14.4
+   * - stability
+     - 3
+     - 139 to 198
+     - 8.2
+   * - dac_match
+     - 40
+     - 9 to 11
+     - 6.7
+   * - startup
+     - 3
+     - 24 to 170
+     - 3.6
+   * - flow, trim_transfer, noise, gm1_lin, logic
+     - 12
+     - 0 to 104
+     - 3.5
+
+The faults took 547 s and signoff/dac.toml 115 s besides. In each agree run the block decks took about 95 s and the whole circuit about 305 s for 307 clocks at tt (``signoff sim signoff/apatrim.toml agree --corner tt --at vin_mv=0``, 400 s of CPU in all, before the DAC pulse deck's code section and the comparator deck's triangles, which add about 50 and 19 s).
+
 A 100-clock cut of the convert deck at tt (the first 100 clocks of commit 3484719's deck, run straight in ngspice with ``rusage all``, five other simulations on the eight cores) took 92 s of CPU: 11361 accepted and 3541 rejected time points and 76533 Newton iterations over 5240 equations, with 61 % of the time in loading the devices, 22 % in KLU's factorisation and 6 % in the solves. The circuit holds 921 MOSFETs: 205 in the extracted DAC1, 203 in the seven comparators, 137 in the trim DAC, 104 in DAC2 and 90 in the drivers. About 80 % of the accepted points fall in the 244 ns after each clock edge, 39 after the rising edge and 42 after the falling one, with about 12 over the rest of the clock. The same cut at trtol 3 took 14 % fewer iterations (9452 accepted points), and with ``method=gear`` 28 % more; at trtol 3 the codes took another path from the fourth clock after reset with the same mean code, as a delta-sigma loop does for any small change, so its figures can be compared only at the rows' own level. trtol was left at 2: the saving is about a tenth of the whole-circuit runs and was not reached with figures to compare before the clean-clone run.
 
 The clean-clone run of ``.ci/run`` on commit ffbc99b, with an empty HOME, took 69 minutes of wall time and 246 CPU-minutes (14629 s user and 123 s system from ``/usr/bin/time``), with ``signoff run -j 4`` on eight cores; it ended in SIGNOFF OPEN (apatrim, model_agree at ff and +8 mV listed) and SIGNOFF PASS (dac). That is over the 180 CPU-minutes that CI allows, and it is listed in ``signoff/pending``. The run of 53ee7db the same day, with all eight cores, took 41 minutes and 220 CPU-minutes, the last six minutes beside another run. Its nine agree runs took 561 to 644 s each (about 190 s of block decks and 430 s for the 307 clocks of the whole circuit), its six convert runs 596 to 830 s and the tone run 847 s. On that day the host ran slower than when the figures below were taken: a 100-clock cut of the convert deck of commit 4da9854 (``build/cpu_final``, run straight in ngspice beside the CI run's four simulations) took 178.7 s of CPU, 1.77 s a clock against the 0.87 s measured on it before, and the same cut of the present agree deck took 149.4 s, 1.48 s a clock. At the earlier speed the whole run would be near 120 CPU-minutes; that is an estimate from one deck's ratio, not a measurement. Neither figure shows the whole-circuit clock under 1 s of CPU on the present tree. The agree bench leaves out the noise deck and ramps its comparators over +-20 mV, which took about 50 s off each of its runs.
