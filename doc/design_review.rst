@@ -102,7 +102,7 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
    * - The whole-circuit benches saved no comparator bits, so a latch that settled the wrong way would have fed a wrong code back unseen.
      - moderate
      - The convert, tone and agree benches save the comparator bits and the drivers' outputs and count the edges at which the code carried at mid-pulse differs from the code decided.
-     - ``latch_flips_convert`` (tt, ss, ff, two samples), ``latch_flips_tone`` (tt) and ``latch_flips_agree`` (every corner and input), each at most 0.
+     - ``latch_flips_convert`` (tt, ss, ff, two samples), ``latch_flips_tone`` (tt) and ``latch_flips_agree`` (every corner and input), each at most 0. In the clean-clone run of 610dc1a convert counted one flip at ss, sample 2, which is listed in ``signoff/pending``; the others read 0.
    * - The DAC source-reference copies put an LVT cascode over an eight-device stack whose drain sits near 0.3 V at 1.62 V, and the source units were thought to run 1 to 3 % below the sinks.
      - moderate
      - Not mended. ``dac_match`` now prints ``source_pct``: +1.02 % at ss and -0.02 % at tt, the sources above the sinks. DAC1 without the copy's cascode read +1.11 % in a scratch run, so the cascode is not the cause, which is not found. Listed in ``signoff/pending``.
