@@ -33,7 +33,7 @@ def main():
         vdd = float(blocks.environment("SIGNOFF_VDD"))
         vin = float(blocks.environment("SIGNOFF_VIN_MV")) * 1e-3
         # thresholds without mismatch lie within a few mV of the ladder's, so the ramps reach 20 mV
-        parameters, _, figures = blocks.measure(folder, noisy=False, reach=20)
+        parameters, _, figures = blocks.shared_measure(folder, noisy=False, reach=20)
         blocks.run_all(WHOLE, folder)
         codes, flips = transistor_codes(folder, vdd)
         predicted = model.simulate(parameters, SETTLE + RECORD, dc=vin, noise=False)[SETTLE:]

@@ -1,5 +1,8 @@
 """Parameters of the loop model from the block benches, run through signoff's header and netlist at one corner and sample."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -20,7 +23,7 @@ DECKS = {
     "noise": "benches/noise.sp",
 }
 SUPPLIES = ["refp", "bias", "gm1", "gm2", "gm3", "trim"]
-TIME_LIMIT = 900
+STORE = ROOT / "build" / "blocks"
 
 
 def environment(name):
@@ -30,11 +33,9 @@ def environment(name):
     return value
 
 
-def compose(deck, parameters=()):
-    """The deck's text with signoff's header and netlist in front, the project's own includes inlined, and
-    the corner's parameters and then the given ones (lines of .param) at the end."""
+def deck_lines(deck):
+    """The deck's lines with the project's own includes inlined."""
     path = ROOT / deck
-    header = environment("SIGNOFF_HEADER")
     body = []
     for line in path.read_text().splitlines():
         words = line.split()
@@ -42,6 +43,14 @@ def compose(deck, parameters=()):
             body.extend((path.parent / words[1]).read_text().splitlines())
         else:
             body.append(line)
+    return body
+
+
+def compose(deck, parameters=()):
+    """The deck's text with signoff's header and netlist in front, the project's own includes inlined, and
+    the corner's parameters and then the given ones (lines of .param) at the end."""
+    header = environment("SIGNOFF_HEADER")
+    body = deck_lines(deck)
     # the corner's parameters go in again at the end, as signoff does for a deck, so that a deck's
     # own defaults for running alone give way to them
     corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
@@ -79,11 +88,9 @@ def simulate(name, text, folder):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     log = Path(folder) / f"{name}.log"
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"{name} ran past {TIME_LIMIT} s") from None
+    # no time-out of its own: a deck's cost is its count of clocks, and the bench's time-out is signoff's
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text()
     failed = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "aborted" in line]
     if done.returncode != 0 or failed:
@@ -458,6 +465,52 @@ def measure(folder, noisy=True, reach=40):
     figures.update({f"supply_{name}": value for name, value in supply.items()})
     figures["trim_step_na"] = float((filter_values["trim_table"][0] - filter_values["trim_table"][127]) / 127 * 1e9)
     return parameters, filter_values["trim_table"], figures
+
+
+def shared_key(noisy, reach):
+    """A digest of everything the block benches read at this corner and sample: the decks, the cells, the kit's
+    header without the parameters that only the calling bench reads, and the measurement code."""
+    header = Path(environment("SIGNOFF_HEADER")).read_text().splitlines()
+    decks = "\n".join("\n".join(deck_lines(deck)) for deck in DECKS.values())
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    kept = []
+    for line in header:
+        if line.startswith("*"):
+            continue
+        words = re.match(r"\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        # a swept parameter of the calling bench, such as the agree input, that no block deck reads
+        if words and f"SIGNOFF_{words.group(1).upper()}" in os.environ and not re.search(rf"\b{words.group(1)}\b", decks + netlist, re.IGNORECASE):
+            continue
+        kept.append(line)
+    digest = hashlib.sha256()
+    for text in ["\n".join(kept), decks, netlist, f"noisy={noisy} reach={reach}"]:
+        digest.update(text.encode())
+    for source in sorted((ROOT / "apatrim").glob("*.py")):
+        digest.update(source.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def shared_measure(folder, noisy=True, reach=40):
+    """measure() once for all the benches that read the same corner and sample with the same decks: the
+    first run measures and stores its result under build/blocks, and the others wait for it and read it. The
+    agree inputs and the tone bench at typical run identical block benches, so this is the same figure, once."""
+    store = STORE / shared_key(noisy, reach)
+    store.mkdir(parents=True, exist_ok=True)
+    result = store / "result.json"
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            record = json.loads(result.read_text())
+        else:
+            parameters, trim_table, figures = measure(folder, noisy, reach)
+            record = {"folder": str(folder), "parameters": as_dictionary(parameters), "trim_table": trim_table.tolist(), "figures": figures}
+            written = store / "result.json.part"
+            written.write_text(json.dumps(record) + "\n")
+            written.rename(result)
+    from . import model
+    parameters = model.Parameters(**{name: np.array(value) if isinstance(value, list) else value for name, value in record["parameters"].items()})
+    (Path(folder) / "blocks.json").write_text(json.dumps({"measured_in": record["folder"], "store": str(store)}, indent=1) + "\n")
+    return parameters, np.array(record["trim_table"]), record["figures"]
 
 
 def as_dictionary(parameters):

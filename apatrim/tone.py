@@ -56,7 +56,7 @@ def main():
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
         vdd = float(blocks.environment("SIGNOFF_VDD"))
-        parameters, _, block_figures = blocks.measure(folder, noisy=False, reach=20)
+        parameters, _, block_figures = blocks.shared_measure(folder, noisy=False, reach=20)
         blocks.run_all(WHOLE, folder)
         record = waves.load("tone.txt", NAMES + waves.DECIDED + waves.HELD, folder=folder)
         found = figures(record, vdd)

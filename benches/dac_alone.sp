@@ -74,7 +74,8 @@ vdump dump 0 {(refp+refn)/2}
 .control
 set num_threads=1
 save i(vmeasp) v(clk)
-tran 5n 44.92u 0 20n
+* a 200 ns largest step reads the unit within 1e-7 of a 20 ns run
+tran 5n 44.92u 0 200n
 
 * each window is the settled part of a low half, away from the switching edges;
 * the record is put on a 5 ns grid and averaged by index, so no measure prints its own line
