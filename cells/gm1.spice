@@ -19,6 +19,8 @@ XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.5
 * degenerated input pair
 XM1 DN INP SP SP sky130_fd_pr__nfet_01v8_lvt L=2 W=500 nf=20 as=145 ad=145 ps=1001 pd=1001 $ w/l 250; body on its source in its own p-well, so gm1 is 1/(r + 2/gm) with no body-effect factor on r
 XM2 DP INN SN SN sky130_fd_pr__nfet_01v8_lvt L=2 W=500 nf=20 as=145 ad=145 ps=1001 pd=1001 $ w/l 250, body on its source
+XJP SP VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1340 perim=151 $ p-well to deep n-well, 47.5 x 28.2 um: the 45.9 x 25 um half with gate contacts and tap ring; the kit's card with rs leaves 0.7 pohm that ngspice cannot solve
+XJN SN VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1340 perim=151 $ p-well of xm2
 XRP SP TAIL VSS sky130_fd_pr__res_high_po w=1 l=52 $ r/2 = 17.3 kohm, with 2/gm near 5.4 kohm sets gm1 = 25 us
 XRN SN TAIL VSS sky130_fd_pr__res_high_po w=1 l=52 $ r/2, shared tail keeps its noise common-mode
 XKN OUTN VCASN DN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=100 nf=5 as=29 ad=29 ps=201 pd=201 $ cascode, integrator leak below 100 hz

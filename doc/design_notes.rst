@@ -14,7 +14,7 @@ Gm3 has balanced 1:80 PMOS and NMOS mirror outputs, so it puts no common-mode cu
 
 DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a fifth of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), from ``signoff sim`` of a scratch copy of the dac_match deck with the two DACs swapped, which is not committed, which adds about 0.06 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
 
-The Gm1 input pair sits in its own p-well with its body on its source. With the body at VSS, Gm1 was 1/(nR + 2/gm) with n near 1.18 rising at ff and 70 C, and 2/gm of the pair (about 4.9 kohm, moderate inversion rather than the plan's weak inversion) is about 13 % of 1/Gm1 and does not follow the resistors. The degeneration is 52 um a half for 24.97 uS, and DAC1 runs at 0.96 of the input scale (0.8625 uA of reference), which centres the remaining 2/gm spread between ss and ff. The deep n-well junction of the p-well is not in the schematic (listed in ``signoff/pending``).
+The Gm1 input pair sits in its own p-well with its body on its source. With the body at VSS, Gm1 was 1/(nR + 2/gm) with n near 1.18 rising at ff and 70 C, and 2/gm of the pair (about 4.9 kohm, moderate inversion rather than the plan's weak inversion) is about 13 % of 1/Gm1 and does not follow the resistors. The degeneration is 52 um a half for 24.97 uS, and DAC1 runs at 0.96 of the input scale (0.8625 uA of reference), which centres the remaining 2/gm spread between ss and ff. Each half's p-well meets the deep n-well at VDD in a junction of 1340 um2 and 151 um, a 47.5 by 28.2 um well around the half's 45.9 by 25 um of diffusion with its gate contacts and tap ring. The junction is the kit's pw2dn card without its series resistance, read in place from the kit's ngspice library (see the pw2dn failure below). At the sources' level it holds 0.39 pF and leaks 13 fA at tt, and 3.8 pA at ff and 70 C (scratch operating points of the gm1_lin deck), so against 17.3 kohm of half degeneration it adds a zero near 24 MHz. Its capacitance stays at the typical value at every corner, 0.39 pF at ss and ff against the 0.47 and 0.30 pF of the kit's corners, because the card's multipliers are fixed: referring to the combined library's pw2dn parameter makes ngspice draw that parameter's random term again, which moved every mismatch sample (with the multipliers referred to it and no junction in the cell, trim_transfer's step at tt, sample 1, read 129.84 against 133.87 uV). With it, and against the same runs without it, gm1_lin reads 24.974, 22.750 and 27.621 uS at tt, ss and ff, each as before within 1.3 ppm, with dev_pct 0.0081, 0.0059 and 0.0242 %; noise at ss reads 4.0360 uV as before; pm_cmfb1 at ff reads 56.62 against 56.65 deg and cmfb1's DC gain 69.04 against 69.06 dB; trim_transfer at tt reads a step of 133.867 and 130.650 uV, a span of 8.501 and 8.296 mV and a DNL of 0.425 and 0.120 step in samples 1 and 2, as before to six digits (``signoff sim signoff/apatrim.toml`` gm1_lin, noise, stability and trim_transfer with two samples, on the schematic).
 
 The trim DAC is one 8/12 um NMOS cell used as separate instances, so each drawn device has its own mismatch draw: 36 in the reference, one to 32 in parallel for elements 1 to 6 and two in series for element 0. Each element is one cascoded sink steered to either output at the reference's drain voltage, so flipping an element moves the output difference by twice its current, as the source-and-sink pair of half the current did, and the logic's code sense and the nominal value at code 64 are unchanged. The reference takes 0.24 uA from four bias units in series.
 
@@ -243,9 +243,9 @@ The start-up, noise and stability benches build their own top level and carry no
    * - The Gm2 cascode sits in triode with node 2 at 1.2 V at 1.62 V (about 0.03 V across it at ss), because the PMOS cascode gates of Gm1 and Gm2 come from a 1.4/20 um LVT diode near 1.25 V below VDD.
      - A 1.4/5 um diode in Gm2 and 1.4/10 um in Gm1 (0.85 and 1.0 V of source-gate voltage at tt) put every load and cascode at or just above its saturation voltage at ss, ff_lowv and tt, with node 2 at +-0.6 V and node 1 at +-0.24 V (scratch operating points). With them the whole-circuit tone at ss read 46.65 dB at trtol 2 and 53.74 dB at trtol 1, each with one comparator whose SR latch turned on a falling clock edge (``latch_flips`` 1), against 56.67 dB and no flip with the 1.4/20 um diodes, all four from ``signoff sim signoff/apatrim.toml tone --corner ss`` on otherwise the same tree. The model on the same records read 59.14 dB with the smaller diodes and 56.38 dB with the old ones. Node 2's leak at ss had risen from 1.7 to 11.2 nS and the common-mode DC gains had fallen (cmfb2 from 75.8 to 41.3 dB at ss). Why the latches turned is not found.
      - Not mended: the diodes are back at 1.4/20 um and the headroom at 1.62 V is listed in ``signoff/pending``. The convert run at ff_lowv with the smaller diodes is in the crossing runs below.
-   * - The kit's pw2dn junction inside Gm1 drew about 16 uA of unbalanced current at the pair's sources (gm1_lin read 40.26 uS against 24.97 uS at tt).
-     - Alone, reverse-biased, the diode reads picoamperes with its area in um2 and perimeter in um. Its rs of 900e-12 over an area in um2 leaves a near-zero series resistance, and ngspice's operating point gets that internal node wrong; behind a 0 V source, or with rs = 0, it solves correctly.
-     - Not mended: the junction stays out of the schematic (listed), since a copy of the kit's model or a source inside the cell would both stand against the project's rules.
+   * - The kit's pw2dn junction inside Gm1 drew tens of microamperes at the pair's sources: with 1620 um2 and 170 um a half the pair carried 31.9 uA a side against 16 uA and gm1_lin read 40.26 uS against 24.97 uS at tt, and with 1340 um2 and 151 um a scratch operating point read 130.8 uA a side and gm1_lin's deck 146.5 uS.
+     - The combined library's card takes its area in um2 (ngspice's capacitance for 1340 um2 at 1.32 V of reverse bias, 0.386 pF, is the card's with the area in um2), but its rs of 900e-12 is scaled as if the area were in m2, so the series resistance is 0.67 pohm, 1.5e12 S to the diode's internal node. Eliminating that node in double precision leaves the anode's current sum wrong by about that conductance times the last digit of the node voltage, some 1e-4 A. Alone on a node fed 10 uA into 100 kohm, the junction moved the node from 1.0 to 0.041 V while it reported 1.8 pA through itself; the error fell with the conductance (49 mV at 13.4 um2, 7 uV at 0.0013 um2) and did not change with gmin at 1e-15 or bypass at 0; KLU reported a singular matrix at the internal node and failed the operating point. The default solver gives no warning but one on the card's zero IKR. The terminal order, anode on the p-well, and the units were right.
+     - Each junction is the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor`` card, read in place from the kit's ngspice library through the configuration's includes, inside a subcircuit of the combined library's form whose two junction multipliers give the combined card's junction at tt: alone at 27 C it reads the same current and capacitance as the combined card to ten digits at tt, and at ss and ff when the multipliers follow the combined library's corner parameter, which is not kept because it redraws the mismatch samples. Gm1's pair carries 15.96 uA a side at tt again, and gm1_lin reads 24.974 uS (the Gm1 text above has the other figures).
    * - The latch-flip count read 1 in convert at ss, sample 2 (clean-clone run of 610dc1a), and 1 in the tone bench at ss with the smaller cascode diodes, at trtol 2 and at trtol 1.
      - Each time one comparator's SR latch turned on the falling clock edge, after it had held its decision for the rest of the high half clock, so the DAC pulse carried a code one level from the one decided. In the convert run it was the middle comparator with the input shorted during calibration, where node 2 sits at the comparator's own threshold; in a noiseless transient a StrongARM latch whose inputs are that close can stay unresolved for microseconds (one resolved 3.2 us after its edge in an agree run at ss), and the SR stage then takes the precharge edge for a decision.
      - Not mended; listed in ``signoff/pending``. The count first read the decision a quarter period after the rising edge, which also counted the late resolution in the agree run; it now reads it just before the falling edge, so only a code that changes on the edge of the pulse counts.

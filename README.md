@@ -50,7 +50,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 61
 
 The apatrim configuration ended in SIGNOFF FAIL on two rows: latch_flips_convert (one edge at ss, sample 2), now on `signoff/pending` with its analysis, and startup (300.0 us at ss), which came from integration ringing in the start-up deck; that deck now integrates with gear and reads 74.3 us at ss (`signoff sim signoff/apatrim.toml startup`, after the run), and no clean-clone run has been made since. The dac configuration ended in SIGNOFF PASS, and the four planted faults were caught.
 
-The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it at tt and ff too, so the datasheet claims it at every corner. On the tone bench's own 512-clock record the model reads 62.6 dB at tt against the transistors' 58.6 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss and not repeated on this tree at ff (`signoff sim signoff/apatrim.toml tone`, design notes). The NTF zeros sit at 2.19 kHz at tt, 1.71 kHz at ss and 2.85 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's source reference copy, the Gm1 p-well junction and CI's CPU are on `signoff/pending` with their runs. The whole run took 62.4 minutes and 224.8 CPU-minutes with four simulations at a time on eight cores, some of them beside other simulations, over the 150 that CI allows (design notes, CPU time).
+The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it at tt and ff too, so the datasheet claims it at every corner. On the tone bench's own 512-clock record the model reads 62.6 dB at tt against the transistors' 58.6 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss and not repeated on this tree at ff (`signoff sim signoff/apatrim.toml tone`, design notes). The NTF zeros sit at 2.19 kHz at tt, 1.71 kHz at ss and 2.85 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's source reference copy and CI's CPU are on `signoff/pending` with their runs. The whole run took 62.4 minutes and 224.8 CPU-minutes with four simulations at a time on eight cores, some of them beside other simulations, over the 150 that CI allows (design notes, CPU time).
 
 ## Set-up and use
 
