@@ -51,10 +51,11 @@ XS3 SC VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 as=0.162 ad=0.162 ps=1.7 p
 XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low threshold leaves the stack its headroom
 .ends dac2_sink
 
-* ten unit sinks as ten fingers of the unit width
+* ten unit sinks as m=10 of the unit device, as the dac1 reference: nf= would move the kit's
+* corner threshold shift by the total width
 .subckt dac2_reference D VBN VSS
-XS1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=5.6 nf=10 as=1.62 ad=1.62 ps=17 pd=17 $ ten unit sinks of 0.56/20
-XS2 S2 VBN S1 VSS sky130_fd_pr__nfet_01v8 L=20 W=5.6 nf=10 as=1.62 ad=1.62 ps=17 pd=17 $ ten unit sinks
-XS3 SC VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=5.6 nf=10 as=1.62 ad=1.62 ps=17 pd=17 $ ten unit sinks
-XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8 $ ten unit cascodes of 2/2
+XS1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 m=10 mult=10 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ ten unit sinks of 0.56/20
+XS2 S2 VBN S1 VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 m=10 mult=10 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ ten unit sinks
+XS3 SC VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 m=10 mult=10 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ ten unit sinks
+XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 m=10 mult=10 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ten unit cascodes of 2/2
 .ends dac2_reference
