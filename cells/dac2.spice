@@ -6,9 +6,13 @@
 * sink reference: ten unit legs as ten fingers, so a unit carries ibias/10
 XREF IBIAS IBIAS VSS dac2_reference
 
-* source reference, fed by one unit sink
-XPCOPY VBP IBIAS VSS dac2_sink
-XPREF VBP VBP VCP VDD dac2_source
+* source reference, fed by one unit sink. A follower lifts the shared drain a gate voltage above
+* vbp: at 1.62 v vbp sits near 0.31 v, where the copy's stack lost 1.1 % against the reference
+XPCOPY DP IBIAS VSS dac2_sink
+XPREF DP VBP VCP VDD dac2_source
+XF VDD DP VBP VSS sky130_fd_pr__nfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ follower, puts dp near 0.94 v at ss
+XFB VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ follower bias, about three unit currents
+XCF VSS DP VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 0.7 pf at dp, 66 deg of margin against the follower's pole
 
 * source cascode bias: the resistor drop sets the stack's vsd, the diode replicates the cascode
 XRA VDD Y VSS sky130_fd_pr__res_high_po w=0.35 l=880 $ 0.31 v drop at tt, tracks the bias resistor
