@@ -16,8 +16,8 @@ XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against kickback
 
 * strongarm latch
 XST TS CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clocked tail
-XS1 D1 OP TS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair, small to limit kickback
-XS2 D2 ON TS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair
+XS1 D1 OP TS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair, small to limit kickback
+XS2 D2 ON TS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair
 XS3 SN SP D1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
 XS4 SP SN D2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
 XS5 SN SP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
@@ -28,12 +28,12 @@ XR3 D1 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.5
 XR4 D2 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ precharge
 
 * sr latch, holds while both latch outputs are precharged high
-XQN1 Q SN QX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, drives about four gates
+XQN1 Q SN QX VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, drives about four gates; lvt against the weak pmos puts the threshold near 0.6 v, below the latch's balance point near 0.78 v at ss
 XQN2 QX QB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XQP1 Q SN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XQP1 Q SN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so a latch left between the rails does not set
 XQP2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XBN1 QB SP BX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, drives about four gates
+XBN1 QB SP BX VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, as the q side
 XBN2 BX Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XBP1 QB SP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBP1 QB SP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak
 XBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends
