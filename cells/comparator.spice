@@ -16,7 +16,7 @@ XCN ON VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against kickback
 
 * strongarm latch
 XST TS CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ clocked tail
-XS1 D1 OP TS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair, small to limit kickback
+XS1 D1 OP TS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair, small to limit kickback; lvt, since its gates sit near 0.64 v at ss, where a standard pair took 10 to 44 ns to regenerate
 XS2 D2 ON TS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ input pair
 XS3 SN SP D1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
 XS4 SP SN D2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
