@@ -36,8 +36,8 @@ cdone cal_done 0 50f
 
 .control
 set num_threads=1
-* the bridges set trtol to 1; at 7 the latches flip on falling edges, at 2 they hold
-set xtrtol=2
+* the bridges set trtol to 1; 3 takes 14 % off a clock, and the latches resolve within the edge's small steps
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 * comparator and pulse bits for the latch-flip count
