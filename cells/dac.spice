@@ -61,26 +61,25 @@ XS8 SC VBN S7 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 as=0.435 ad=0.435 ps=3.58 p
 XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low threshold leaves the stack 0.37 v
 .ends dac_sink
 
-* the ten reference legs drawn as fingers, each device written as ten unit devices with m=10 and
-* mult=10: nf= would scale the kit's corner threshold shift by the total width, 1.6 % off the units
-* at ss, and mult= gives the one mismatch draw the spread of ten averaged units
+* the ten reference legs drawn as fingers: the per-finger width keeps the units' narrow-width
+* behaviour and the total area keeps their averaged mismatch, for a tenth of the devices
 .subckt dac_reference D VBN VSS
-XS1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 m=10 mult=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ten unit sinks of 1.5/20
-XS2 S2 VBN S1 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 m=10 mult=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ten unit sinks
-XS3 S3 VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 m=10 mult=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ten unit sinks
-XS4 S4 VBN S3 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 m=10 mult=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ten unit sinks
-XS5 S5 VBN S4 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 m=10 mult=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ten unit sinks
-XS6 S6 VBN S5 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 m=10 mult=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ten unit sinks
-XS7 S7 VBN S6 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 m=10 mult=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ten unit sinks
-XS8 SC VBN S7 VSS sky130_fd_pr__nfet_01v8 L=20 W=1.5 m=10 mult=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ ten unit sinks
-XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 m=10 mult=10 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ten unit cascodes of 2/2
+XS1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks of 1.5/20
+XS2 S2 VBN S1 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS3 S3 VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS4 S4 VBN S3 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS5 S5 VBN S4 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS6 S6 VBN S5 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS7 S7 VBN S6 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XS8 SC VBN S7 VSS sky130_fd_pr__nfet_01v8 L=20 W=15 nf=10 as=4.35 ad=4.35 ps=35.8 pd=35.8 $ ten unit sinks
+XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8 $ ten unit cascodes of 2/2
 .ends dac_reference
 
-* ten source legs drawn as fingers, written as the sink reference
+* ten source legs drawn as fingers, as the sink reference
 .subckt dac_source_reference D VBP VCP VDD
-XS1 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=3.2 m=10 mult=10 as=0.928 ad=0.928 ps=6.98 pd=6.98 $ ten unit sources of 3.2/20
-XS2 S2 VBP S1 VDD sky130_fd_pr__pfet_01v8 L=20 W=3.2 m=10 mult=10 as=0.928 ad=0.928 ps=6.98 pd=6.98 $ ten unit sources
-XS3 S3 VBP S2 VDD sky130_fd_pr__pfet_01v8 L=20 W=3.2 m=10 mult=10 as=0.928 ad=0.928 ps=6.98 pd=6.98 $ ten unit sources
-XS4 SC VBP S3 VDD sky130_fd_pr__pfet_01v8 L=20 W=3.2 m=10 mult=10 as=0.928 ad=0.928 ps=6.98 pd=6.98 $ ten unit sources
-XC D VCP SC VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 m=10 mult=10 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ ten unit cascodes of 4/2
+XS1 S1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=32 nf=10 as=9.28 ad=9.28 ps=69.8 pd=69.8 $ ten unit sources of 3.2/20
+XS2 S2 VBP S1 VDD sky130_fd_pr__pfet_01v8 L=20 W=32 nf=10 as=9.28 ad=9.28 ps=69.8 pd=69.8 $ ten unit sources
+XS3 S3 VBP S2 VDD sky130_fd_pr__pfet_01v8 L=20 W=32 nf=10 as=9.28 ad=9.28 ps=69.8 pd=69.8 $ ten unit sources
+XS4 SC VBP S3 VDD sky130_fd_pr__pfet_01v8 L=20 W=32 nf=10 as=9.28 ad=9.28 ps=69.8 pd=69.8 $ ten unit sources
+XC D VCP SC VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=10 as=11.6 ad=11.6 ps=85.8 pd=85.8 $ ten unit cascodes of 4/2
 .ends dac_source_reference

@@ -6,13 +6,9 @@
 * sink reference: ten unit legs as ten fingers, so a unit carries ibias/10
 XREF IBIAS IBIAS VSS dac2_reference
 
-* source reference, fed by one unit sink. A follower lifts the shared drain a gate voltage above
-* vbp: at 1.62 v vbp sits near 0.31 v, where the copy's stack lost 1.1 % against the reference
-XPCOPY DP IBIAS VSS dac2_sink
-XPREF DP VBP VCP VDD dac2_source
-XF VDD DP VBP VSS sky130_fd_pr__nfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ follower, puts dp near 0.94 v at ss
-XFB VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ follower bias, about three unit currents
-XCF VSS DP VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 0.7 pf at dp, 66 deg of margin against the follower's pole
+* source reference, fed by one unit sink
+XPCOPY VBP IBIAS VSS dac2_sink
+XPREF VBP VBP VCP VDD dac2_source
 
 * source cascode bias: the resistor drop sets the stack's vsd, the diode replicates the cascode
 XRA VDD Y VSS sky130_fd_pr__res_high_po w=0.35 l=880 $ 0.31 v drop at tt, tracks the bias resistor
@@ -55,11 +51,10 @@ XS3 SC VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 as=0.162 ad=0.162 ps=1.7 p
 XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low threshold leaves the stack its headroom
 .ends dac2_sink
 
-* ten unit sinks as m=10 of the unit device, as the dac1 reference: nf= would move the kit's
-* corner threshold shift by the total width
+* ten unit sinks as ten fingers of the unit width
 .subckt dac2_reference D VBN VSS
-XS1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 m=10 mult=10 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ ten unit sinks of 0.56/20
-XS2 S2 VBN S1 VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 m=10 mult=10 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ ten unit sinks
-XS3 SC VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=0.56 m=10 mult=10 as=0.162 ad=0.162 ps=1.7 pd=1.7 $ ten unit sinks
-XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2 m=10 mult=10 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ten unit cascodes of 2/2
+XS1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=5.6 nf=10 as=1.62 ad=1.62 ps=17 pd=17 $ ten unit sinks of 0.56/20
+XS2 S2 VBN S1 VSS sky130_fd_pr__nfet_01v8 L=20 W=5.6 nf=10 as=1.62 ad=1.62 ps=17 pd=17 $ ten unit sinks
+XS3 SC VBN S2 VSS sky130_fd_pr__nfet_01v8 L=20 W=5.6 nf=10 as=1.62 ad=1.62 ps=17 pd=17 $ ten unit sinks
+XC D VBN SC VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=10 as=5.8 ad=5.8 ps=45.8 pd=45.8 $ ten unit cascodes of 2/2
 .ends dac2_reference

@@ -12,7 +12,7 @@ The CMFB sense inputs of Gm1 and Gm2 are ports (SENSEP, SENSEN), tied to the out
 
 Gm3 has balanced 1:80 PMOS and NMOS mirror outputs, so it puts no common-mode current on node 1.
 
-DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. Its source reference is one unit source fed by one unit sink, whose drain a follower holds a gate voltage above the source gates (the row on ``source_pct`` below). A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a fifth of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), from ``signoff sim`` of a scratch copy of the dac_match deck with the two DACs swapped, which is not committed, which adds about 0.06 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
+DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a fifth of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), from ``signoff sim`` of a scratch copy of the dac_match deck with the two DACs swapped, which is not committed, which adds about 0.06 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
 
 The Gm1 input pair sits in its own p-well with its body on its source. With the body at VSS, Gm1 was 1/(nR + 2/gm) with n near 1.18 rising at ff and 70 C, and 2/gm of the pair (about 4.9 kohm, moderate inversion rather than the plan's weak inversion) is about 13 % of 1/Gm1 and does not follow the resistors. The degeneration is 52 um a half for 24.97 uS, and DAC1 runs at 0.96 of the input scale (0.8625 uA of reference), which centres the remaining 2/gm spread between ss and ff. Each half's p-well meets the deep n-well at VDD in a junction of 1340 um2 and 151 um, a 47.5 by 28.2 um well around the half's 45.9 by 25 um of diffusion with its gate contacts and tap ring. The junction is the kit's pw2dn card without its series resistance, read in place from the kit's ngspice library (see the pw2dn failure below). At the sources' level it holds 0.39 pF and leaks 13 fA at tt, and 3.8 pA at ff and 70 C (scratch operating points of the gm1_lin deck), so against 17.3 kohm of half degeneration it adds a zero near 24 MHz. Its capacitance stays at the typical value at every corner, 0.39 pF at ss and ff against the 0.47 and 0.30 pF of the kit's corners, because the card's multipliers are fixed: referring to the combined library's pw2dn parameter makes ngspice draw that parameter's random term again, which moved every mismatch sample (with the multipliers referred to it and no junction in the cell, trim_transfer's step at tt, sample 1, read 129.84 against 133.87 uV). With it, and against the same runs without it, gm1_lin reads 24.974, 22.750 and 27.621 uS at tt, ss and ff, each as before within 1.3 ppm, with dev_pct 0.0081, 0.0059 and 0.0242 %; noise at ss reads 4.0360 uV as before; pm_cmfb1 at ff reads 56.62 against 56.65 deg and cmfb1's DC gain 69.04 against 69.06 dB; trim_transfer at tt reads a step of 133.867 and 130.650 uV, a span of 8.501 and 8.296 mV and a DNL of 0.425 and 0.120 step in samples 1 and 2, as before to six digits (``signoff sim signoff/apatrim.toml`` gm1_lin, noise, stability and trim_transfer with two samples, on the schematic).
 
@@ -70,7 +70,7 @@ Design failures
      - Copies made with ``m=`` share one mismatch draw with the spread of a single 2 um2 device, so element 6 did not average its 64 units and the step carried the reference's single draw. The element currents also ran near 2 nA against 1.58 nA, because the 0.35 V reference diode and the 0.9 V element drains differ in drain-induced barrier lowering. In a convert run at tt whose mismatch draws differed (``signoff sim`` with the extracted DAC before this change) one sample calibrated to 457 uV.
      - Separate instances of one 8/12 cell, cascoded sinks at the reference's drain voltage, and 0.24 uA from four bias units in series; a PMOS divider of the old 1 uA moved the step by -4 to +3.5 % over the corners, stacks of 2 and 4 devices carried 9 to 14 % more than 1/n, and 8/8 cells read a DNL of 0.53. The transfer bench ``trim_transfer`` reads a step of 129.9 to 135.5 uV, a span of at least +-8.25 mV and a DNL of at most 0.44 step, monotonic, at tt, ss and ff with two samples each (``signoff sim ... trim_transfer``).
    * - convert_gain read 6.84 and 7.23 % at ff in the clean-clone run of 1fa1680 (-6.50 and -6.69 % from ``signoff sim`` on dff7849).
-     - Gm1 = 1/(nR + 2/gm) with the pair's body at VSS: Gm1 against the DAC1 unit fell 4.1 % from tt to ff and rose 2.6 % at ss (operating-point and ``.dc`` scratch decks without mismatch). The DAC1 unit also read -1.1 % (ss) to +0.8 % (ff) against its reference, the reference fingers' corner shift found later (the row on ``source_pct`` below).
+     - Gm1 = 1/(nR + 2/gm) with the pair's body at VSS: Gm1 against the DAC1 unit fell 4.1 % from tt to ff and rose 2.6 % at ss (operating-point and ``.dc`` scratch decks without mismatch). The DAC1 unit also reads -1.1 % (ss) to +0.8 % (ff) against its reference, not analysed.
      - The pair's body on its source in its own p-well, 52 um degeneration, a 2/8 cascode bias diode that keeps 0.15 V across the pair at ff, and DAC1 at 0.96 of the input scale. Attempts with ``signoff sim ... convert``: the body tie alone read -5.00 and -5.62 % at ff; with DAC1 at 0.96 it read -3.32 % in sample 1.
    * - The stability bench read no margin for the planted CMFB swap at ss and ff.
      - The broken loop was closed at DC through a 1 GH inductor, so a loop that had turned positive had stable states at both rails; gmin and source stepping failed on a singular matrix at the sense node, and the transient operating point settled on a rail, where the loop gain is below unity at every frequency.
@@ -252,9 +252,6 @@ The start-up, noise and stability benches build their own top level and carry no
    * - startup read 300.0 us at ss in the clean-clone run of 610dc1a, once the bench carried the top level's wire loads (66.8 us at tt, 60.5 us at ff).
      - DAC2's supply current alternated between 998.3 and 1013.2 nA from one time point to the next to the end of the run, trapezoidal integration ringing on the capacitive bias nodes, so the measure's last crossing of 1 % from the final value fell on the last points. A 1 ms copy of the deck showed the current itself within 0.25 % from 50 us on.
      - The start-up deck integrates with ``method=gear``, as the DAC pulse and dac_match decks do: 66.8, 74.3 and 60.5 us at tt, ss and ff (``signoff sim signoff/apatrim.toml startup``, nominal).
-   * - dac_match's ``source_pct`` read +1.02 % at ss, -0.02 % at tt and -0.93 % at ff (DAC1 extracted, no mismatch), and DAC2's source units ran 0.86 % below its sinks at ss in a scratch copy of the deck with the two DACs swapped, not committed. The review had put it on the source-reference copy's cascode, in triode at 1.62 V.
-     - The reference devices were written as one device of ten fingers (W = 15 um, nf = 10, and so on). The kit's model takes its bin from the width of one finger, but its wrapper scales the corner's threshold shift by a factor of the total width, so at ss and ff the reference fingers moved less than the unit devices. In operating points at ss (1.62 V, 0 C) DAC1's sink units carried 1.63 % less than their reference and its source units 0.45 % less than theirs, +1.30 and +0.37 % at ff, and within 0.01 % at tt. DAC1's copy, with 15 mV across its cascode and its drain at the source gates (0.31 V at ss), lost only 0.16 %. In DAC2 the reference's shift moved the unit sinks and the copy alike, which is a gain error (-3.5 % at ss, +3.0 % at ff) and no source error; its source error was the copy's headroom: with its drain at 0.31 V its three-device stack had 0.305 V against the reference's 0.387 V and ran 1.06 % low. The held output voltage does not enter: from 0.6 to 1.2 V source_pct moves by less than 0.03 % at every corner.
-     - Every reference device is ten unit devices as the kit's ``m=10`` with ``mult=10``, which gives its one mismatch draw the spread of ten averaged units; the extraction writes the drawn fingers the same way, and the drawing is unchanged. DAC2's copy drain is lifted off the source gates by a 4/1 um follower on a 0.56/20 um bias sink, with 0.7 pF on the drain for 66 deg of margin at tt, ss and ff (a loop broken at the follower's gate); the copy and the reference's cascode drain sit at 0.94 V at ss. ``signoff sim signoff/apatrim.toml dac_match --samples 0`` reads -0.18, -0.02 and -0.01 % at ss, tt and ff (DAC1 extracted; -0.17, -0.01 and -0.00 % from the schematic), and DAC2 in the swapped scratch deck +0.01, +0.02 and +0.05 %. DAC1's copy keeps its 0.16 % at ss: a follower there would need about ten times DAC2's capacitor, since its reference and its gate load are ten times larger. The change moves DAC1's mean unit by about +1 % at ss and -0.8 % at ff and DAC2's by +3.6 % and -3 %; the convert bench has not been run on it.
 
 Model
 -----

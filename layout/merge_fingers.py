@@ -2,20 +2,6 @@ import collections
 import sys
 
 
-def one_device(fingers):
-    """Equal fingers in parallel as m= copies of one finger, with mult= for the mismatch spread of all."""
-    if len(fingers) == 1:
-        return fingers[0]
-    widths = set(sizes['w'] for sizes in fingers)
-    if len(widths) != 1:
-        raise SystemExit('fingers of unequal width: %s' % sorted(widths))
-    count = len(fingers)
-    sizes = {'w': fingers[0]['w'], 'l': fingers[0]['l'], 'm': str(count), 'mult': str(count)}
-    for name in ('as', 'ad', 'ps', 'pd'):
-        sizes[name] = '%g' % (sum(float(finger[name]) for finger in fingers) / count)
-    return sizes
-
-
 def merge(lines):
     merged, devices, dropped = [], collections.OrderedDict(), 0
     for line in lines:
@@ -28,21 +14,23 @@ def merge(lines):
             sizes = dict(field.split('=') for field in fields[6:])
             key = (tuple(sorted((drain, source))), gate, body, model, sizes['l'])
             if key in devices:
-                devices[key][1].append(sizes)
+                kept = devices[key][1]
+                for name in ('w', 'as', 'ad', 'ps', 'pd'):
+                    kept[name] = '%g' % (float(kept[name]) + float(sizes[name]))
+                kept['nf'] = str(int(kept.get('nf', '1')) + 1)
             else:
-                devices[key] = (fields[:6], [sizes])
+                devices[key] = (fields[:6], sizes)
             continue
         if line.startswith('.ends'):
-            for head, fingers in devices.values():
-                merged.append(' '.join(head + ['%s=%s' % item for item in one_device(fingers).items()]))
+            for head, sizes in devices.values():
+                merged.append(' '.join(head + ['%s=%s' % item for item in sizes.items()]))
             devices.clear()
         merged.append(line)
     return merged, dropped
 
 
-# the fingers of each reference device are tied at every series node, so they are written as m=
-# copies of one finger as in the schematic; nf= would scale the kit's corner threshold shift by the
-# total width. shorted dummies carry no current
+# the fingers of each reference device are tied at every series node, so they are one
+# device of nf fingers as in the schematic; shorted dummies carry no current
 if __name__ == '__main__':
     source, target = sys.argv[1:3]
     merged, dropped = merge(open(source).read().split('\n'))
