@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``latch_flips_convert`` (tt, ss, ff, two samples), ``latch_flips_tone`` (tt) and ``latch_flips_agree`` (every corner and input), each at most 0. In the clean-clone run of 610dc1a convert counted one flip at ss, sample 2, which is listed in ``signoff/pending``; the others read 0.
    * - The DAC source-reference copies put an LVT cascode over an eight-device stack whose drain sits near 0.3 V at 1.62 V, and the source units were thought to run 1 to 3 % below the sinks.
      - moderate
-     - ``dac_match`` prints ``source_pct``, which read +1.02 % at ss, -0.02 % at tt and -0.93 % at ff. The cause was mostly not the copy: each reference was one device of ten fingers, whose corner threshold shift the kit scales by the total width, so the reference moved less than the single-finger units at ss and ff (DAC1's sinks -1.63 % and sources -0.45 % against their references at ss, operating points without mismatch). Every reference is now the unit device ten times over, and the extraction's fingers are merged the same way. DAC2's copy, whose drain sat at the source gates with 0.31 V at ss, is lifted to about 0.94 V by a follower. ``source_pct`` now reads -0.18, -0.02 and -0.01 % at ss, tt and ff (DAC1 extracted, no mismatch; design notes).
+     - Found, not mended. ``dac_match`` prints ``source_pct``, which reads +1.02 % at ss, -0.02 % at tt and -0.93 % at ff. The cause is mostly not the copy: each reference is one device of ten fingers, whose corner threshold shift the kit scales by the total width, so the reference moves less than the single-finger units at ss and ff; DAC2's copy also lacks headroom at ss. References of ten unit devices and a follower under DAC2's copy read -0.18, -0.02 and -0.01 %, but took DAC2's gain at ff 3 % down and loop_stable at ff to 5.15 LSB, so they were taken back (design notes). Listed in ``signoff/pending``.
      - ``source_pct`` of the dac_match bench at every corner.
    * - The model's SNDR read 54.2 and 55.4 dB at ff, and the DAC term dominated its budget at tt and ff, from a pattern in the DAC pulse deck's element steps (elements 1 and 2 +0.56 % at ff) present without mismatch. The model read 5 dB below the transistor tone at ff.
      - serious
