@@ -241,8 +241,8 @@ The start-up, noise and stability benches build their own top level and carry no
      - Raising Gm3 raises the resonator's frequency, and the fast corner's loop already ran at 4.95 LSB; the plan's estimate of the peak (4.01 LSB) did not hold on the transistors.
      - Gm3 is back at 1:80 and the zeros stay where they are (listed); they wait for a trim of C1 and C2.
    * - The Gm2 cascode sits in triode with node 2 at 1.2 V at 1.62 V (about 0.03 V across it at ss), because the PMOS cascode gates of Gm1 and Gm2 come from a 1.4/20 um LVT diode near 1.25 V below VDD.
-     - A 1.4/5 um diode in Gm2 and 1.4/10 um in Gm1 (0.85 and 1.0 V of source-gate voltage at tt) put every load and cascode at or just above its saturation voltage at ss, ff_lowv and tt, with node 2 at +-0.6 V and node 1 at +-0.24 V (scratch operating points). With them the whole-circuit tone at ss read 46.65 dB at trtol 2 and 53.74 dB at trtol 1, each with one comparator whose SR latch turned on a falling clock edge (``latch_flips`` 1), against 56.67 dB and no flip with the 1.4/20 um diodes, all four from ``signoff sim signoff/apatrim.toml tone --corner ss`` on otherwise the same tree. The model on the same records read 59.14 dB with the smaller diodes and 56.38 dB with the old ones. Node 2's leak at ss had risen from 1.7 to 11.2 nS and the common-mode DC gains had fallen (cmfb2 from 75.8 to 41.3 dB at ss). Why the latches turned is not found.
-     - Not mended: the diodes are back at 1.4/20 um and the headroom at 1.62 V is listed in ``signoff/pending``. The convert run at ff_lowv with the smaller diodes is in the crossing runs below.
+     - A 1.4/5 um diode in Gm2 and 1.4/10 um in Gm1 (0.85 and 1.0 V of source-gate voltage at tt) put every load and cascode at or just above its saturation voltage at ss, ff_lowv and tt, with node 2 at +-0.6 V and node 1 at +-0.24 V (scratch operating points). With them the whole-circuit tone at ss read 46.65 dB at trtol 2 and 53.74 dB at trtol 1, each with one comparator whose SR latch turned on a falling clock edge (``latch_flips`` 1), against 56.67 dB and no flip with the 1.4/20 um diodes, all four from ``signoff sim signoff/apatrim.toml tone --corner ss`` on otherwise the same tree. The model on the same records read 59.14 dB with the smaller diodes and 56.38 dB with the old ones. Node 2's leak at ss had risen from 1.7 to 11.2 nS and the common-mode DC gains had fallen (cmfb2 from 75.8 to 41.3 dB at ss). The latches turned through the comparator's own fault (the latch-flip row below). With that mended (commit 33e2a12) the same diodes read tone sndr 49.47 dB at ss with no latch flip and 123.1 uW, from the tone bench's composed deck at ss run straight in ngspice, since ``signoff sim signoff/apatrim.toml tone --corner ss`` ended it at the deck's 900 s limit (it took 1691 s of CPU); ``stability`` read pm_cmfb1 68.8 and 57.2 deg, pm_cmfb2 72.0 and 60.2 deg and cmfb2_dc_db 41.3 and 51.7 dB at ss and ff, and ``gm1_lin`` read 24.97 uS and 0.0080 % at tt. The loss of SNDR with the smaller diodes therefore has another cause, not found; the fall of the common-mode DC gains and the rise of node 2's leak are the leads.
+     - Not mended: the diodes are back at 1.4/20 um, also after the latch was mended, and the headroom at 1.62 V is listed in ``signoff/pending``. The convert run at ff_lowv with the smaller diodes is in the crossing runs below.
    * - The kit's pw2dn junction inside Gm1 drew about 16 uA of unbalanced current at the pair's sources (gm1_lin read 40.26 uS against 24.97 uS at tt).
      - Alone, reverse-biased, the diode reads picoamperes with its area in um2 and perimeter in um. Its rs of 900e-12 over an area in um2 leaves a near-zero series resistance, and ngspice's operating point gets that internal node wrong; behind a 0 V source, or with rs = 0, it solves correctly.
      - Not mended: the junction stays out of the schematic (listed), since a copy of the kit's model or a source inside the cell would both stand against the project's rules.
