@@ -248,7 +248,7 @@ The start-up, noise and stability benches build their own top level and carry no
      - Not mended: the junction stays out of the schematic (listed), since a copy of the kit's model or a source inside the cell would both stand against the project's rules.
    * - The latch-flip count read 1 in convert at ss, sample 2 (clean-clone run of 610dc1a), and 1 in the tone bench at ss with the smaller cascode diodes, at trtol 2 and at trtol 1.
      - Each time one comparator's SR latch turned on the falling clock edge, after it had held its decision for the rest of the high half clock, so the DAC pulse carried a code one level from the one decided. The StrongARM's input pair was a standard-threshold device with its gates at the preamplifier's output common mode, 0.64 V at ss and 0 C, which is about its threshold: the latch took 10 to 44 ns to regenerate (resolution_ns 12.5 and 11.6 in model_sndr at ss), after the clock edge, where the time step has grown to several ns. Trapezoidal integration with a step longer than the regeneration time constant turns the sign of the latch's difference from one step to the next, so the outcome followed the step sequence: in a scratch deck of seven comparators at ss without mismatch (not committed), one held at +200 uV decided high on 47 clocks and low on the next 24. With steps that long the latch can also be carried at its balance point, both outputs near 0.78 V at ss, for microseconds, and the SR latch's NAND gates, whose threshold lay near 0.75 V, read both outputs as low; the precharge edge, taken again in small steps, then settled the latch, and the SR latch with it.
-     - The StrongARM's input pair is LVT at the same size, so the latch resolves in about 2 ns (resolution_ns 2.3 and 2.1 at ss), inside the small steps of the clock edge. Each NAND input of the SR latch is an LVT NMOS against a 0.42/1 um PMOS, which puts its threshold near 0.6 V at ss, tt and ff (0.55 to 0.6 V in a scratch sweep), below the latch's balance point, so a latch left between the rails sets nothing and the code held stays. The device count is unchanged. Low-threshold inverters before a NOR SR latch, tried first, removed the SR latch's state-dependent load on the latch outputs, which had broken the tie between them: the latch then stayed at its balance point on 6 to 11 of 71 edges within 2 uV of the threshold in the scratch deck, and the precharge edge turned the SR latch. ``signoff sim signoff/apatrim.toml convert --corner ss --samples 2`` now reads latch_flips 0 in both samples. The composed deck of sample 2 with ``set xtrtol=3``, run straight in ngspice, also read latch_flips 0 (offset_after 64.77 uV, convert_gain 2.46 %, loop_stable 3.27 LSB, against 64.77 uV, 2.39 % and 3.08 LSB at trtol 2). Against the same model_sndr run at ss on the tree before (samples 1 and 2), the thresholds moved by up to 7 mV (threshold2 68.5 to 61.5 mV in sample 2, threshold5 -129 to -122 mV and threshold6 -188.5 to -195 mV in sample 1), hysteresis_mv went from 0.87 to 1.37 mV in sample 1 and stayed at 1.36 mV in sample 2, lag_ns from 1060 and 1118 to 1086 and 1151 ns, and sndr from 56.17 and 57.49 to 56.45 and 57.42 dB.
+     - The StrongARM's input pair is LVT at the same size, so the latch resolves in about 2 ns (resolution_ns 2.3 and 2.1 at ss), inside the small steps of the clock edge. Each NAND input of the SR latch is an LVT NMOS against a 0.42/1 um PMOS, which puts its threshold near 0.6 V at ss, tt and ff (0.55 to 0.6 V in a scratch sweep), below the latch's balance point, so a latch left between the rails sets nothing and the code held stays. The device count is unchanged. Low-threshold inverters before a NOR SR latch, tried first, removed the SR latch's state-dependent load on the latch outputs, which had broken the tie between them: the latch then stayed at its balance point on 6 to 11 of 71 edges within 2 uV of the threshold in the scratch deck, and the precharge edge turned the SR latch. ``signoff sim signoff/apatrim.toml convert --corner ss --samples 2`` now reads latch_flips 0 in both samples. The composed deck of sample 2 with ``set xtrtol=3``, run straight in ngspice, also read latch_flips 0 (offset_after 64.77 uV, convert_gain 2.46 %, loop_stable 3.27 LSB, against 64.77 uV, 2.39 % and 3.08 LSB at trtol 2). The tone bench's composed deck at ss, run straight in ngspice (the bench's 900 s limit ended it under load; 1630 s of CPU), read sndr 56.04 dB and no latch flip, against 56.67 dB with the old latch. Against the same model_sndr run at ss on the tree before (samples 1 and 2), the thresholds moved by up to 7 mV (threshold2 68.5 to 61.5 mV in sample 2, threshold5 -129 to -122 mV and threshold6 -188.5 to -195 mV in sample 1), hysteresis_mv went from 0.87 to 1.37 mV in sample 1 and stayed at 1.36 mV in sample 2, lag_ns from 1060 and 1118 to 1086 and 1151 ns, and sndr from 56.17 and 57.49 to 56.45 and 57.42 dB.
    * - startup read 300.0 us at ss in the clean-clone run of 610dc1a, once the bench carried the top level's wire loads (66.8 us at tt, 60.5 us at ff).
      - DAC2's supply current alternated between 998.3 and 1013.2 nA from one time point to the next to the end of the run, trapezoidal integration ringing on the capacitive bias nodes, so the measure's last crossing of 1 % from the final value fell on the last points. A 1 ms copy of the deck showed the current itself within 0.25 % from 50 us on.
      - The start-up deck integrates with ``method=gear``, as the DAC pulse and dac_match decks do: 66.8, 74.3 and 60.5 us at tt, ss and ff (``signoff sim signoff/apatrim.toml startup``, nominal).
