@@ -342,6 +342,34 @@ Every row judged there is met. dac_match reads 88 nA at every crossing, which sh
 CPU time
 --------
 
+The cuts after the run of 610dc1a, each compared with the run before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Saving
+     - Figures before and after
+   * - The agree bench's three inputs and the tone bench at typical read the model's block benches once per corner (``blocks.shared_measure``): the first run measures and stores its result under ``build/blocks``, keyed by a digest of the decks, the cells, the corner's header without the agree input (which no block deck reads) and the measurement code, and the others wait for it and read it.
+     - Ten block-bench runs become three, out of nine agree runs and the tone run.
+     - The same decks at the same corner give the same figures; ``tests/test_blocks.py`` checks that the key leaves out only an unread swept parameter and that the stored parameters come back whole.
+   * - The DAC pulse deck's largest step from 20 to 200 ns.
+     - 204 against 517 s of CPU for the deck (model_sndr's deck at tt, sample 1, run straight in ngspice; 250 ns).
+     - Every element step within 0.015 % of the 20 ns run, the idle charge, width and centre within 0.001 %, the code departure 0.077 against 0.050 % and the superposition -0.011 against -0.007 %; 100 and 250 ns read alike to 1e-5, so the 20 ns run differs by its own step.
+   * - The DAC match decks (``dac_match.sp`` and ``dac_alone.sp``) from 20 to 200 ns.
+     - 11.7 against 30.7 s a run, 40 runs in each configuration.
+     - i_unit 86.24447 against 86.24448 nA and source_pct -0.0224 against -0.0215 % at tt (one deck run straight in ngspice).
+   * - The whole-circuit decks at trtol 3 in place of 2, once the comparators' latch was mended.
+     - 381 against 445 s of CPU for the 100-clock cut of the convert deck at tt (9452 against 11361 accepted points, the same counts as in the profile below), 14 %.
+     - Convert at ss, sample 2, run straight in ngspice at trtol 3: offset_before 410.7 against 414.1 uV, offset_after 64.8 against 64.8 uV, gain 2.46 against 2.39 %, loop_stable 3.27 against 3.08 LSB, no latch flips in either.
+   * - CI runs a simulation a core (``signoff run -j $(nproc)``) in place of one for every two cores.
+     - Wall time only.
+     - None change.
+
+Two cuts were measured and not taken. The comparator deck at trtol 2 saved 7 % of its CPU and moved one threshold by 0.5 mV and one hysteresis by 0.5 mV. The DAC pulse deck with ``.options klu bypass=1`` found an operating point with 128 mA in VDD and was stopped. The benches' own time-outs are gone: the block decks had a 900 s limit of their own, which the agree and tone decks passed on a slow host, so a deck's cost is now its count of clocks and only signoff's bench time-outs stand, set for a host four times slower than a quiet one.
+
+On the day of the run below the host was slow: the 100-clock cut of the convert deck at tt, unchanged since the profile below and with the same 11361 accepted points, took 445 s of CPU against the profile's 92 s, and a pure Python loop of 20 million additions took 3.0 s of user time for 5.5 s of wall time. Seconds of CPU on such a day count the host's contention as well as the work, so the run's CPU-minutes are given as measured and, beside them, scaled by that deck's ratio, which is an estimate.
+
 The clean-clone run of ``.ci/run`` on commit 610dc1a, with an empty HOME, took 62.4 minutes of wall time and 224.8 CPU-minutes (13379.5 s user and 108.8 s system from ``/usr/bin/time``) with ``signoff run -j 4`` on eight cores, for part of the time beside two to four other simulations. It is over the 150 CPU-minutes allowed, and listed. The run time of each bench in that run, from the first to the last file of each run's folder:
 
 .. list-table::
