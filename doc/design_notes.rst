@@ -252,6 +252,9 @@ The start-up, noise and stability benches build their own top level and carry no
    * - startup read 300.0 us at ss in the clean-clone run of 610dc1a, once the bench carried the top level's wire loads (66.8 us at tt, 60.5 us at ff).
      - DAC2's supply current alternated between 998.3 and 1013.2 nA from one time point to the next to the end of the run, trapezoidal integration ringing on the capacitive bias nodes, so the measure's last crossing of 1 % from the final value fell on the last points. A 1 ms copy of the deck showed the current itself within 0.25 % from 50 us on.
      - The start-up deck integrates with ``method=gear``, as the DAC pulse and dac_match decks do: 66.8, 74.3 and 60.5 us at tt, ss and ff (``signoff sim signoff/apatrim.toml startup``, nominal).
+   * - sndr_ff read 55.64 dB in sample 1 and 56.90 dB in sample 2 in the clean-clone run of ad59696, after the comparators' latch change, against 56.96 and 57.27 dB in the run of 610dc1a.
+     - The model's budget at ff, sample 1, puts 7.15 uV on the comparators (59.58 dB with quantisation alone, 56.22 dB with the comparators' thresholds and hysteresis), and the comparator deck read 3.88 mV of hysteresis at ff in both samples. The latch change raised the hysteresis at ss too, from 0.87 to 1.37 mV in sample 1 (model_sndr at ss before and after it), with the preamplifier unchanged, so the SR latch's load on the StrongARM outputs is the likely path; this is not yet shown by a run.
+     - Not mended. Listed in ``signoff/pending``.
    * - dac_match's ``source_pct`` read +1.02 % at ss, -0.02 % at tt and -0.93 % at ff (DAC1 extracted, no mismatch), the source units above the sinks at ss, where the review had put them below on the copy's cascode.
      - Each reference device was one device of ten fingers (W = 15 um, nf = 10, and so on). The kit's model takes its bin from one finger's width, but its wrapper scales the corner's threshold shift by the total width, so at ss and ff the references moved less than the single-finger units: in operating points at ss DAC1's sinks carried 1.63 % less than their reference and its sources 0.45 % less than theirs, +1.30 and +0.37 % at ff, within 0.01 % at tt. In DAC2 the shift moves the sinks and the copy alike, a gain error of -3.5 % at ss and +3.0 % at ff; DAC2's source error is its copy's headroom, three devices with 0.305 V against the reference's 0.387 V at ss, 1.06 % low.
      - Not mended. References written as ten unit devices (the kit's ``m=10`` with ``mult=10``, the extraction's fingers merged the same way) and a follower that lifts DAC2's copy drain to 0.94 V read -0.18, -0.02 and -0.01 % at ss, tt and ff (``signoff sim signoff/apatrim.toml dac_match --samples 0``), and ``signoff run signoff/dac.toml`` passed with dac_sigma 0.184 %. They also took DAC2's gain at ff 3 % down, where the loop had run with it 3 % up, and ``signoff sim signoff/apatrim.toml convert --corner ff`` then read loop_stable 5.15 and 4.78 LSB in its two samples against the locked 5 LSB (gain 2.90 %, no latch flips, with the comparators before their latch change and trtol 2). The change was taken back; it waits for a loop with margin at ff. Listed in ``signoff/pending``.

@@ -93,7 +93,7 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``model_agree`` at tt, ss and ff for -8, 0 and +8 mV; the model benches print ``lag_ns``, ``threshold0_mv`` to ``threshold6_mv``, ``hysteresis_mv`` and ``resolution_ns`` at every corner.
    * - The PMOS cascode gates of Gm1 and Gm2 sat about 1.25 V below VDD, so at 1.62 V the Gm2 cascode was in triode with node 2 at 1.2 V.
      - serious
-     - Not mended. Diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1) put every load and cascode at or above its saturation voltage at ss, ff_lowv and tt, and the convert run at ff_lowv read loop_stable 4.74 LSB, but the whole-circuit tone at ss fell from 56.7 to 46.7 dB with a latch that turned on a falling edge, so the diodes are back at 1.4/20 um (design notes). The loop-filter deck sweeps node 2 over +-0.6 V and prints the node-2 fits' largest deviations. Listed in ``signoff/pending``.
+     - Not mended. Diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1) put every load and cascode at or above its saturation voltage at ss, ff_lowv and tt, and the convert run at ff_lowv read loop_stable 4.74 LSB, but the whole-circuit tone at ss fell from 56.7 to 46.7 dB with a latch that turned on a falling edge, so the diodes are back at 1.4/20 um (design notes). With the latch mended the same diodes read 49.47 dB at ss with no flip, against 56.04 dB with the 1.4/20 um diodes on the same tree, so the flips were not what cost the SNDR. The loop-filter deck sweeps node 2 over +-0.6 V and prints the node-2 fits' largest deviations. Listed in ``signoff/pending``.
      - ``loop_stable`` and ``convert_gain`` at tt, ss and ff; convert at ff_lowv with two samples in ``make crossing``; ``g2_dev_pct`` and ``gm3_dev_pct`` from the model benches.
    * - The NTF zeros sit at 2.20 kHz at tt, because C1 and C2 carry 32.7 and 10.6 pF against 31.3 and 10 pF, and move with the RC product (1.71 kHz at ss, 2.85 kHz at ff).
      - serious
@@ -102,7 +102,7 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
    * - The whole-circuit benches saved no comparator bits, so a latch that settled the wrong way would have fed a wrong code back unseen.
      - moderate
      - The convert, tone and agree benches save the comparator bits and the drivers' outputs and count the edges at which the code carried at mid-pulse differs from the code decided.
-     - ``latch_flips_convert`` (tt, ss, ff, two samples), ``latch_flips_tone`` (tt) and ``latch_flips_agree`` (every corner and input), each at most 0. In the clean-clone run of 610dc1a convert counted one flip at ss, sample 2, which is listed in ``signoff/pending``; the others read 0.
+     - ``latch_flips_convert`` (tt, ss, ff, two samples), ``latch_flips_tone`` (tt) and ``latch_flips_agree`` (every corner and input), each at most 0. In the clean-clone run of 610dc1a convert counted one flip at ss, sample 2: the StrongARM's standard-threshold input pair sat near its threshold at ss and regenerated in 10 to 44 ns, longer than the solver's steps after the edge, and the SR latch read a latch held at its balance point as low on both sides. The pair is now LVT (about 2 ns) and the SR latch's threshold sits below the balance point, and in the clean-clone run of ad59696 all three rows read 0 at every corner, sample and input.
    * - The DAC source-reference copies put an LVT cascode over an eight-device stack whose drain sits near 0.3 V at 1.62 V, and the source units were thought to run 1 to 3 % below the sinks.
      - moderate
      - Found, not mended. ``dac_match`` prints ``source_pct``, which reads +1.02 % at ss, -0.02 % at tt and -0.93 % at ff. The cause is mostly not the copy: each reference is one device of ten fingers, whose corner threshold shift the kit scales by the total width, so the reference moves less than the single-finger units at ss and ff; DAC2's copy also lacks headroom at ss. References of ten unit devices and a follower under DAC2's copy read -0.18, -0.02 and -0.01 %, but took DAC2's gain at ff 3 % down and loop_stable at ff to 5.15 LSB, so they were taken back (design notes). Listed in ``signoff/pending``.
@@ -117,5 +117,5 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``loop_stable`` at ff with two samples; ``ntf_zero_khz`` at every corner.
    * - CI could not stay under its CPU bound with the planned additions (185 CPU-minutes before them).
      - serious
-     - A per-bench table of runs, clocks and seconds in the design notes, from the clean-clone run. The whole-circuit clock was profiled (design notes, CPU time).
+     - A per-bench table of runs, clocks and seconds in the design notes, from the clean-clone run. The whole-circuit clock was profiled, and the cuts taken with their figures before and after are in the design notes: the block benches once per corner for the agree inputs and the tone bench, a 200 ns largest step in the DAC pulse and DAC match decks, trtol 3 in the whole-circuit decks, and a simulation a core in CI.
      - The clean-clone CPU figure and the per-bench table in the design notes; listed in ``signoff/pending`` while over the bound.

@@ -20,37 +20,37 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 610dc1a (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The commits after 610dc1a change documents, the pending list, one model test and the start-up deck's integration method. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ad59696 (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The commits after ad59696 change documents and the pending list only. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 58.6 dB (model on the same record 62.6 dB) | tt | whole circuit, DAC1 extracted | met |
+| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 60.0 dB (model on the same record 61.9 dB) | tt | whole circuit, DAC1 extracted | met |
 | power while converting | at most 250 uW | 151.7 uW | tt | whole circuit, DAC1 extracted | met |
-| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 56.2 dB (57.5 dB in sample 2) | ss, sample 1 | model | met; the 62 dB stretch row is missed |
-| sndr_tt and sndr_ff (own rows) | at least 56 dB | 60.7 dB at tt, 57.0 dB at ff | ff, sample 1 | model | met |
-| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | 0.28 % | ff, -8 mV (0.14 % at ff and +8 mV) | model against whole circuit, DAC1 extracted | met |
-| offset_after | at most 150 uV | 57.95 uV (40.91 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met; the 60 uV stretch row is met too |
+| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 56.65 dB (57.25 dB in sample 2) | ss, sample 1 | model | met; the 62 dB stretch row is missed |
+| sndr_tt (own row) | at least 56 dB | 60.63 dB (60.89 dB in sample 1) | tt, sample 2 | model | met |
+| sndr_ff (own row) | at least 56 dB | 55.64 dB (56.90 dB in sample 2) | ff, sample 1 | model | missed; on `signoff/pending` |
+| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | 0.42 % | ff, +8 mV (0.28 % at tt and 0 mV, 0.14 % elsewhere) | model against whole circuit, DAC1 extracted | met |
+| offset_after | at most 150 uV | 88.6 uV (44.3 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met; the 60 uV stretch row is missed |
 | cal_cycles | at most 256 | 247 | every corner | whole circuit, DAC1 extracted | met |
-| offset_before | at most 8000 uV | 1198 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
-| convert_gain | at most 5 % | 3.66 % (1.05 % at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
-| loop_stable | at most 5 LSB | 4.95 LSB (3.57 LSB at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
-| latch_flips_convert (own row) | 0 edges | 1 edge | ss, sample 2 | whole circuit, DAC1 extracted | missed; on `signoff/pending` |
-| latch_flips_agree and latch_flips_tone (own rows) | 0 edges | 0 edges | every corner and input (agree), tt (tone) | whole circuit, DAC1 extracted | met |
+| offset_before | at most 8000 uV | 1202 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
+| convert_gain | at most 5 % | 4.00 % (1.28 % at tt) | ss, sample 1 | whole circuit, DAC1 extracted | met |
+| loop_stable | at most 5 LSB | 4.79 LSB (3.50 LSB at tt) | ff, sample 1 | whole circuit, DAC1 extracted | met |
+| latch_flips_convert, latch_flips_agree, latch_flips_tone (own rows) | 0 edges | 0 edges | every corner, sample and input (convert, agree), tt (tone) | whole circuit, DAC1 extracted | met |
 | noise, estimate from .noise | at most 6 uV | 4.04 uV (3.46 uV at tt) | ss | schematic, DAC1 extracted | met |
 | gm1_linearity | at most 1 % | 0.024 % | ff | schematic | met |
 | dac_sigma, 40 samples | at most 0.3 % | 0.190 % | tt | extracted layout | met |
 | pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 56.6, 57.6, 83.5 deg | ff | schematic, DAC1 extracted on node 1, DAC2 on node 2 | met |
-| startup | at most 100 us | 300.0 us in the run (74.3 us with the gear deck after it; 66.8 us at tt, 60.5 us at ff) | ss | schematic, DAC1 extracted | missed in the run from integration ringing, met after the deck fix |
+| startup | at most 100 us | 74.3 us (66.8 us at tt, 60.5 us at ff) | ss | schematic, DAC1 extracted | met |
 | trim_step, trim_span, trim_dnl, trim_monotonic (own rows) | 113.4 to 138.6 uV, at least 8 mV, at most 0.5 step, above 0 | 129.9 to 135.5 uV, 8.25 mV, 0.44 step, 0.56 step | ss | schematic | met |
-| logic_bench, failed checks | 0 | 0 of 467 | no corner | register-level simulation | met |
+| logic_bench, failed checks | 0 | 0 | no corner | register-level simulation | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | no corner | register-level simulation | met |
 | flow_violations, routing DRC and antenna | 0 | 0 | routed logic | placed and routed logic | met |
 | flow_setup, 5 % derate | at least 0 ns | 1934.2 ns | ss, -40 C, 1.60 V | placed and routed logic | met |
 | flow_hold, 5 % derate | at least 0 ns | 0.109 ns | ff, 100 C, 1.95 V | placed and routed logic | met |
 
-The apatrim configuration ended in SIGNOFF FAIL on two rows: latch_flips_convert (one edge at ss, sample 2), now on `signoff/pending` with its analysis, and startup (300.0 us at ss), which came from integration ringing in the start-up deck; that deck now integrates with gear and reads 74.3 us at ss (`signoff sim signoff/apatrim.toml startup`, after the run), and no clean-clone run has been made since. The dac configuration ended in SIGNOFF PASS, and the four planted faults were caught.
+VERDICT_SENTENCE
 
-The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it at tt and ff too, so the datasheet claims it at every corner. On the tone bench's own 512-clock record the model reads 62.6 dB at tt against the transistors' 58.6 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss and not repeated on this tree at ff (`signoff sim signoff/apatrim.toml tone`, design notes). The NTF zeros sit at 2.19 kHz at tt, 1.71 kHz at ss and 2.85 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's source reference copy and CI's CPU are on `signoff/pending` with their runs. The whole run took 62.4 minutes and 224.8 CPU-minutes with four simulations at a time on eight cores, some of them beside other simulations, over the 150 that CI allows (design notes, CPU time).
+The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and at ff the first sample misses by 0.36 dB, with the comparators' term the largest of its budget (design notes, `signoff/pending`). On the tone bench's own 512-clock record the model reads 61.9 dB at tt against the transistors' 60.0 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss on an earlier tree and was not repeated at ff on this tree. The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, and CI's CPU are on `signoff/pending` with their runs. CPU_SENTENCE
 
 ## Set-up and use
 
