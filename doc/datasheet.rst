@@ -165,7 +165,7 @@ The trim DAC has seven binary-weighted elements steered between the two sides of
 Results
 -------
 
-Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads. The noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, with the top level's wire loads on the nets that each builds; the dac_match bench takes DAC1 from its extraction without them, and the gm1_lin and trim_transfer benches have no DAC. The runs are listed after the table. The table below is still that of the clean-clone run of ffbc99b (run A), before the model's comparator lag, the DAC pulse deck's charge fix and the benches' wire loads; the README gives the figures of the clean-clone run of 610dc1a, which include the model's SNDR at tt (60.7 dB) and ff (57.0 dB), model_agree within 0.28 %, and the latch-flip rows.
+Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads. The noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, with the top level's wire loads on the nets that each builds; the dac_match bench takes DAC1 from its extraction without them, and the gm1_lin and trim_transfer benches have no DAC. The runs are listed after the table. The table comes from the clean-clone run of ad59696 (runs C and D); the sections after it that name run A or B give the figures of the earlier clean-clone run of ffbc99b, before the model's comparator lag, the DAC pulse deck's charge fix, the benches' wire loads and the comparators' latch change, and were not run again for this table.
 
 .. list-table::
    :header-rows: 1
