@@ -373,6 +373,50 @@ Two cuts were measured and not taken. The comparator deck at trtol 2 saved 7 % o
 
 On the day of the run below the host was slow: the 100-clock cut of the convert deck at tt, unchanged since the profile below and with the same 11361 accepted points, took 445 s of CPU against the profile's 92 s, and a pure Python loop of 20 million additions took 3.0 s of user time for 5.5 s of wall time. Seconds of CPU on such a day count the host's contention as well as the work, so the run's CPU-minutes are given as measured and, beside them, scaled by that deck's ratio, which is an estimate.
 
+The clean-clone run of ``.ci/run`` on commit ad59696, with an empty HOME, took 89.7 minutes of wall time and 552.0 CPU-minutes (32940.2 s user and 177.7 s system from ``/usr/bin/time``) with ``signoff run -j 8`` on eight cores, with nothing else running for the most part. Scaled by the 100-clock cut's ratio (92 against 445 s) it would be about 114 CPU-minutes on the profile's day, which is an estimate. The measured figure is over the 150 CPU-minutes allowed, and listed. The run time of each bench in that run, from the first to the last file of each run's folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each, s
+     - Total, min
+   * - agree
+     - 9
+     - 1079 to 1617
+     - 207.5
+   * - convert
+     - 6
+     - 1556 to 2287
+     - 187.3
+   * - model_sndr
+     - 6
+     - 511 to 784
+     - 60.1
+   * - tone
+     - 1
+     - 2538
+     - 42.3
+   * - stability
+     - 3
+     - 532 to 659
+     - 29.1
+   * - startup
+     - 3
+     - 82 to 657
+     - 14.1
+   * - dac_match
+     - 40
+     - 16 to 21
+     - 11.8
+   * - flow, trim_transfer, noise, gm1_lin, logic
+     - 14
+     - 1 to 254
+     - 10.0
+
+The agree runs' spans hold the time that six of them waited for the shared block benches, so their sum is not their CPU. The faults took 694 s, one of them unrun (its patch no longer applied), and signoff/dac.toml about 100 s. The whole-circuit runs were 498 clocks (convert), 307 (agree) and 563 (tone).
+
 The clean-clone run of ``.ci/run`` on commit 610dc1a, with an empty HOME, took 62.4 minutes of wall time and 224.8 CPU-minutes (13379.5 s user and 108.8 s system from ``/usr/bin/time``) with ``signoff run -j 4`` on eight cores, for part of the time beside two to four other simulations. It is over the 150 CPU-minutes allowed, and listed. The run time of each bench in that run, from the first to the last file of each run's folder:
 
 .. list-table::

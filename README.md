@@ -20,7 +20,7 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ad59696 (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The commits after ad59696 change documents and the pending list only. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ad59696 (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The commits after ad59696 change documents, the pending list and the context of one fault's patch. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -48,9 +48,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit ad
 | flow_setup, 5 % derate | at least 0 ns | 1934.2 ns | ss, -40 C, 1.60 V | placed and routed logic | met |
 | flow_hold, 5 % derate | at least 0 ns | 0.109 ns | ff, 100 C, 1.95 V | placed and routed logic | met |
 
-VERDICT_SENTENCE
+The apatrim configuration ended in SIGNOFF FAIL on two items. sndr_ff read 55.64 dB at ff in sample 1, and it is now on `signoff/pending` with its budget. The planted Gm1 degeneration fault could not run, because its patch no longer applied to the cell with its p-well junctions; the patch has its new context after the run (design notes). The other two planted faults were caught, and every other row was met, the stretch rows for sndr and offset_after printed as missed. The dac configuration ended in SIGNOFF PASS.
 
-The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and at ff the first sample misses by 0.36 dB, with the comparators' term the largest of its budget (design notes, `signoff/pending`). On the tone bench's own 512-clock record the model reads 61.9 dB at tt against the transistors' 60.0 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss on an earlier tree and was not repeated at ff on this tree. The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, and CI's CPU are on `signoff/pending` with their runs. CPU_SENTENCE
+The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and at ff the first sample misses by 0.36 dB, with the comparators' term the largest of its budget (design notes, `signoff/pending`). On the tone bench's own 512-clock record the model reads 61.9 dB at tt against the transistors' 60.0 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss on an earlier tree and was not repeated at ff on this tree. The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, and CI's CPU are on `signoff/pending` with their runs. The whole run took 89.7 minutes of wall time and 552.0 CPU-minutes with a simulation a core on eight cores, on a host about 4.8 times slower than on the day of the design notes' profile (the same 100-clock deck took 445 s of CPU against 92 s); scaled by that ratio it is about 114 CPU-minutes, an estimate, and the measured figure is over the 150 that CI allows (design notes, CPU time).
 
 ## Set-up and use
 
