@@ -180,199 +180,234 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - Status
    * - offset_after, residual input offset after calibration
      - at most 150 µV
-     - 57.95 µV (40.91 µV at tt)
+     - 88.64 µV (44.32 µV at tt)
      - ss, sample 2
      - whole circuit, DAC1 extracted
-     - A
+     - C
      - met
    * - offset_after_stretch (stretch)
      - at most 60 µV
-     - 57.95 µV
+     - 88.64 µV
      - ss, sample 2
      - whole circuit, DAC1 extracted
-     - A
-     - met
+     - C
+     - missed (stretch)
    * - offset_before, input offset at trim code 64, nominal trim removed
      - at most 8000 µV
-     - 1198 µV
+     - 1201.6 µV
      - ss, sample 1
      - whole circuit, DAC1 extracted
-     - A
+     - C
      - met
    * - cal_cycles, reset release to CAL_DONE
      - at most 256 cycles
-     - 247 cycles
-     - every corner and sample
+     - 247.0 cycles
+     - tt, sample 2
      - whole circuit, DAC1 extracted
-     - A
+     - C
      - met
    * - convert_gain, gain error at +8.9 mV after calibration
      - at most 5 %
-     - 3.66 % (1.05 % at tt)
-     - ff, sample 2
+     - 4 % (1.28 % at tt)
+     - ss, sample 1
      - whole circuit, DAC1 extracted
-     - A
+     - C
      - met
    * - loop_stable, peak quantiser input at the sampling edges at +8.9 mV
      - at most 5 LSB
-     - 4.95 LSB (3.57 LSB at tt)
-     - ff, sample 2
+     - 4.79 LSB (3.5 LSB at tt)
+     - ff, sample 1
      - whole circuit, DAC1 extracted
-     - A
+     - C
+     - met
+   * - latch_flips_convert (own row), pulse code against decided code
+     - at most 0 edges
+     - 0 edges
+     - tt, sample 2
+     - whole circuit, DAC1 extracted
+     - C
      - met
    * - tone_sndr, -1 dBFS 1 kHz tone over 512 clocks, no device noise
      - at least 56 dB
-     - 58.6 dB
+     - 60.01 dB
      - tt
      - whole circuit, DAC1 extracted
-     - A
+     - C
+     - met
+   * - latch_flips_tone (own row)
+     - at most 0 edges
+     - 0 edges
+     - tt
+     - whole circuit, DAC1 extracted
+     - C
      - met
    * - power, supply and references while converting
      - at most 250 µW
      - 151.7 µW
      - tt
      - whole circuit, DAC1 extracted
-     - A
+     - C
      - met
    * - sndr, -1 dBFS in-band tone, calibrated
      - at least 56 dB
-     - 56.2 dB
-     - ss, sample 2
+     - 56.65 dB
+     - ss, sample 1
      - model
-     - A
+     - C
      - met
    * - sndr_stretch (stretch)
      - at least 62 dB
-     - 56.2 dB
-     - ss, sample 2
+     - 56.65 dB
+     - ss, sample 1
      - model
-     - A
-     - missed, gates nothing
+     - C
+     - missed (stretch)
+   * - sndr_tt (own row), the sndr tone at typical
+     - at least 56 dB
+     - 60.63 dB
+     - tt, sample 2
+     - model
+     - C
+     - met
+   * - sndr_ff (own row), the sndr tone at the fast corner
+     - at least 56 dB
+     - 55.64 dB
+     - ff, sample 1
+     - model
+     - C
+     - missed
    * - model_agree, mean code over 256 cycles at -8, 0 and +8 mV, trim overridden
-     - at most 0.5 % of 10 mV
-     - 0.84 %
-     - ff, +8 mV
+     - at most 0.5 %
+     - 0.422 %
+     - ff vin_mv=8.0
      - model against whole circuit, DAC1 extracted
-     - A
-     - missed at ff, +8 mV; on signoff/pending
+     - C
+     - met
+   * - latch_flips_agree (own row)
+     - at most 0 edges
+     - 0 edges
+     - tt vin_mv=8.0
+     - whole circuit, DAC1 extracted
+     - C
+     - met
    * - noise, input-referred, 10 Hz to 4 kHz, source excluded, an estimate from .noise
      - at most 6 µV
      - 4.04 µV (3.46 µV at tt)
      - ss
-     - schematic, DAC1 extracted on node 1
-     - A
+     - schematic, DAC1 extracted
+     - C
      - met
    * - gm1_linearity, deviation from small-signal Gm1 over ±15 mV
      - at most 1 %
-     - 0.024 %
+     - 0.0242 %
      - ff
      - schematic
-     - A
+     - C
      - met
    * - dac_sigma, DAC1 unit current sigma over mean, 40 samples
      - at most 0.3 %
-     - 0.190 %
-     - tt
-     - extracted layout
-     - A
+     - 0.19 %
+     - tt, sigma/mean of 40 samples
+     - extracted DAC1 in the dac_match bench
+     - C
      - met
    * - dac_sigma of the drawn array alone, 40 samples
      - at most 0.3 %
      - 0.184 %
-     - tt
+     - tt, sigma/mean of 40 samples
      - extracted layout
-     - B
+     - D
      - met
    * - pm_cmfb1, phase margin of Gm1's common-mode loop
      - at least 45 deg
-     - 56.3 deg
+     - 56.62 deg
      - ff
      - schematic, DAC1 extracted on node 1
-     - A
+     - C
      - met
    * - pm_cmfb2, phase margin of Gm2's common-mode loop
      - at least 45 deg
-     - 56.4 deg
+     - 57.57 deg
      - ff
-     - schematic, DAC1 extracted on node 1
-     - A
+     - schematic, DAC2 on node 2
+     - C
      - met
    * - pm_bias, phase margin of the bias generator's loop
      - at least 45 deg
-     - 83.5 deg
+     - 83.48 deg
      - ff
-     - schematic, DAC1 extracted on node 1
-     - A
+     - schematic
+     - C
      - met
    * - startup, supply ramp to settled bias currents and common modes
      - at most 100 µs
-     - 74.2 µs
+     - 74.26 µs (66.80 µs at tt)
      - ss
      - schematic, DAC1 extracted
-     - A
+     - C
      - met
    * - trim_step, mean input-referred trim step
-     - 113.4 to 138.6 µV
-     - 129.9 to 135.5 µV
-     - ff, sample 1
+     - at least 113.4 µV
+     - 129.9 µV
+     - ss, sample 2
      - schematic
-     - A
+     - C
      - met
    * - trim_span, half the range from code 0 to code 127
      - at least 8 mV
      - 8.25 mV
      - ss, sample 2
      - schematic
-     - A
+     - C
      - met
    * - trim_dnl, largest DNL over the 128 codes
-     - at most 0.5 step
-     - 0.44 step
+     - at most 0.5 steps
+     - 0.442 steps
      - ss, sample 1
      - schematic
-     - A
+     - C
      - met
    * - trim_monotonic, smallest step over the 128 codes
-     - above 0
-     - 0.56 step
+     - at least 0 steps
+     - 0.558 steps
      - ss, sample 1
      - schematic
-     - A
+     - C
      - met
    * - logic_bench, failed checks of the logic's self-checking testbench
-     - 0
-     - 0 of 467 checks in 49 cases
+     - at most 0 checks
+     - 0 checks
      - no corner
      - register-level simulation
-     - A
+     - C
      - met
    * - logic_reset, outputs unknown after reset in Icarus
-     - 0
-     - 0 in 634 samples
+     - at most 0 outputs
+     - 0 outputs
      - no corner
      - register-level simulation
-     - A
+     - C
      - met
    * - flow_violations, routing and DRC violations of the logic's flow
-     - 0
-     - 0 (routing DRC 0, antenna 0)
+     - 0 violations
+     - 0 violations
      - routed logic
      - placed and routed logic
-     - A
+     - C
      - met
    * - flow_setup, worst setup slack, 5 % derate
      - at least 0 ns
      - 1934.2 ns
      - ss, −40 C, 1.60 V
      - placed and routed logic
-     - A
+     - C
      - met
    * - flow_hold, worst hold slack, 5 % derate
      - at least 0 ns
      - 0.109 ns
      - ff, 100 C, 1.95 V
      - placed and routed logic
-     - A
+     - C
      - met
 
 The trim rows are the project's own, from the trim DAC's nominal step and span and a DNL bound of half a step. The whole-circuit rows at the corners run two fixed-seed mismatch samples each, and so do the sndr rows, whose model takes its parameters from the block benches in each sample. The convert bench holds the input at +8.9 mV in the first sample and −8.9 mV in the second from before the calibration reset until CAL_DONE, so a shunt that failed to close would leave about 8.9 mV of residual. The tone record is 512 clocks long and holds 12 noise bins in band, and its SNDR moves by a few dB with the simulator's settings (design notes, CPU time). The flow times the placed and routed logic at the kit's Liberty corners ss at 1.60 V and ff at 1.95 V, each at −40 C and 100 C, and the logic rows have no process corner.
@@ -383,6 +418,10 @@ The trim rows are the project's own, from the trim DAC's nominal step and span a
 
    * - Run
      - What was run
+   * - C
+     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit ad59696, which gives the table above. It ended in SIGNOFF FAIL: sndr_ff read 55.64 dB at ff in sample 1 (listed in ``signoff/pending`` after the run, with its budget), and the planted Gm1 degeneration fault could not run because its patch no longer applied to the cell with its p-well junctions (its context was mended after the run). Every other row was met, or for sndr_stretch and offset_after_stretch missed as stretch rows, and the other two planted faults were caught (Gm1's common-mode feedback inputs swapped, by pm_cmfb1; the search's sign reversed, by logic_bench).
+   * - D
+     - ``signoff run signoff/dac.toml`` in the same run of ``.ci/run``. It ended in SIGNOFF PASS: DRC, LVS, extraction, dac_sigma (0.184 % over 40 samples) and the planted missing cascode strap, which LVS catches.
    * - A
      - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit ffbc99b. It ended in SIGNOFF OPEN: the one failed row, model_agree at ff and +8 mV (0.84 % against 0.5 %), is on the pending list with its runs; every other row was met or, for sndr_stretch, missed as a stretch row, and the three planted faults were caught (Gm1's common-mode feedback inputs swapped, by pm_cmfb1 at −124.6 deg at ff; Gm1's degeneration shortened, by sndr at 9.5 dB; the search's sign reversed, by logic_bench with 103 failed checks). The commits after ffbc99b change only documents, the pending list and comments in ``.ci/run`` and ``cells/comparator.spice``.
    * - B

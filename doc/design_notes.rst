@@ -373,7 +373,7 @@ Two cuts were measured and not taken. The comparator deck at trtol 2 saved 7 % o
 
 On the day of the run below the host was slow: the 100-clock cut of the convert deck at tt, unchanged since the profile below and with the same 11361 accepted points, took 445 s of CPU against the profile's 92 s, and a pure Python loop of 20 million additions took 3.0 s of user time for 5.5 s of wall time. Seconds of CPU on such a day count the host's contention as well as the work, so the run's CPU-minutes are given as measured and, beside them, scaled by that deck's ratio, which is an estimate.
 
-The clean-clone run of ``.ci/run`` on commit ad59696, with an empty HOME, took 89.7 minutes of wall time and 552.0 CPU-minutes (32940.2 s user and 177.7 s system from ``/usr/bin/time``) with ``signoff run -j 8`` on eight cores, with nothing else running for the most part. Scaled by the 100-clock cut's ratio (92 against 445 s) it would be about 114 CPU-minutes on the profile's day, which is an estimate. The measured figure is over the 150 CPU-minutes allowed, and listed. The run time of each bench in that run, from the first to the last file of each run's folder:
+The clean-clone run of ``.ci/run`` on commit ad59696, with an empty HOME, took 89.7 minutes of wall time and 552.0 CPU-minutes (32940.2 s user and 177.7 s system from ``/usr/bin/time``) with ``signoff run -j 8`` on eight cores, beside another worker's simulations for its first 20 minutes. Scaled by the 100-clock cut's ratio (92 against 445 s) it would be about 114 CPU-minutes on the profile's day, which is an estimate. The measured figure is over the 150 CPU-minutes allowed, and listed. The run time of each bench in that run, from the first to the last file of each run's folder:
 
 .. list-table::
    :header-rows: 1
