@@ -419,7 +419,7 @@ The trim rows are the project's own, from the trim DAC's nominal step and span a
    * - Run
      - What was run
    * - C
-     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit ad59696, which gives the table above. It ended in SIGNOFF FAIL: sndr_ff read 55.64 dB at ff in sample 1 (listed in ``signoff/pending`` after the run, with its budget), and the planted Gm1 degeneration fault could not run because its patch no longer applied to the cell with its p-well junctions (its context was mended after the run). Every other row was met, or for sndr_stretch and offset_after_stretch missed as stretch rows, and the other two planted faults were caught (Gm1's common-mode feedback inputs swapped, by pm_cmfb1; the search's sign reversed, by logic_bench).
+     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit ad59696, which gives the table above. It ended in SIGNOFF FAIL: sndr_ff read 55.64 dB at ff in sample 1 (listed in ``signoff/pending`` after the run, with its budget), and the planted Gm1 degeneration fault could not run because its patch no longer applied to the cell with its p-well junctions (its context was mended after the run; a later ``--only faults`` run read 9.51 and 9.52 dB in the fault's model_sndr runs at ss and was stopped before its verdict). Every other row was met, or for sndr_stretch and offset_after_stretch missed as stretch rows, and the other two planted faults were caught (Gm1's common-mode feedback inputs swapped, by pm_cmfb1; the search's sign reversed, by logic_bench).
    * - D
      - ``signoff run signoff/dac.toml`` in the same run of ``.ci/run``. It ended in SIGNOFF PASS: DRC, LVS, extraction, dac_sigma (0.184 % over 40 samples) and the planted missing cascode strap, which LVS catches.
    * - A

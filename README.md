@@ -48,7 +48,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit ad
 | flow_setup, 5 % derate | at least 0 ns | 1934.2 ns | ss, -40 C, 1.60 V | placed and routed logic | met |
 | flow_hold, 5 % derate | at least 0 ns | 0.109 ns | ff, 100 C, 1.95 V | placed and routed logic | met |
 
-The apatrim configuration ended in SIGNOFF FAIL on two items. sndr_ff read 55.64 dB at ff in sample 1, and it is now on `signoff/pending` with its budget. The planted Gm1 degeneration fault could not run, because its patch no longer applied to the cell with its p-well junctions; the patch has its new context after the run (design notes). The other two planted faults were caught, and every other row was met, the stretch rows for sndr and offset_after printed as missed. The dac configuration ended in SIGNOFF PASS.
+The apatrim configuration ended in SIGNOFF FAIL on two items. sndr_ff read 55.64 dB at ff in sample 1, and it is now on `signoff/pending` with its budget. The planted Gm1 degeneration fault could not run, because its patch no longer applied to the cell with its p-well junctions; the patch has its new context after the run, and in a later `signoff run signoff/apatrim.toml --only faults` the fault's model_sndr runs at ss read 9.51 and 9.52 dB; that run was stopped before its clean-design runs finished, so it gave no verdict. The other two planted faults were caught, and every other row was met, the stretch rows for sndr and offset_after printed as missed. The dac configuration ended in SIGNOFF PASS.
 
 The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and at ff the first sample misses by 0.36 dB, with the comparators' term the largest of its budget (design notes, `signoff/pending`). On the tone bench's own 512-clock record the model reads 61.9 dB at tt against the transistors' 60.0 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss on an earlier tree and was not repeated at ff on this tree. The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, and CI's CPU are on `signoff/pending` with their runs. The whole run took 89.7 minutes of wall time and 552.0 CPU-minutes with a simulation a core on eight cores, on a host about 4.8 times slower than on the day of the design notes' profile (the same 100-clock deck took 445 s of CPU against 92 s); scaled by that ratio it is about 114 CPU-minutes, an estimate, and the measured figure is over the 150 that CI allows (design notes, CPU time).
 
