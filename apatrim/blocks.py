@@ -485,6 +485,18 @@ def shared_key(noisy, reach):
     digest = hashlib.sha256()
     for text in ["\n".join(kept), decks, netlist, f"noisy={noisy} reach={reach}"]:
         digest.update(text.encode())
+    # the project's own files that the header includes, whole, and the kit's by path and size, since reading
+    # the kit's model cards takes minutes
+    for line in kept:
+        words = line.split(maxsplit=1)
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = Path(words[1].strip().strip('"'))
+            if not included.is_file():
+                raise MeasurementError(f"the header includes {included}, which is missing")
+            if included.resolve().is_relative_to(ROOT):
+                digest.update(included.read_bytes())
+            else:
+                digest.update(f"{included} {included.stat().st_size}".encode())
     for source in sorted((ROOT / "apatrim").glob("*.py")):
         digest.update(source.read_bytes())
     return digest.hexdigest()[:20]

@@ -1,6 +1,8 @@
 import numpy as np
+import pytest
 
 from apatrim import blocks
+from apatrim.measure import MeasurementError
 
 
 def test_charge_keeps_a_spike_narrower_than_any_grid():
@@ -38,6 +40,20 @@ def test_shared_key_leaves_out_only_an_unread_sweep(tmp_path, monkeypatch):
     assert keys[8.0, 1.8] != keys[8.0, 1.62]
     assert blocks.shared_key(False, 20) != blocks.shared_key(False, 40)
     assert blocks.shared_key(False, 20) != blocks.shared_key(True, 20)
+
+
+def test_shared_key_follows_an_included_file(tmp_path, monkeypatch):
+    header_and_netlist(tmp_path, monkeypatch, 8.0, 1.8)
+    card = tmp_path / "card.spice"
+    card.write_text(".param mult = 1\n")
+    header = tmp_path / "header_8.0_1.8.spice"
+    header.write_text(header.read_text() + f'.include "{card}"\n')
+    before = blocks.shared_key(False, 20)
+    card.write_text(".param mult = 0.98\n")
+    assert blocks.shared_key(False, 20) != before
+    card.unlink()
+    with pytest.raises(MeasurementError):
+        blocks.shared_key(False, 20)
 
 
 def test_shared_measure_measures_once_and_returns_the_same(tmp_path, monkeypatch):
