@@ -252,6 +252,9 @@ The start-up, noise and stability benches build their own top level and carry no
    * - startup read 300.0 us at ss in the clean-clone run of 610dc1a, once the bench carried the top level's wire loads (66.8 us at tt, 60.5 us at ff).
      - DAC2's supply current alternated between 998.3 and 1013.2 nA from one time point to the next to the end of the run, trapezoidal integration ringing on the capacitive bias nodes, so the measure's last crossing of 1 % from the final value fell on the last points. A 1 ms copy of the deck showed the current itself within 0.25 % from 50 us on.
      - The start-up deck integrates with ``method=gear``, as the DAC pulse and dac_match decks do: 66.8, 74.3 and 60.5 us at tt, ss and ff (``signoff sim signoff/apatrim.toml startup``, nominal).
+   * - The planted Gm1 degeneration fault did not run in the clean-clone run of ad59696: its patch no longer applied to ``cells/gm1.spice``.
+     - The p-well junction lines went in beside the degeneration resistors, and the patch's context still held the lines before them.
+     - The patch has its new context and the same change. A later ``signoff run signoff/apatrim.toml --only faults`` applied it, and the fault's model_sndr runs at ss read 9.51 and 9.52 dB; that run was stopped before its clean-design runs finished, so it gave no verdict.
    * - sndr_ff read 55.64 dB in sample 1 and 56.90 dB in sample 2 in the clean-clone run of ad59696, after the comparators' latch change, against 56.96 and 57.27 dB in the run of 610dc1a.
      - The model's budget at ff, sample 1, puts 7.15 uV on the comparators (59.58 dB with quantisation alone, 56.22 dB with the comparators' thresholds and hysteresis), and the comparator deck read 3.88 mV of hysteresis at ff in both samples. The latch change raised the hysteresis at ss too, from 0.87 to 1.37 mV in sample 1 (model_sndr at ss before and after it), with the preamplifier unchanged, so the SR latch's load on the StrongARM outputs is the likely path; this is not yet shown by a run.
      - Not mended. Listed in ``signoff/pending``.
