@@ -28,12 +28,12 @@ XR3 D1 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.5
 XR4 D2 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ precharge
 
 * sr latch, holds while both latch outputs are precharged high
-XQN1 Q SN QX VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, drives about four gates; lvt against the weak pmos puts the threshold near 0.6 v, below the latch's balance point near 0.78 v at ss
-XQN2 QX QB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ feedback input, minimum length for speed
+XQN1 QX SN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, drives about four gates; lvt against the weak pmos puts the threshold near 0.6 v, below the latch's balance point near 0.78 v at ss. Keep it at the bottom of the stack: its channel then sits at ground through every precharge in either state, where on top its load on sn followed the state and gave 3.4 mv of hysteresis at ff
+XQN2 Q QB QX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ feedback input, on top, minimum length for speed
 XQP1 Q SN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, so a latch left between the rails does not set
 XQP2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ feedback pull-up, full strength to hold the state
-XBN1 QB SP BX VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, as the q side
-XBN2 BX Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xqn2
+XBN1 BX SP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ nand2, as the q side
+XBN2 QB Q BX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xqn2
 XBP1 QB SP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak
 XBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xqp2
 .ends
