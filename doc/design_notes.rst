@@ -263,7 +263,7 @@ The start-up, noise and stability benches build their own top level and carry no
      - Not taken. In the model's comparator deck at ss, sample 2 (scratch), the tails and their bias diode at 1.25/20 um moved comparator 6 from -207.5 to -202 mV at a common mode of 0.9 V, but in the loop's common mode the longer tails' higher saturation voltage spread the outer thresholds outward by 4 to 13 mV; 8/8 um tails moved it to -205.5 mV at the loop's common mode. The outer comparators' spread comes from the preamplifier's range and the two common modes, and stays as it is.
    * - A single comparator on a slow ramp in a scratch deck with the whole-circuit decks' tolerances (``.options trtol=3``, a 1 us largest step, ff sample 1) decided wrongly on edges up to 17 mV from its threshold, and alternated between +8 and +12 mV.
      - The default charge tolerance of 1e-14 C is about a volt on the latch's 10 fF nodes, so the truncation-error check does not see the regeneration, and the step taken across the clock edge can decide the latch. At trtol 1, as the model's comparator deck runs, or at trtol 3 with ``chgtol=1e-15``, the same deck read one clean crossing.
-     - Not mended in the whole-circuit decks, and listed. In the 100-clock cut of the convert deck at tt, no decision with node 2 more than 15 mV from a nominal threshold was wrong at trtol 3 (judged on node 2 through a 1 us lag), but two codes out of thermometer order appeared in the same cut at trtol 2 and at trtol 3 with ``chgtol=1e-15``, and the latter costs 37 % more CPU (475 against 348 s). The tone bench at ff, on the tree with the clock-gated latch (``signoff sim signoff/apatrim.toml tone --corner ff``), read 58.16 dB on the transistors against 60.16 dB for the model on the same record, the same sign and size of gap as at tt (60.0 against 61.9 dB in the clean-clone run of ad59696).
+     - Not mended in the whole-circuit decks, and listed. In the 100-clock cut of the convert deck at tt, no decision with node 2 more than 15 mV from a nominal threshold was wrong at trtol 3 (judged on node 2 through a 1 us lag), but two codes out of thermometer order appeared in the same cut at trtol 2 and at trtol 3 with ``chgtol=1e-15``, and the latter costs 37 % more CPU (475 against 348 s). The tone bench at ff, on the tree with the clock-gated latch (``signoff sim signoff/apatrim.toml tone --corner ff``), read 58.16 dB on the transistors against 60.16 dB for the model on the same record, the same sign and size of gap as at tt (60.0 against 61.9 dB in the clean-clone run of ad59696). The composed deck of that run with ``chgtol=1e-15`` added, run straight in ngspice (2892 s of CPU, on a host about three times slower than on the day of the profile below), read 61.66 dB with the same mean code and no latch flip, 3.5 dB above the same deck at the default charge tolerance. On the landed tree the tone bench at ff read 65.93 dB on the transistors and 58.28 dB for the model; a 512-clock record spreads by about 2 dB with a 20 uV change of input, and this one by more, so these two runs say that the decks' tolerance costs the transistor tone about 3.5 dB at ff, and not how well the model follows the transistors there.
    * - dac_match's ``source_pct`` read +1.02 % at ss, -0.02 % at tt and -0.93 % at ff (DAC1 extracted, no mismatch), the source units above the sinks at ss, where the review had put them below on the copy's cascode.
      - Each reference device was one device of ten fingers (W = 15 um, nf = 10, and so on). The kit's model takes its bin from one finger's width, but its wrapper scales the corner's threshold shift by the total width, so at ss and ff the references moved less than the single-finger units: in operating points at ss DAC1's sinks carried 1.63 % less than their reference and its sources 0.45 % less than theirs, +1.30 and +0.37 % at ff, within 0.01 % at tt. In DAC2 the shift moves the sinks and the copy alike, a gain error of -3.5 % at ss and +3.0 % at ff; DAC2's source error is its copy's headroom, three devices with 0.305 V against the reference's 0.387 V at ss, 1.06 % low.
      - Not mended. References written as ten unit devices (the kit's ``m=10`` with ``mult=10``, the extraction's fingers merged the same way) and a follower that lifts DAC2's copy drain to 0.94 V read -0.18, -0.02 and -0.01 % at ss, tt and ff (``signoff sim signoff/apatrim.toml dac_match --samples 0``), and ``signoff run signoff/dac.toml`` passed with dac_sigma 0.184 %. They also took DAC2's gain at ff 3 % down, where the loop had run with it 3 % up, and ``signoff sim signoff/apatrim.toml convert --corner ff`` then read loop_stable 5.15 and 4.78 LSB in its two samples against the locked 5 LSB (gain 2.90 %, no latch flips, with the comparators before their latch change and trtol 2). The change was taken back; it waits for a loop with margin at ff. Listed in ``signoff/pending``.

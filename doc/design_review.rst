@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``ntf_zero_khz`` printed by the model benches at every corner.
    * - The whole-circuit benches saved no comparator bits, so a latch that settled the wrong way would have fed a wrong code back unseen.
      - moderate
-     - The convert, tone and agree benches save the comparator bits and the drivers' outputs and count the edges at which the code carried at mid-pulse differs from the code decided.
+     - The convert, tone and agree benches save the comparator bits and the drivers' outputs and count the edges at which the code carried at mid-pulse differs from the code decided. Each NAND of the SR latch has its low-threshold input at the bottom of its stack, so its load on the latch outputs does not follow the state; on top it gave the comparators 3.4 to 4.4 mV of hysteresis at ff (design notes).
      - ``latch_flips_convert`` (tt, ss, ff, two samples), ``latch_flips_tone`` (tt) and ``latch_flips_agree`` (every corner and input), each at most 0. In the clean-clone run of 610dc1a convert counted one flip at ss, sample 2: the StrongARM's standard-threshold input pair sat near its threshold at ss and regenerated in 10 to 44 ns, longer than the solver's steps after the edge, and the SR latch read a latch held at its balance point as low on both sides. The pair is now LVT (about 2 ns) and the SR latch's threshold sits below the balance point, and in the clean-clone run of ad59696 all three rows read 0 at every corner, sample and input.
    * - The DAC source-reference copies put an LVT cascode over an eight-device stack whose drain sits near 0.3 V at 1.62 V, and the source units were thought to run 1 to 3 % below the sinks.
      - moderate
