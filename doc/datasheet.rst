@@ -165,7 +165,7 @@ The trim DAC has seven binary-weighted elements steered between the two sides of
 Results
 -------
 
-Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads. The noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, with the top level's wire loads on the nets that each builds; the dac_match bench takes DAC1 from its extraction without them, and the gm1_lin and trim_transfer benches have no DAC. The runs are listed after the table. The table comes from the clean-clone run of ad59696 (runs C and D); the sections after it that name run A or B give the figures of the earlier clean-clone run of ffbc99b, before the model's comparator lag, the DAC pulse deck's charge fix, the benches' wire loads and the comparators' latch change, and were not run again for this table.
+Each row is a row of the specification's table for this IP, or one of the trim DAC's own rows. The figure is the worst over the corners and mismatch samples that the row names, and Where gives the corner and sample at which it fell. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads. The noise, stability and startup benches and the model's block benches also take DAC1 from its extraction, with the top level's wire loads on the nets that each builds; the dac_match bench takes DAC1 from its extraction without them, and the gm1_lin and trim_transfer benches have no DAC. The runs are listed after the table. The table comes from the clean-clone run of eaaa176 (runs C and D); the sections after it that name run A or B give the figures of the earlier clean-clone run of ffbc99b, before the model's comparator lag, the DAC pulse deck's charge fix, the benches' wire loads and the comparators' latch changes, and were not run again for this table.
 
 .. list-table::
    :header-rows: 1
@@ -180,21 +180,21 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - Status
    * - offset_after, residual input offset after calibration
      - at most 150 µV
-     - 88.64 µV (44.32 µV at tt)
+     - 57.95 µV (37.50 µV at tt)
      - ss, sample 2
      - whole circuit, DAC1 extracted
      - C
      - met
    * - offset_after_stretch (stretch)
      - at most 60 µV
-     - 88.64 µV
+     - 57.95 µV
      - ss, sample 2
      - whole circuit, DAC1 extracted
      - C
-     - missed (stretch)
+     - met
    * - offset_before, input offset at trim code 64, nominal trim removed
      - at most 8000 µV
-     - 1201.6 µV
+     - 1198.2 µV
      - ss, sample 1
      - whole circuit, DAC1 extracted
      - C
@@ -208,15 +208,15 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - met
    * - convert_gain, gain error at +8.9 mV after calibration
      - at most 5 %
-     - 4 % (1.28 % at tt)
+     - 3.96 % (1.28 % at tt)
      - ss, sample 1
      - whole circuit, DAC1 extracted
      - C
      - met
    * - loop_stable, peak quantiser input at the sampling edges at +8.9 mV
      - at most 5 LSB
-     - 4.79 LSB (3.5 LSB at tt)
-     - ff, sample 1
+     - 4.41 LSB (3.47 LSB at tt)
+     - ff, sample 2
      - whole circuit, DAC1 extracted
      - C
      - met
@@ -229,7 +229,7 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - met
    * - tone_sndr, -1 dBFS 1 kHz tone over 512 clocks, no device noise
      - at least 56 dB
-     - 60.01 dB
+     - 61.41 dB
      - tt
      - whole circuit, DAC1 extracted
      - C
@@ -250,35 +250,35 @@ Each row is a row of the specification's table for this IP, or one of the trim D
      - met
    * - sndr, -1 dBFS in-band tone, calibrated
      - at least 56 dB
-     - 56.65 dB
+     - 57.12 dB
      - ss, sample 1
      - model
      - C
      - met
    * - sndr_stretch (stretch)
      - at least 62 dB
-     - 56.65 dB
+     - 57.12 dB
      - ss, sample 1
      - model
      - C
      - missed (stretch)
    * - sndr_tt (own row), the sndr tone at typical
      - at least 56 dB
-     - 60.63 dB
-     - tt, sample 2
+     - 60.96 dB
+     - tt, sample 1
      - model
      - C
      - met
    * - sndr_ff (own row), the sndr tone at the fast corner
      - at least 56 dB
-     - 55.64 dB
-     - ff, sample 1
+     - 57.27 dB
+     - ff, sample 2
      - model
      - C
-     - missed
+     - met
    * - model_agree, mean code over 256 cycles at -8, 0 and +8 mV, trim overridden
      - at most 0.5 %
-     - 0.422 %
+     - 0.281 %
      - ff vin_mv=8.0
      - model against whole circuit, DAC1 extracted
      - C
@@ -419,7 +419,7 @@ The trim rows are the project's own, from the trim DAC's nominal step and span a
    * - Run
      - What was run
    * - C
-     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit ad59696, which gives the table above. It ended in SIGNOFF FAIL: sndr_ff read 55.64 dB at ff in sample 1 (listed in ``signoff/pending`` after the run, with its budget), and the planted Gm1 degeneration fault could not run because its patch no longer applied to the cell with its p-well junctions (its context was mended after the run; a later ``--only faults`` run read 9.51 and 9.52 dB in the fault's model_sndr runs at ss and was stopped before its verdict). Every other row was met, or for sndr_stretch and offset_after_stretch missed as stretch rows, and the other two planted faults were caught (Gm1's common-mode feedback inputs swapped, by pm_cmfb1; the search's sign reversed, by logic_bench).
+     - ``signoff run signoff/apatrim.toml`` in one run of ``.ci/run`` on a clean clone of commit eaaa176, which gives the table above. It ended in SIGNOFF PASS: every row was met, the sndr stretch row printed as missed, and the three planted faults were caught (the search's sign reversed, by logic_bench with 103 failed checks; Gm1's degeneration shorted, by sndr at 9.51 dB; Gm1's common-mode feedback inputs swapped, by pm_cmfb1 at -124.2 deg).
    * - D
      - ``signoff run signoff/dac.toml`` in the same run of ``.ci/run``. It ended in SIGNOFF PASS: DRC, LVS, extraction, dac_sigma (0.184 % over 40 samples) and the planted missing cascode strap, which LVS catches.
    * - A

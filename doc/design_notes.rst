@@ -254,7 +254,7 @@ The start-up, noise and stability benches build their own top level and carry no
      - The start-up deck integrates with ``method=gear``, as the DAC pulse and dac_match decks do: 66.8, 74.3 and 60.5 us at tt, ss and ff (``signoff sim signoff/apatrim.toml startup``, nominal).
    * - The planted Gm1 degeneration fault did not run in the clean-clone run of ad59696: its patch no longer applied to ``cells/gm1.spice``.
      - The p-well junction lines went in beside the degeneration resistors, and the patch's context still held the lines before them.
-     - The patch has its new context and the same change. A later ``signoff run signoff/apatrim.toml --only faults`` applied it, and the fault's model_sndr runs at ss read 9.51 and 9.52 dB; that run was stopped before its clean-design runs finished, so it gave no verdict.
+     - The patch has its new context and the same change. A later ``signoff run signoff/apatrim.toml --only faults`` applied it, and the fault's model_sndr runs at ss read 9.51 and 9.52 dB; that run was stopped before its clean-design runs finished, so it gave no verdict. In the clean-clone run of eaaa176 it ran and was caught by sndr, 9.51 dB at ss.
    * - sndr_ff read 55.64 dB in sample 1 and 56.90 dB in sample 2 in the clean-clone run of ad59696, after the comparators' latch change, against 56.96 and 57.27 dB in the run of 610dc1a.
      - The model's budget at ff, sample 1, put 7.15 uV on the comparators (59.58 dB with quantisation alone, 56.22 dB with the comparators' thresholds and hysteresis). Each NAND of the SR latch had its LVT input device on top of its stack, so through the precharge that device's channel sat at Q's level, and its load on SN or SP followed the last decision. The model's comparator deck, run on its own at ff (scratch, both samples, the node common mode at 0.9 V), read 3.4 to 4.4 mV of hysteresis on every comparator, and 0.86 to 1.37 mV at ss.
      - Each NAND's LVT input is now at the bottom of its stack and the feedback device on top: the same devices in the same order, so the mismatch draws do not move, and the input's channel sits at ground through every precharge in either state. The same deck read no hysteresis at ff in either sample and at most 0.36 mV at ss, with every threshold within 0.5 mV of the tree before and the same resolution time (0.21 to 0.23 ns at ff, 1.85 to 2.45 ns at ss). Three attempts came before it, each from ``signoff sim signoff/apatrim.toml model_sndr`` with two samples: low-threshold inverters before a NOR latch, which read 0.38 mV of hysteresis at ff but is the form on which the latch was found left at its balance point (the latch-flip row above); the same inverters gated by the clock, which read 56.72 and 59.14 dB at ff but 56.48 and 55.78 dB at ss, because the ten devices it adds to each comparator redraw every later mismatch sample and put comparator 6 23 mV from its level in sample 2 (the old comparators' thresholds and hysteresis in that run's model read 57.28 dB, and the old thresholds with the new hysteresis 57.78 dB); and that with 1.25/20 um tails (next row), which read 55.42 dB at ss in sample 2. With the landed latch, model_sndr reads 60.96 and 61.00 dB at tt, 57.12 and 57.53 dB at ss and 58.55 and 57.27 dB at ff (``signoff sim signoff/apatrim.toml model_sndr --corner tt,ss,ff --samples 2``), against 60.63 and 60.89, 56.65 and 57.25, and 55.64 and 56.90 dB in the clean-clone run of ad59696, and its budget puts at most 2.72 uV on the comparators at ss and 2.30 uV at ff.
@@ -298,6 +298,9 @@ The sndr row (at least 56 dB at ss, both samples) took these runs of ``signoff s
    * - attempt 2: the loads at L = 16 um and the input pairs at 1/20 um (commit 3dc7403)
      - 56.4 dB
      - 56.2 dB
+   * - the SR latch's NAND inputs at the bottom of their stacks (clean-clone run of eaaa176)
+     - 57.1 dB
+     - 57.5 dB
 
 In the third run the model put 6.8 and 9.8 uV of the 11.1 and 12.7 uV of noise and distortion on the comparators, whose thresholds lay up to 26 mV (0.4 LSB) off the ladder's ideal with 4 to 4.5 mV of hysteresis at ss (7 to 9 mV at tt). 56 dB is 10.0 uV for the -1 dBFS tone, and quantisation and noise alone take 8.5 and 8.7 uV of it at ss, where the RC product is 1.27 and the NTF zeros sit near 1.8 kHz. The preamplifier's diode and cross-coupled loads were the largest share of the offset: at L = 16 um their gm and their threshold spread both halve. With the input pairs grown as well the thresholds lie within 8.5 mV with 2 mV of hysteresis, and the row is met with 0.2 dB to spare in sample 2. The plan's C1 and C2 trim, which takes out the RC spread, is the step that would give margin.
 
@@ -379,6 +382,50 @@ The cuts after the run of 610dc1a, each compared with the run before it:
      - None change.
 
 Two cuts were measured and not taken. The comparator deck at trtol 2 saved 7 % of its CPU and moved one threshold by 0.5 mV and one hysteresis by 0.5 mV. The DAC pulse deck with ``.options klu bypass=1`` found an operating point with 128 mA in VDD and was stopped. The benches' own time-outs are gone: the block decks had a 900 s limit of their own, which the agree and tone decks passed on a slow host, so a deck's cost is now its count of clocks and only signoff's bench time-outs stand, set for a host four times slower than a quiet one.
+
+The clean-clone run of ``.ci/run`` on commit eaaa176, with an empty HOME, took 83.0 minutes of wall time and 532.2 CPU-minutes (31761.2 s user and 171.4 s system from ``/usr/bin/time``) with ``signoff run -j 8`` on eight cores, for its first eight minutes beside two tone runs of another tree. That day the 100-clock cut of the convert deck at tt, with the same 11361 accepted points, took 294 s of CPU against the profile's 92 s, measured before the run beside three other simulations; scaled by that ratio the run would be about 166 CPU-minutes, an estimate. The measured figure is over the 150 CPU-minutes allowed, and listed. Both configurations ended in SIGNOFF PASS. The run time of each bench in that run, from the first to the last file of each run's folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each, s
+     - Total, min
+   * - agree
+     - 9
+     - 1032 to 1574
+     - 186.2
+   * - convert
+     - 6
+     - 1390 to 2094
+     - 169.7
+   * - model_sndr
+     - 6
+     - 513 to 700
+     - 57.4
+   * - tone
+     - 1
+     - 2298
+     - 38.3
+   * - stability
+     - 3
+     - 465 to 512
+     - 24.6
+   * - startup
+     - 3
+     - 87 to 573
+     - 12.6
+   * - dac_match
+     - 40
+     - 12 to 22
+     - 10.4
+   * - flow, trim_transfer, noise, gm1_lin, logic
+     - 14
+     - 1 to 217
+     - 8.4
+
+The agree runs' spans hold the time that some of them waited for the shared block benches, so their sum is not their CPU. The faults took 782 s.
 
 On the day of the run below the host was slow: the 100-clock cut of the convert deck at tt, unchanged since the profile below and with the same 11361 accepted points, took 445 s of CPU against the profile's 92 s, and a pure Python loop of 20 million additions took 3.0 s of user time for 5.5 s of wall time. Seconds of CPU on such a day count the host's contention as well as the work, so the run's CPU-minutes are given as measured and, beside them, scaled by that deck's ratio, which is an estimate.
 

@@ -117,5 +117,5 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``loop_stable`` at ff with two samples; ``ntf_zero_khz`` at every corner.
    * - CI could not stay under its CPU bound with the planned additions (185 CPU-minutes before them).
      - serious
-     - A per-bench table of runs, clocks and seconds in the design notes, from the clean-clone run. The whole-circuit clock was profiled, and the cuts taken with their figures before and after are in the design notes: the block benches once per corner for the agree inputs and the tone bench, a 200 ns largest step in the DAC pulse and DAC match decks, trtol 3 in the whole-circuit decks, and a simulation a core in CI.
+     - A per-bench table of runs, clocks and seconds in the design notes, from the clean-clone run. The whole-circuit clock was profiled, and the cuts taken with their figures before and after are in the design notes: the block benches once per corner for the agree inputs and the tone bench, a 200 ns largest step in the DAC pulse and DAC match decks, trtol 3 in the whole-circuit decks, and a simulation a core in CI. At trtol 3 with the default charge tolerance a comparator can decide wrongly near its threshold, which the figures compared before and after did not show (design notes, listed).
      - The clean-clone CPU figure and the per-bench table in the design notes; listed in ``signoff/pending`` while over the bound.

@@ -20,21 +20,21 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ad59696 (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The commits after ad59696 change documents, the pending list and the context of one fault's patch. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit eaaa176 (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The commits after eaaa176 change documents and the pending list. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 60.0 dB (model on the same record 61.9 dB) | tt | whole circuit, DAC1 extracted | met |
+| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 61.4 dB (model on the same record 60.9 dB) | tt | whole circuit, DAC1 extracted | met |
 | power while converting | at most 250 uW | 151.7 uW | tt | whole circuit, DAC1 extracted | met |
-| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 56.65 dB (57.25 dB in sample 2) | ss, sample 1 | model | met; the 62 dB stretch row is missed |
-| sndr_tt (own row) | at least 56 dB | 60.63 dB (60.89 dB in sample 1) | tt, sample 2 | model | met |
-| sndr_ff (own row) | at least 56 dB | 55.64 dB (56.90 dB in sample 2) | ff, sample 1 | model | missed; on `signoff/pending` |
-| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | 0.42 % | ff, +8 mV (0.28 % at tt and 0 mV, 0.14 % elsewhere) | model against whole circuit, DAC1 extracted | met |
-| offset_after | at most 150 uV | 88.6 uV (44.3 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met; the 60 uV stretch row is missed |
+| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 57.12 dB (57.53 dB in sample 2) | ss, sample 1 | model | met; the 62 dB stretch row is missed |
+| sndr_tt (own row) | at least 56 dB | 60.96 dB (61.00 dB in sample 2) | tt, sample 1 | model | met |
+| sndr_ff (own row) | at least 56 dB | 57.27 dB (58.55 dB in sample 1) | ff, sample 2 | model | met |
+| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | 0.28 % | ff, +8 mV (at most 0.14 % elsewhere) | model against whole circuit, DAC1 extracted | met |
+| offset_after | at most 150 uV | 58.0 uV (37.5 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met, and the 60 uV stretch row too |
 | cal_cycles | at most 256 | 247 | every corner | whole circuit, DAC1 extracted | met |
-| offset_before | at most 8000 uV | 1202 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
-| convert_gain | at most 5 % | 4.00 % (1.28 % at tt) | ss, sample 1 | whole circuit, DAC1 extracted | met |
-| loop_stable | at most 5 LSB | 4.79 LSB (3.50 LSB at tt) | ff, sample 1 | whole circuit, DAC1 extracted | met |
+| offset_before | at most 8000 uV | 1198 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
+| convert_gain | at most 5 % | 3.96 % (1.28 % at tt) | ss, sample 1 | whole circuit, DAC1 extracted | met |
+| loop_stable | at most 5 LSB | 4.41 LSB (3.47 LSB at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
 | latch_flips_convert, latch_flips_agree, latch_flips_tone (own rows) | 0 edges | 0 edges | every corner, sample and input (convert, agree), tt (tone) | whole circuit, DAC1 extracted | met |
 | noise, estimate from .noise | at most 6 uV | 4.04 uV (3.46 uV at tt) | ss | schematic, DAC1 extracted | met |
 | gm1_linearity | at most 1 % | 0.024 % | ff | schematic | met |
@@ -48,9 +48,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit ad
 | flow_setup, 5 % derate | at least 0 ns | 1934.2 ns | ss, -40 C, 1.60 V | placed and routed logic | met |
 | flow_hold, 5 % derate | at least 0 ns | 0.109 ns | ff, 100 C, 1.95 V | placed and routed logic | met |
 
-The apatrim configuration ended in SIGNOFF FAIL on two items. sndr_ff read 55.64 dB at ff in sample 1, and it is now on `signoff/pending` with its budget. The planted Gm1 degeneration fault could not run, because its patch no longer applied to the cell with its p-well junctions; the patch has its new context after the run, and in a later `signoff run signoff/apatrim.toml --only faults` the fault's model_sndr runs at ss read 9.51 and 9.52 dB; that run was stopped before its clean-design runs finished, so it gave no verdict. The other two planted faults were caught, and every other row was met, the stretch rows for sndr and offset_after printed as missed. The dac configuration ended in SIGNOFF PASS.
+Both configurations ended in SIGNOFF PASS: every row was met, the three planted faults of apatrim (caught by logic_bench, sndr and pm_cmfb1) and the one of dac (by LVS) were caught, and the sndr stretch row was printed as missed. The project's own rows on `signoff/pending` gate nothing and stay open with their runs.
 
-The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and at ff the first sample misses by 0.36 dB, with the comparators' term the largest of its budget (design notes, `signoff/pending`). On the tone bench's own 512-clock record the model reads 61.9 dB at tt against the transistors' 60.0 dB in this run; the same comparison outside CI read 56.38 against 56.67 dB at ss on an earlier tree and was not repeated at ff on this tree. The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, and CI's CPU are on `signoff/pending` with their runs. The whole run took 89.7 minutes of wall time and 552.0 CPU-minutes with a simulation a core on eight cores, on a host about 4.8 times slower than on the day of the design notes' profile (the same 100-clock deck took 445 s of CPU against 92 s); scaled by that ratio it is about 114 CPU-minutes, an estimate, and the measured figure is over the 150 that CI allows (design notes, CPU time).
+The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and it is met with at least 1.1 dB to spare at every corner. On the tone bench's own 512-clock record the model reads 60.9 dB at tt against the transistors' 61.4 dB in this run. Outside CI, the tone bench at ff read 65.9 dB on the transistors against the model's 58.3 dB on this tree; a 512-clock record spreads by about 2 dB with a small change of input, and this one by more. The whole-circuit decks run at trtol 3 with the default charge tolerance, at which a comparator can decide wrongly near its threshold: the tone at ff on an earlier tree read 3.5 dB higher with `chgtol=1e-15` (design notes). The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, the decks' decision accuracy and CI's CPU are on `signoff/pending` with their runs. The whole run took 83.0 minutes of wall time and 532.2 CPU-minutes with a simulation a core on eight cores, the first eight minutes beside two other simulations, on a host about 3.2 times slower than on the day of the design notes' profile (the same 100-clock deck took 294 s of CPU against 92 s, measured before the run); scaled by that ratio it is about 166 CPU-minutes, an estimate, and the measured figure is over the 150 that CI allows (design notes, CPU time).
 
 ## Set-up and use
 
