@@ -257,7 +257,7 @@ The start-up, noise and stability benches build their own top level and carry no
      - The patch has its new context and the same change. A later ``signoff run signoff/apatrim.toml --only faults`` applied it, and the fault's model_sndr runs at ss read 9.51 and 9.52 dB; that run was stopped before its clean-design runs finished, so it gave no verdict. In the clean-clone run of eaaa176 it ran and was caught by sndr, 9.51 dB at ss.
    * - sndr_ff read 55.64 dB in sample 1 and 56.90 dB in sample 2 in the clean-clone run of ad59696, after the comparators' latch change, against 56.96 and 57.27 dB in the run of 610dc1a.
      - The model's budget at ff, sample 1, put 7.15 uV on the comparators (59.58 dB with quantisation alone, 56.22 dB with the comparators' thresholds and hysteresis). Each NAND of the SR latch had its LVT input device on top of its stack, so through the precharge that device's channel sat at Q's level, and its load on SN or SP followed the last decision. The model's comparator deck, run on its own at ff (scratch, both samples, the node common mode at 0.9 V), read 3.4 to 4.4 mV of hysteresis on every comparator, and 0.86 to 1.37 mV at ss.
-     - Each NAND's LVT input is now at the bottom of its stack and the feedback device on top: the same devices in the same order, so the mismatch draws do not move, and the input's channel sits at ground through every precharge in either state. The same deck read no hysteresis at ff in either sample and at most 0.36 mV at ss, with every threshold within 0.5 mV of the tree before and the same resolution time (0.21 to 0.23 ns at ff, 1.85 to 2.45 ns at ss). Three attempts came before it, each from ``signoff sim signoff/apatrim.toml model_sndr`` with two samples: low-threshold inverters before a NOR latch, which read 0.38 mV of hysteresis at ff but is the form on which the latch was found left at its balance point (the latch-flip row above); the same inverters gated by the clock, which read 56.72 and 59.14 dB at ff but 56.48 and 55.78 dB at ss, because the ten devices it adds to each comparator redraw every later mismatch sample and put comparator 6 23 mV from its level in sample 2 (the old comparators' thresholds and hysteresis in that run's model read 57.28 dB, and the old thresholds with the new hysteresis 57.78 dB); and that with 1.25/20 um tails (next row), which read 55.42 dB at ss in sample 2. With the landed latch, model_sndr reads 60.96 and 61.00 dB at tt, 57.12 and 57.53 dB at ss and 58.55 and 57.27 dB at ff (``signoff sim signoff/apatrim.toml model_sndr --corner tt,ss,ff --samples 2``), against 60.63 and 60.89, 56.65 and 57.25, and 55.64 and 56.90 dB in the clean-clone run of ad59696, and its budget puts at most 2.72 uV on the comparators at ss and 2.30 uV at ff.
+     - Each NAND's LVT input is now at the bottom of its stack and the feedback device on top: the same devices in the same order, so the mismatch draws do not move, and the input's channel sits at ground through every precharge in either state. The same deck read no hysteresis at ff in either sample and at most 0.36 mV at ss, with every threshold within 0.5 mV of the tree before where both were run at the same common mode (ff samples 1 and 2 at 0.9 V, ss sample 2 at the loop's 0.837 V), and the same resolution time (0.21 to 0.23 ns at ff, 1.85 to 2.45 ns at ss). Three attempts came before it, each from ``signoff sim signoff/apatrim.toml model_sndr`` with two samples: low-threshold inverters before a NOR latch, which read 0.38 mV of hysteresis at ff but is the form on which the latch was found left at its balance point (the latch-flip row above); the same inverters gated by the clock, which read 56.72 and 59.14 dB at ff but 56.48 and 55.78 dB at ss, because the ten devices it adds to each comparator redraw every later mismatch sample and put comparator 6 23 mV from its level in sample 2 (the old comparators' thresholds and hysteresis in that run's model read 57.28 dB, and the old thresholds with the new hysteresis 57.78 dB); and that with 1.25/20 um tails (next row), which read 55.42 dB at ss in sample 2. With the landed latch, model_sndr reads 60.96 and 61.00 dB at tt, 57.12 and 57.53 dB at ss and 58.55 and 57.27 dB at ff (``signoff sim signoff/apatrim.toml model_sndr --corner tt,ss,ff --samples 2``), against 60.63 and 60.89, 56.65 and 57.25, and 55.64 and 56.90 dB in the clean-clone run of ad59696, and its budget puts at most 2.72 uV on the comparators at ss and 2.30 uV at ff.
    * - With the clock-gated latch, comparator 6 read -210.5 mV at ss in sample 2, 23 mV from its level, with no other threshold more than 11 mV off.
      - At the outer thresholds both pairs of the difference-difference preamplifier are switched through, 187.5 mV on each against a linear range of roughly 70 mV, so the threshold falls where the off devices' residual currents balance, and the ratio of the two tail currents moves it several times over. Node 2's common mode is 0.837 V at ss (the DAC pulse deck), against the taps' 0.9 V, so the input pair's tail has about 60 mV less drain voltage than the reference pair's.
      - Not taken. In the model's comparator deck at ss, sample 2 (scratch), the tails and their bias diode at 1.25/20 um moved comparator 6 from -207.5 to -202 mV at a common mode of 0.9 V, but in the loop's common mode the longer tails' higher saturation voltage spread the outer thresholds outward by 4 to 13 mV; 8/8 um tails moved it to -205.5 mV at the loop's common mode. The outer comparators' spread comes from the preamplifier's range and the two common modes, and stays as it is.
