@@ -257,13 +257,13 @@ The start-up, noise and stability benches build their own top level and carry no
      - The patch has its new context and the same change. A later ``signoff run signoff/apatrim.toml --only faults`` applied it, and the fault's model_sndr runs at ss read 9.51 and 9.52 dB; that run was stopped before its clean-design runs finished, so it gave no verdict. In the clean-clone run of eaaa176 it ran and was caught by sndr, 9.51 dB at ss.
    * - sndr_ff read 55.64 dB in sample 1 and 56.90 dB in sample 2 in the clean-clone run of ad59696, after the comparators' latch change, against 56.96 and 57.27 dB in the run of 610dc1a.
      - The model's budget at ff, sample 1, put 7.15 uV on the comparators (59.58 dB with quantisation alone, 56.22 dB with the comparators' thresholds and hysteresis). Each NAND of the SR latch had its LVT input device on top of its stack, so through the precharge that device's channel sat at Q's level, and its load on SN or SP followed the last decision. The model's comparator deck, run on its own at ff (scratch, both samples, the node common mode at 0.9 V), read 3.4 to 4.4 mV of hysteresis on every comparator, and 0.86 to 1.37 mV at ss.
-     - Each NAND's LVT input is now at the bottom of its stack and the feedback device on top: the same devices in the same order, so the mismatch draws do not move, and the input's channel sits at ground through every precharge in either state. The same deck read no hysteresis at ff in either sample and at most 0.36 mV at ss, with every threshold within 0.5 mV of the tree before where both were run at the same common mode (ff samples 1 and 2 at 0.9 V, ss sample 2 at the loop's 0.837 V), and the same resolution time (0.21 to 0.23 ns at ff, 1.85 to 2.45 ns at ss). Three attempts came before it, each from ``signoff sim signoff/apatrim.toml model_sndr`` with two samples: low-threshold inverters before a NOR latch, which read 0.38 mV of hysteresis at ff but is the form on which the latch was found left at its balance point (the latch-flip row above); the same inverters gated by the clock, which read 56.72 and 59.14 dB at ff but 56.48 and 55.78 dB at ss, because the ten devices it adds to each comparator redraw every later mismatch sample and put comparator 6 23 mV from its level in sample 2 (the old comparators' thresholds and hysteresis in that run's model read 57.28 dB, and the old thresholds with the new hysteresis 57.78 dB); and that with 1.25/20 um tails (next row), which read 55.42 dB at ss in sample 2. With the landed latch, model_sndr reads 60.96 and 61.00 dB at tt, 57.12 and 57.53 dB at ss and 58.55 and 57.27 dB at ff (``signoff sim signoff/apatrim.toml model_sndr --corner tt,ss,ff --samples 2``), against 60.63 and 60.89, 56.65 and 57.25, and 55.64 and 56.90 dB in the clean-clone run of ad59696, and its budget puts at most 2.72 uV on the comparators at ss and 2.30 uV at ff.
-   * - With the clock-gated latch, comparator 6 read -210.5 mV at ss in sample 2, 23 mV from its level, with no other threshold more than 11 mV off.
+     - Each NAND's LVT input is now at the bottom of its stack and the feedback device on top: the same devices in the same order, so the mismatch draws do not move, and the input's channel sits at ground through every precharge in either state. The same deck read no hysteresis at ff in either sample and at most 0.36 mV at ss, with every threshold within 0.5 mV of the tree before where both were run at the same common mode (ff samples 1 and 2 at 0.9 V, ss sample 2 at the loop's 0.837 V), and the same resolution time (0.21 to 0.23 ns at ff, 1.85 to 2.45 ns at ss). Three attempts came before it: low-threshold inverters before a NOR latch, which read 0.38 mV of hysteresis at ff in the same scratch deck but is the form on which the latch was found left at its balance point (the latch-flip row above), and was not run further; the same inverters gated by the clock, which in ``signoff sim signoff/apatrim.toml model_sndr`` with two samples read 56.72 and 59.14 dB at ff but 56.48 and 55.78 dB at ss, because the ten devices it adds to each comparator redraw every later mismatch sample and put comparator 6 23 mV from its level in sample 2 (that run's model with the old comparators' thresholds and hysteresis, read from the scratch deck at a common mode of 0.9 V, gave 57.28 dB, and with the old thresholds and the new hysteresis 57.78 dB); and that with 1.25/20 um tails (next row), which read 55.42 dB at ss in sample 2 in the same bench. With the landed latch, model_sndr reads 60.96 and 61.00 dB at tt, 57.12 and 57.53 dB at ss and 58.55 and 57.27 dB at ff (``signoff sim signoff/apatrim.toml model_sndr --corner tt,ss,ff --samples 2``), against 60.63 and 60.89, 56.65 and 57.25, and 55.64 and 56.90 dB in the clean-clone run of ad59696, and its budget puts at most 2.72 uV on the comparators at ss and 2.30 uV at ff.
+   * - With the clock-gated latch, comparator 6 read -210.5 mV at ss in sample 2, 23 mV from its level, with no other threshold more than 12 mV off.
      - At the outer thresholds both pairs of the difference-difference preamplifier are switched through, 187.5 mV on each against a linear range of roughly 70 mV, so the threshold falls where the off devices' residual currents balance, and the ratio of the two tail currents moves it several times over. Node 2's common mode is 0.837 V at ss (the DAC pulse deck), against the taps' 0.9 V, so the input pair's tail has about 60 mV less drain voltage than the reference pair's.
      - Not taken. In the model's comparator deck at ss, sample 2 (scratch), the tails and their bias diode at 1.25/20 um moved comparator 6 from -207.5 to -202 mV at a common mode of 0.9 V, but in the loop's common mode the longer tails' higher saturation voltage spread the outer thresholds outward by 4 to 13 mV; 8/8 um tails moved it to -205.5 mV at the loop's common mode. The outer comparators' spread comes from the preamplifier's range and the two common modes, and stays as it is.
    * - A single comparator on a slow ramp in a scratch deck with the whole-circuit decks' tolerances (``.options trtol=3``, a 1 us largest step, ff sample 1) decided wrongly on edges up to 17 mV from its threshold, and alternated between +8 and +12 mV.
      - The default charge tolerance of 1e-14 C is about a volt on the latch's 10 fF nodes, so the truncation-error check does not see the regeneration, and the step taken across the clock edge can decide the latch. At trtol 1, as the model's comparator deck runs, or at trtol 3 with ``chgtol=1e-15``, the same deck read one clean crossing.
-     - Not mended in the whole-circuit decks, and listed. In the 100-clock cut of the convert deck at tt, no decision with node 2 more than 15 mV from a nominal threshold was wrong at trtol 3 (judged on node 2 through a 1 us lag), but two codes out of thermometer order appeared in the same cut at trtol 2 and at trtol 3 with ``chgtol=1e-15``, and the latter costs 37 % more CPU (475 against 348 s). The tone bench at ff, on the tree with the clock-gated latch (``signoff sim signoff/apatrim.toml tone --corner ff``), read 58.16 dB on the transistors against 60.16 dB for the model on the same record, the same sign and size of gap as at tt (60.0 against 61.9 dB in the clean-clone run of ad59696). The composed deck of that run with ``chgtol=1e-15`` added, run straight in ngspice (2892 s of CPU, on a host about three times slower than on the day of the profile below), read 61.66 dB with the same mean code and no latch flip, 3.5 dB above the same deck at the default charge tolerance. On the landed tree the tone bench at ff read 65.93 dB on the transistors and 58.28 dB for the model; a 512-clock record spreads by about 2 dB with a 20 uV change of input, and this one by more, so these two runs say that the decks' tolerance costs the transistor tone about 3.5 dB at ff, and not how well the model follows the transistors there.
+     - Not mended in the whole-circuit decks, and listed. In the profile's 100-clock cut of the convert deck at tt (below), no decision with node 2 more than 15 mV from a nominal threshold was wrong at trtol 3 (judged on node 2 through a 1 us lag), but two codes out of thermometer order appeared in the same cut at trtol 2 and at trtol 3 with ``chgtol=1e-15``, and the latter costs 37 % more CPU (475 against 348 s). The tone bench at ff, on the tree with the clock-gated latch (``signoff sim signoff/apatrim.toml tone --corner ff``), read 58.16 dB on the transistors against 60.16 dB for the model on the same record, the same sign and size of gap as at tt (60.0 against 61.9 dB in the clean-clone run of ad59696). The composed deck of that run with ``chgtol=1e-15`` added, run straight in ngspice (2892 s of CPU, on a host about three times slower than on the day of the profile below), read 61.66 dB with the same mean code and no latch flip, 3.5 dB above the same deck at the default charge tolerance. On the landed tree the tone bench at ff read 65.93 dB on the transistors and 58.28 dB for the model; a 512-clock record spreads by about 2 dB with a 20 uV change of input, and this one by more, so these two runs say that the decks' tolerance costs the transistor tone about 3.5 dB at ff, and not how well the model follows the transistors there.
    * - dac_match's ``source_pct`` read +1.02 % at ss, -0.02 % at tt and -0.93 % at ff (DAC1 extracted, no mismatch), the source units above the sinks at ss, where the review had put them below on the copy's cascode.
      - Each reference device was one device of ten fingers (W = 15 um, nf = 10, and so on). The kit's model takes its bin from one finger's width, but its wrapper scales the corner's threshold shift by the total width, so at ss and ff the references moved less than the single-finger units: in operating points at ss DAC1's sinks carried 1.63 % less than their reference and its sources 0.45 % less than theirs, +1.30 and +0.37 % at ff, within 0.01 % at tt. In DAC2 the shift moves the sinks and the copy alike, a gain error of -3.5 % at ss and +3.0 % at ff; DAC2's source error is its copy's headroom, three devices with 0.305 V against the reference's 0.387 V at ss, 1.06 % low.
      - Not mended. References written as ten unit devices (the kit's ``m=10`` with ``mult=10``, the extraction's fingers merged the same way) and a follower that lifts DAC2's copy drain to 0.94 V read -0.18, -0.02 and -0.01 % at ss, tt and ff (``signoff sim signoff/apatrim.toml dac_match --samples 0``), and ``signoff run signoff/dac.toml`` passed with dac_sigma 0.184 %. They also took DAC2's gain at ff 3 % down, where the loop had run with it 3 % up, and ``signoff sim signoff/apatrim.toml convert --corner ff`` then read loop_stable 5.15 and 4.78 LSB in its two samples against the locked 5 LSB (gain 2.90 %, no latch flips, with the comparators before their latch change and trtol 2). The change was taken back; it waits for a loop with margin at ff. Listed in ``signoff/pending``.
@@ -383,7 +383,7 @@ The cuts after the run of 610dc1a, each compared with the run before it:
 
 Two cuts were measured and not taken. The comparator deck at trtol 2 saved 7 % of its CPU and moved one threshold by 0.5 mV and one hysteresis by 0.5 mV. The DAC pulse deck with ``.options klu bypass=1`` found an operating point with 128 mA in VDD and was stopped. The benches' own time-outs are gone: the block decks had a 900 s limit of their own, which the agree and tone decks passed on a slow host, so a deck's cost is now its count of clocks and only signoff's bench time-outs stand, set for a host four times slower than a quiet one.
 
-The clean-clone run of ``.ci/run`` on commit eaaa176, with an empty HOME, took 83.0 minutes of wall time and 532.2 CPU-minutes (31761.2 s user and 171.4 s system from ``/usr/bin/time``) with ``signoff run -j 8`` on eight cores, for its first eight minutes beside two tone runs of another tree. That day the 100-clock cut of the convert deck at tt, with the same 11361 accepted points, took 294 s of CPU against the profile's 92 s, measured before the run beside three other simulations; scaled by that ratio the run would be about 166 CPU-minutes, an estimate. The measured figure is over the 150 CPU-minutes allowed, and listed. Both configurations ended in SIGNOFF PASS. The run time of each bench in that run, from the first to the last file of each run's folder:
+The clean-clone run of ``.ci/run`` on commit eaaa176, with an empty HOME, took 83.0 minutes of wall time and 532.2 CPU-minutes (31761.2 s user and 171.4 s system from ``/usr/bin/time``) with ``signoff run -j 8`` on eight cores, for its first eight minutes beside two scratch tone runs. That day the 100-clock cut of the convert deck at tt, with the same 11361 accepted points, took 294 s of CPU against the profile's 92 s, measured before the run beside two to four other simulations; scaled by that ratio the run would be about 166 CPU-minutes, an estimate. The measured figure is over the 150 CPU-minutes allowed, and listed. Both configurations ended in SIGNOFF PASS. The run time of each bench in that run, from the first to the last file of each run's folder:
 
 .. list-table::
    :header-rows: 1

@@ -50,7 +50,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit ea
 
 Both configurations ended in SIGNOFF PASS: every row was met, the three planted faults of apatrim (caught by logic_bench, sndr and pm_cmfb1) and the one of dac (by LVS) were caught, and the sndr stretch row was printed as missed. The project's own rows on `signoff/pending` gate nothing and stay open with their runs.
 
-The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and it is met with at least 1.1 dB to spare at every corner. On the tone bench's own 512-clock record the model reads 60.9 dB at tt against the transistors' 61.4 dB in this run. Outside CI, the tone bench at ff read 65.9 dB on the transistors against the model's 58.3 dB on this tree; a 512-clock record spreads by about 2 dB with a small change of input, and this one by more. The whole-circuit decks run at trtol 3 with the default charge tolerance, at which a comparator can decide wrongly near its threshold: the tone at ff on an earlier tree read 3.5 dB higher with `chgtol=1e-15` (design notes). The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, the decks' decision accuracy and CI's CPU are on `signoff/pending` with their runs. The whole run took 83.0 minutes of wall time and 532.2 CPU-minutes with a simulation a core on eight cores, the first eight minutes beside two other simulations, on a host about 3.2 times slower than on the day of the design notes' profile (the same 100-clock deck took 294 s of CPU against 92 s, measured before the run); scaled by that ratio it is about 166 CPU-minutes, an estimate, and the measured figure is over the 150 that CI allows (design notes, CPU time).
+The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and it is met with at least 1.1 dB to spare at every corner. On the tone bench's own 512-clock record the model reads 60.9 dB at tt against the transistors' 61.4 dB in this run. Outside CI, `signoff sim signoff/apatrim.toml tone --corner ff` with the comparator of eaaa176 read 65.9 dB on the transistors (whole circuit, DAC1 extracted) against the model's 58.3 dB on the same record; a 512-clock record spreads by about 2 dB with a small change of input, and this one by more. The whole-circuit decks run at trtol 3 with the default charge tolerance, at which a comparator can decide wrongly near its threshold: the whole-circuit tone at ff on an earlier tree read 3.5 dB higher with `chgtol=1e-15`, from its composed deck run straight in ngspice (design notes). The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, the decks' decision accuracy and CI's CPU are on `signoff/pending` with their runs. The whole run took 83.0 minutes of wall time and 532.2 CPU-minutes with a simulation a core on eight cores, the first eight minutes beside two other simulations, on a host about 3.2 times slower than on the day of the design notes' profile (the same 100-clock deck took 294 s of CPU against 92 s, measured before the run); scaled by that ratio it is about 166 CPU-minutes, an estimate, and the measured figure is over the 150 that CI allows (design notes, CPU time).
 
 ## Set-up and use
 
