@@ -260,7 +260,7 @@ The start-up, noise and stability benches build their own top level and carry no
      - Each NAND's LVT input is now at the bottom of its stack and the feedback device on top: the same devices in the same order, so the mismatch draws do not move, and the input's channel sits at ground through every precharge in either state. The same deck read no hysteresis at ff in either sample and at most 0.36 mV at ss, with every threshold within 0.5 mV of the tree before where both were run at the same common mode (ff samples 1 and 2 at 0.9 V, ss sample 2 at the loop's 0.837 V), and the same resolution time (0.21 to 0.23 ns at ff, 1.85 to 2.45 ns at ss). Three attempts came before it: low-threshold inverters before a NOR latch, which read 0.38 mV of hysteresis at ff in the same scratch deck but is the form on which the latch was found left at its balance point (the latch-flip row above), and was not run further; the same inverters gated by the clock, which in ``signoff sim signoff/apatrim.toml model_sndr`` with two samples read 56.72 and 59.14 dB at ff but 56.48 and 55.78 dB at ss, because the ten devices it adds to each comparator redraw every later mismatch sample and put comparator 6 23 mV from its level in sample 2 (that run's model with the old comparators' thresholds and hysteresis, read from the scratch deck at a common mode of 0.9 V, gave 57.28 dB, and with the old thresholds and the new hysteresis 57.78 dB); and that with 1.25/20 um tails (next row), which read 55.42 dB at ss in sample 2 in the same bench. With the landed latch, model_sndr reads 60.96 and 61.00 dB at tt, 57.12 and 57.53 dB at ss and 58.55 and 57.27 dB at ff (``signoff sim signoff/apatrim.toml model_sndr --corner tt,ss,ff --samples 2``), against 60.63 and 60.89, 56.65 and 57.25, and 55.64 and 56.90 dB in the clean-clone run of ad59696, and its budget puts at most 2.72 uV on the comparators at ss and 2.30 uV at ff.
    * - With the clock-gated latch, comparator 6 read -210.5 mV at ss in sample 2, 23 mV from its level, with no other threshold more than 12 mV off.
      - At the outer thresholds both pairs of the difference-difference preamplifier are switched through, 187.5 mV on each against a linear range of roughly 70 mV, so the threshold falls where the off devices' residual currents balance, and the ratio of the two tail currents moves it several times over. Node 2's common mode is 0.837 V at ss (the DAC pulse deck), against the taps' 0.9 V, so the input pair's tail has about 60 mV less drain voltage than the reference pair's.
-     - Not taken. In the model's comparator deck at ss, sample 2 (scratch), the tails and their bias diode at 1.25/20 um moved comparator 6 from -207.5 to -202 mV at a common mode of 0.9 V, but in the loop's common mode the longer tails' higher saturation voltage spread the outer thresholds outward by 4 to 13 mV; 8/8 um tails moved it to -205.5 mV at the loop's common mode. The outer comparators' spread comes from the preamplifier's range and the two common modes, and stays as it is.
+     - Not taken. In the model's comparator deck at ss, sample 2 (scratch), the tails and their bias diode at 1.25/20 um moved comparator 6 from -207.5 to -202 mV at a common mode of 0.9 V, but in the loop's common mode the longer tails' higher saturation voltage spread the outer thresholds outward by 4 to 13 mV; 8/8 um tails moved it to -205.5 mV at the loop's common mode. Three other scratch variants were not taken either: input pairs at 0.5/40 um for a wider range did not run, since the kit's LVT models have no bin at L = 40 um; tails at twice the current lowered the preamplifier's output common mode and took the latch's resolution time from about 2 to 37 to 53 ns at ss; and input pairs at 0.42/20 um put the input pair's tail near triode (5.97 to 4.71 uA for the seven comparators). The outer comparators' spread comes from the preamplifier's range and the two common modes, and stays as it is.
    * - A single comparator on a slow ramp in a scratch deck with the whole-circuit decks' tolerances (``.options trtol=3``, a 1 us largest step, ff sample 1) decided wrongly on edges up to 17 mV from its threshold, and alternated between +8 and +12 mV.
      - The default charge tolerance of 1e-14 C is about a volt on the latch's 10 fF nodes, so the truncation-error check does not see the regeneration, and the step taken across the clock edge can decide the latch. At trtol 1, as the model's comparator deck runs, or at trtol 3 with ``chgtol=1e-15``, the same deck read one clean crossing.
      - Not mended in the whole-circuit decks, and listed. In the profile's 100-clock cut of the convert deck at tt (below), no decision with node 2 more than 15 mV from a nominal threshold was wrong at trtol 3 (judged on node 2 through a 1 us lag), but two codes out of thermometer order appeared in the same cut at trtol 2 and at trtol 3 with ``chgtol=1e-15``, and the latter costs 37 % more CPU (475 against 348 s). The tone bench at ff, on the tree with the clock-gated latch (``signoff sim signoff/apatrim.toml tone --corner ff``), read 58.16 dB on the transistors against 60.16 dB for the model on the same record, the same sign and size of gap as at tt (60.0 against 61.9 dB in the clean-clone run of ad59696). The composed deck of that run with ``chgtol=1e-15`` added, run straight in ngspice (2892 s of CPU, on a host about three times slower than on the day of the profile below), read 61.66 dB with the same mean code and no latch flip, 3.5 dB above the same deck at the default charge tolerance. On the landed tree the tone bench at ff read 65.93 dB on the transistors and 58.28 dB for the model; a 512-clock record spreads by about 2 dB with a 20 uV change of input, and this one by more, so these two runs say that the decks' tolerance costs the transistor tone about 3.5 dB at ff, and not how well the model follows the transistors there.
