@@ -9,7 +9,7 @@ CONFIG := signoff/apatrim.toml
 LAYOUT := build/layout/dac.gds
 EXTRACTED := build/layout/dac.spice
 
-.PHONY: all venv logic logic-bench flow layout extracted layout-png plots tables convert test signoff crossing pending clean
+.PHONY: all venv logic logic-bench flow layout extracted layout-png plots tables convert test signoff crossing cut pending clean
 
 all: venv logic layout extracted
 
@@ -63,8 +63,15 @@ tables: venv
 convert: all
 	signoff sim $(CONFIG) convert --corner tt
 
+# numpy dispatches to the host's widest vector unit, so the tests run with its own choice, without
+# AVX-512 and without AVX2 as well; a host without a unit runs the same code twice
+NO_AVX512 := X86_V4 AVX512_ICL AVX512_SPR
+NO_AVX2 := X86_V3 $(NO_AVX512)
+
 test: all
 	$(PYTHON) -m pytest -q tests
+	NPY_DISABLE_CPU_FEATURES="$(NO_AVX512)" $(PYTHON) -m pytest -q tests
+	NPY_DISABLE_CPU_FEATURES="$(NO_AVX2)" $(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG)
@@ -93,6 +100,29 @@ crossing: all
 	  grep -E "^(row |convert )" build/crossing/$$corner-convert.log || { echo "convert $$corner: no figures"; status=1; }; \
 	done; \
 	exit $$status
+
+# the reference cut, the unit of CI's cost: the first 100 clocks of the convert bench at tt, sample 1, on
+# the netlists, logic and layout of the commit that froze it, taken from git so that no later change moves it;
+# run it alone on the host just before the run that it measures
+REFERENCE := 14c5f75
+CUT := build/cut
+
+cut: venv
+	rm -rf $(CUT)
+	mkdir -p $(CUT)/tree
+	git archive $(REFERENCE) | tar -x -C $(CUT)/tree
+	cp benches/reference_cut.sp $(CUT)/tree/benches/
+	ln -s $(CURDIR)/$(VENV) $(CUT)/tree/$(VENV)
+	$(MAKE) -C $(CUT)/tree logic extracted > $(CUT)/build.log 2>&1
+	printf 'include = "signoff/apatrim.toml"\n\n[[bench]]\nname = "reference_cut"\ndeck = "benches/reference_cut.sp"\n' > $(CUT)/tree/cut.toml
+	# signoff composes both samples' decks and exits 1, since the cut prints no figure; sample 1 then runs
+	# again alone and is the cut
+	cd $(CUT)/tree && signoff sim cut.toml reference_cut --corner tt --samples 2 -j 2 --out ../run > ../compose.log 2>&1 || true
+	test -s $(CUT)/run/spec/reference_cut/tt_sample_1/run.sp
+	cd $(CUT)/run/spec/reference_cut/tt_sample_1 && SPICE_USERINIT_DIR=$(CURDIR)/$(CUT)/run/spice \
+	  /usr/bin/time -f "reference cut: %U s user, %S s system, %e s wall" -o $(CURDIR)/$(CUT)/time.txt ngspice -b run.sp > alone.log 2>&1
+	cat $(CUT)/time.txt
+	grep -E "^(Accepted|Rejected) timepoints" $(CUT)/run/spec/reference_cut/tt_sample_1/alone.log
 
 pending:
 	@cat signoff/pending

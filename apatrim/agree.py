@@ -8,21 +8,21 @@ from . import blocks, measure, model, waves
 from .measure import MeasurementError
 
 WHOLE = {"agree": "benches/agree.sp"}
-SETTLE = 32
+SETTLE = 16
 RECORD = 256
 FULL_SCALE = 10e-3
 BITS = ["v(code2)", "v(code1)", "v(code0)"]
 
 
 def transistor_codes(folder, vdd):
-    """The transistor run's codes and its latch flips from the reset release on."""
-    record = waves.load("agree.txt", ["v(clk)", "v(rst_n)", *BITS, *waves.DECIDED, *waves.HELD], folder=folder)
+    """The transistor run's codes and its decision count from the reset release on."""
+    record = waves.load("agree.txt", ["v(rst_n)", *BITS, *waves.DECISION_VECTORS], folder=folder)
     half = vdd / 2
     releases = waves.rising(record, "v(rst_n)", half)
     if releases.size != 1:
         raise MeasurementError(f"expected one reset release, found {releases.size}")
     instants = waves.window(waves.rising(record, "v(clk)", half), releases[0], SETTLE, RECORD)
-    return waves.codes_at(record, instants, BITS, half), waves.flips(record, vdd, [(releases[0], record["time"][-1])])
+    return waves.codes_at(record, instants, BITS, half), waves.decision_figures(record, vdd, [(releases[0], record["time"][-1])])
 
 
 def main():
@@ -32,10 +32,10 @@ def main():
         folder = Path(blocks.environment("SIGNOFF_DIR"))
         vdd = float(blocks.environment("SIGNOFF_VDD"))
         vin = float(blocks.environment("SIGNOFF_VIN_MV")) * 1e-3
-        # thresholds without mismatch lie within a few mV of the ladder's, so the ramps reach 20 mV
-        parameters, _, figures = blocks.shared_measure(folder, noisy=False, reach=20)
-        blocks.run_all(WHOLE, folder)
-        codes, flips = transistor_codes(folder, vdd)
+        # thresholds without mismatch lie within 2.5 mV of the ladder's, so the ramps reach 10 mV
+        parameters, _, figures = blocks.measure(folder, noisy=False, reach=10, codes=False)
+        accepted = blocks.accepted_points(blocks.run_all(WHOLE, folder)["agree"])
+        codes, decisions = transistor_codes(folder, vdd)
         predicted = model.simulate(parameters, SETTLE + RECORD, dc=vin, noise=False)[SETTLE:]
     except (MeasurementError, ValueError) as error:
         print(f"error: agree: {error}")
@@ -55,7 +55,9 @@ def main():
     print(f"transistor_mean_code = {codes.mean():.6g}")
     print(f"model_mean_code = {predicted.mean():.6g}")
     print(f"err_pct = {abs(difference) * step / FULL_SCALE * 100:.6g}")
-    print(f"latch_flips = {flips}")
+    for name, value in decisions.items():
+        print(f"{name} = {value}")
+    print(f"accepted_points = {accepted}")
     return 0
 
 

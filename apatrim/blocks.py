@@ -1,8 +1,5 @@
 """Parameters of the loop model from the block benches, run through signoff's header and netlist at one corner and sample."""
 
-import fcntl
-import hashlib
-import json
 import os
 import re
 import subprocess
@@ -23,7 +20,6 @@ DECKS = {
     "noise": "benches/noise.sp",
 }
 SUPPLIES = ["refp", "bias", "gm1", "gm2", "gm3", "trim"]
-STORE = ROOT / "build" / "blocks"
 
 
 def environment(name):
@@ -103,6 +99,14 @@ def run_all(decks, folder, parameters=()):
     texts = {name: compose(decks[name], parameters) for name in decks}
     standard_cells(texts.values(), folder)
     return {name: simulate(name, text, folder) for name, text in texts.items()}
+
+
+def accepted_points(log):
+    """The accepted time points of a transient, from the log of a deck that ran rusage."""
+    match = re.search(r"^Accepted timepoints\s*=\s*(\d+)", log, re.MULTILINE)
+    if match is None:
+        raise MeasurementError("the log gives no accepted time points")
+    return int(match.group(1))
 
 
 def printed(text, names):
@@ -198,19 +202,20 @@ CODE_CLOCKS = 20
 CODES = [0, 7, 0, 7, 1, 6, 1, 6, 2, 5, 2, 5, 3, 4, 3, 4, 0, 1, 2, 3, 4, 5, 6, 7]
 
 
-def dac_pulse(folder, vdd):
+def dac_pulse(folder, vdd, codes=True):
     bits = [f"v(t{bit})" for bit in range(7)]
     record = waves.load("dac_pulse.txt", ["v(clki)", *bits, "dac1", "dac2", "i(vsdac1)", "i(vsdac2)", "i(vsdrivers)", "node1", "node2"], folder=folder)
     time = record["time"]
     edges = waves.rising(record, "v(clki)", vdd / 2)
-    clocks = CODE_CLOCKS + len(CODES) + 1
+    clocks = CODE_CLOCKS + (len(CODES) if codes else 0) + 1
     if edges.size < clocks:
         raise MeasurementError(f"the dac pulse bench shows {edges.size} rising clock edges, not {clocks}")
-    # the code held through each pulse, read from the bits at mid-pulse
-    middle = edges[CODE_CLOCKS:CODE_CLOCKS + len(CODES)] + 3 * PERIOD / 4
-    held = sum((np.interp(middle, time, record[bit]) > vdd / 2).astype(int) for bit in bits)
-    if not np.array_equal(held, CODES):
-        raise MeasurementError(f"the dac pulse bench held the codes {held.tolist()}, not {CODES}")
+    if codes:
+        # the code held through each pulse, read from the bits at mid-pulse
+        middle = edges[CODE_CLOCKS:CODE_CLOCKS + len(CODES)] + 3 * PERIOD / 4
+        held = sum((np.interp(middle, time, record[bit]) > vdd / 2).astype(int) for bit in bits)
+        if not np.array_equal(held, CODES):
+            raise MeasurementError(f"the dac pulse bench held the codes {held.tolist()}, not {CODES}")
     # the second clock of each state: all low, bit k alone, all high
     states = [3] + [5 + 2 * bit for bit in range(7)] + [19]
     found = {}
@@ -235,13 +240,6 @@ def dac_pulse(folder, vdd):
         pulse = rows[:, 1] + (rows[:, 0] - rows[:, 1] * PERIOD) / width
         idle = pulse[0]
         steps = pulse[1:8] - idle
-        # each code's charge over its clock against the all-low charge plus the bit-alone steps of its bits
-        sequence = np.array([charge(time, current, edges[index] + PERIOD / 4, edges[index + 1] + PERIOD / 4) for index in range(CODE_CLOCKS, CODE_CLOCKS + len(CODES))])
-        expected = low[0] + np.concatenate([[0.0], np.cumsum(rows[1:8, 0] - low[0])])[CODES]
-        unit = abs(np.mean(rows[1:8, 0] - low[0]))
-        departure = (sequence - expected) / unit
-        codes = np.array([sequence[np.array(CODES) == code].mean() for code in range(8)]) / PERIOD
-        spread = max(np.ptp(departure[np.array(CODES) == code]) for code in range(8))
         found[name] = {
             "idle": float(idle),
             "step": steps,
@@ -249,10 +247,16 @@ def dac_pulse(folder, vdd):
             "width": float(width),
             "centre": centre,
             "superposition": float((pulse[8] - idle - steps.sum()) / (pulse[8] - idle)),
-            "codes": codes,
-            "code_departure": float(np.max(np.abs(departure))),
-            "code_spread": float(spread),
         }
+        if codes:
+            # each code's charge over its clock against the all-low charge plus the bit-alone steps of its bits
+            sequence = np.array([charge(time, current, edges[index] + PERIOD / 4, edges[index + 1] + PERIOD / 4) for index in range(CODE_CLOCKS, CODE_CLOCKS + len(CODES))])
+            expected = low[0] + np.concatenate([[0.0], np.cumsum(rows[1:8, 0] - low[0])])[CODES]
+            unit = abs(np.mean(rows[1:8, 0] - low[0]))
+            departure = (sequence - expected) / unit
+            found[name]["codes"] = np.array([sequence[np.array(CODES) == code].mean() for code in range(8)]) / PERIOD
+            found[name]["code_departure"] = float(np.max(np.abs(departure)))
+            found[name]["code_spread"] = float(max(np.ptp(departure[np.array(CODES) == code]) for code in range(8)))
     for name in ("dac1", "dac2", "drivers"):
         found[f"{name}_ua"] = window_mean(time, record[f"i(vs{name})"], edges[2], edges[20]) * 1e6
     for name in ("node1", "node2"):
@@ -380,15 +384,16 @@ def noise(folder, text):
     return float(white), float(flicker / white), printed(text, ["vn_uv"])["vn_uv"]
 
 
-def measure(folder, noisy=True, reach=40):
+def measure(folder, noisy=True, reach=40, codes=True):
     """Run every block bench in folder and return the model's parameters (trim at code 64), the trim DAC's
     current at each code and the benches' own figures. Without noisy the noise bench is not run and the
-    model has no input noise; reach is the comparator ramps' half span in mV, at 1 mV a clock."""
+    model has no input noise; reach is the comparator ramps' half span in mV, at 1 mV a clock; without codes
+    the DAC pulse bench applies no code sequence, which the model does not read."""
     folder = Path(folder)
     vdd = float(environment("SIGNOFF_VDD"))
     # the dac pulse bench finds the nodes' common mode in the loop, and the others hold the nodes there
-    texts = run_all({"dac_pulse": DECKS["dac_pulse"]}, folder)
-    dacs = dac_pulse(folder, vdd)
+    texts = run_all({"dac_pulse": DECKS["dac_pulse"]}, folder, [] if codes else [".param code_clocks=0"])
+    dacs = dac_pulse(folder, vdd, codes)
     common = [
         f".param node1_cm={dacs['node1_cm']:.6f} node2_cm={dacs['node2_cm']:.6f}",
         f".param span={2 * reach}m clocks={2 * reach}",
@@ -440,9 +445,6 @@ def measure(folder, noisy=True, reach=40):
         "pulse_width_ns": dac1["width"] * 1e9,
         "pulse_delay_ns": (dac1["centre"] - dac1["width"] / 2 - PERIOD / 2) * 1e9,
         "dac1_superposition_pct": dac1["superposition"] * 100,
-        "dac1_code_pct": dac1["code_departure"] * 100,
-        "dac2_code_pct": dac2["code_departure"] * 100,
-        "dac1_history_pct": dac1["code_spread"] * 100,
         "trim_na": filter_values["trim"] * 1e9,
         "threshold_offset_mv": float(np.max(np.abs(thresholds - (3 - np.arange(7)) * 0.0625)) * 1e3),
         "hysteresis_mv": float(np.max(hysteresis) * 1e3),
@@ -461,68 +463,12 @@ def measure(folder, noisy=True, reach=40):
         "g2_dev_pct": filter_values["g2_dev_pct"],
         "gm3_dev_pct": filter_values["gm3_dev_pct"],
     }
+    if codes:
+        figures.update({"dac1_code_pct": dac1["code_departure"] * 100, "dac2_code_pct": dac2["code_departure"] * 100, "dac1_history_pct": dac1["code_spread"] * 100})
     supply.update({"dac1_ua": dacs["dac1_ua"], "dac2_ua": dacs["dac2_ua"], "drivers_ua": dacs["drivers_ua"], "comparators_ua": comparators_ua})
     figures.update({f"supply_{name}": value for name, value in supply.items()})
     figures["trim_step_na"] = float((filter_values["trim_table"][0] - filter_values["trim_table"][127]) / 127 * 1e9)
     return parameters, filter_values["trim_table"], figures
-
-
-def shared_key(noisy, reach):
-    """A digest of everything the block benches read at this corner and sample: the decks, the cells, the kit's
-    header without the parameters that only the calling bench reads, and the measurement code."""
-    header = Path(environment("SIGNOFF_HEADER")).read_text().splitlines()
-    decks = "\n".join("\n".join(deck_lines(deck)) for deck in DECKS.values())
-    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    kept = []
-    for line in header:
-        if line.startswith("*"):
-            continue
-        words = re.match(r"\.param\s+(\w+)\s*=", line, re.IGNORECASE)
-        # a swept parameter of the calling bench, such as the agree input, that no block deck reads
-        if words and f"SIGNOFF_{words.group(1).upper()}" in os.environ and not re.search(rf"\b{words.group(1)}\b", decks + netlist, re.IGNORECASE):
-            continue
-        kept.append(line)
-    digest = hashlib.sha256()
-    for text in ["\n".join(kept), decks, netlist, f"noisy={noisy} reach={reach}"]:
-        digest.update(text.encode())
-    # the project's own files that the header includes, whole, and the kit's by path and size, since reading
-    # the kit's model cards takes minutes
-    for line in kept:
-        words = line.split(maxsplit=1)
-        if len(words) == 2 and words[0].lower() == ".include":
-            included = Path(words[1].strip().strip('"'))
-            if not included.is_file():
-                raise MeasurementError(f"the header includes {included}, which is missing")
-            if included.resolve().is_relative_to(ROOT):
-                digest.update(included.read_bytes())
-            else:
-                digest.update(f"{included} {included.stat().st_size}".encode())
-    for source in sorted((ROOT / "apatrim").glob("*.py")):
-        digest.update(source.read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def shared_measure(folder, noisy=True, reach=40):
-    """measure() once for all the benches that read the same corner and sample with the same decks: the
-    first run measures and stores its result under build/blocks, and the others wait for it and read it. The
-    agree inputs and the tone bench at typical run identical block benches, so this is the same figure, once."""
-    store = STORE / shared_key(noisy, reach)
-    store.mkdir(parents=True, exist_ok=True)
-    result = store / "result.json"
-    with open(store / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if result.is_file():
-            record = json.loads(result.read_text())
-        else:
-            parameters, trim_table, figures = measure(folder, noisy, reach)
-            record = {"folder": str(folder), "parameters": as_dictionary(parameters), "trim_table": trim_table.tolist(), "figures": figures}
-            written = store / "result.json.part"
-            written.write_text(json.dumps(record) + "\n")
-            written.rename(result)
-    from . import model
-    parameters = model.Parameters(**{name: np.array(value) if isinstance(value, list) else value for name, value in record["parameters"].items()})
-    (Path(folder) / "blocks.json").write_text(json.dumps({"measured_in": record["folder"], "store": str(store)}, indent=1) + "\n")
-    return parameters, np.array(record["trim_table"]), record["figures"]
 
 
 def as_dictionary(parameters):

@@ -11,7 +11,9 @@ QUANTISER_LSB = 0.0625
 FULL_INPUT = 8.9e-3
 SETTLE = 8
 RECORD = 64
-SYNC_AND_SETTLE = 10
+# the logic's synchroniser, settle and skip clocks, then its 32-code window
+FIRST_WINDOW_SKIP = 12
+WINDOW = 32
 
 
 def figures(record, vdd):
@@ -19,24 +21,27 @@ def figures(record, vdd):
     bits = ["v(code2)", "v(code1)", "v(code0)"]
     clock = waves.rising(record, "v(clk)", half)
     releases = waves.rising(record, "v(rst_n)", half)
-    asserts = waves.falling(record, "v(rst_n)", half)
-    if releases.size != 2 or asserts.size != 1:
-        raise MeasurementError(f"expected two reset releases and one reset between them, found {releases.size} and {asserts.size}")
+    if releases.size != 1 or waves.falling(record, "v(rst_n)", half).size:
+        raise MeasurementError(f"expected one reset release and no reset after it, found {releases.size} releases")
 
-    before = waves.window(clock, releases[0], SYNC_AND_SETTLE, RECORD)
-    if before[-1] >= asserts[0]:
-        raise MeasurementError("the offset_before window runs into the second reset")
-    offset_before = measure.offset_before(waves.codes_at(record, before, bits, half))
+    # the search's first window holds the trim at code 64 with the input shorted
+    first = waves.window(clock, releases[0], FIRST_WINDOW_SKIP, WINDOW)
+    codes_before = waves.codes_at(record, first, bits, half)
+    offset_before = measure.offset_before(codes_before)
+    kept = measure.search_keeps(codes_before)
+    msb = measure.sample(record["time"], record["v(xdut.s6)"], first[-1:] + 2 * waves.PERIOD)[0] > half
+    if msb != kept:
+        raise MeasurementError(f"the first window's codes keep the top trim bit {kept}, but the logic set it {msb}: the window is not the search's")
 
     done = waves.rising(record, "v(cal_done)", half)
-    done = done[done > releases[1]]
+    done = done[done > releases[0]]
     if done.size == 0:
-        raise MeasurementError("CAL_DONE never rose after the calibration reset")
-    cycles = int(np.count_nonzero((clock > releases[1]) & (clock <= done[0])))
+        raise MeasurementError("CAL_DONE never rose after the reset release")
+    cycles = int(np.count_nonzero((clock > releases[0]) & (clock <= done[0])))
 
     difference = record["v(sp)"] - record["v(sn)"]
     time = record["time"]
-    held = time > releases[1]
+    held = time > done[0]
     zero = time[held & (np.abs(difference) < 1e-5)]
     if zero.size == 0:
         raise MeasurementError("the input never returned to zero after calibration")
@@ -64,21 +69,20 @@ def figures(record, vdd):
     }
 
 
-def latch_flips(record, vdd):
-    """Latch flips while the integrators run: from each reset release to the next reset or the end."""
+def decisions(record, vdd):
+    """Decision errors while the loop runs: from the reset release to the end."""
     releases = waves.rising(record, "v(rst_n)", vdd / 2)
-    asserts = waves.falling(record, "v(rst_n)", vdd / 2)
-    if releases.size != 2 or asserts.size != 1:
-        raise MeasurementError(f"expected two reset releases and one reset between them, found {releases.size} and {asserts.size}")
-    return waves.flips(record, vdd, [(releases[0], asserts[0]), (releases[1], record["time"][-1])])
+    if releases.size != 1:
+        raise MeasurementError(f"expected one reset release, found {releases.size}")
+    return waves.decision_figures(record, vdd, [(releases[0], record["time"][-1])])
 
 
 def main():
-    names = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.x2p)", "v(xdut.x2n)", "v(sp)", "v(sn)"]
+    names = ["v(rst_n)", "v(cal_done)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.x2p)", "v(xdut.x2n)", "v(sp)", "v(sn)", "v(xdut.s6)"]
     try:
-        record, vdd = waves.load("convert.txt", names + waves.DECIDED + waves.HELD), waves.supply()
+        record, vdd = waves.load("convert.txt", names + waves.DECISION_VECTORS), waves.supply()
         found = figures(record, vdd)
-        found["latch_flips"] = latch_flips(record, vdd)
+        found.update(decisions(record, vdd))
     except MeasurementError as error:
         print(f"error: convert: {error}")
         return 1

@@ -1,10 +1,14 @@
 """Figures of the converter from its code stream and its bench waveforms."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 LEVELS = 8
 SPAN_V = 12.6e-3
 TRIM_STEP_V = 126e-6
+# the logic's HALF_STEP, half a trim step in counts of the triangular sum
+HALF_STEP_COUNTS = 10
 
 
 class MeasurementError(ValueError):
@@ -39,6 +43,13 @@ def triangular_mean(codes, span=SPAN_V):
     levels = codes_to_levels(codes)
     weights = triangular_weights(levels.size)
     return float(np.dot(weights, levels) / weights.sum() * span)
+
+
+def search_keeps(codes, half_step=HALF_STEP_COUNTS):
+    """The calibration logic's decision on one window: it keeps the bit under test while the triangularly
+    weighted sum of 2 code - 7 exceeds minus half a trim step in counts."""
+    levels = codes_to_levels(codes) * (LEVELS - 1)
+    return bool(np.dot(triangular_weights(levels.size), levels) > -half_step)
 
 
 def offset_before(codes, trim_code=64, span=SPAN_V, step=TRIM_STEP_V):
@@ -144,19 +155,61 @@ def sample(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
-def latch_flips(time, clock, decided, held, vdd, period, windows):
-    """Rising clock edges within the windows at which the code held through the DAC pulse, read at
-    mid-pulse (three quarters of a period after the edge), differs from the code decided, read just before
-    the falling edge that starts the pulse (0.45 of a period after the rising edge). decided and held list
-    the comparator outputs and the drivers' pulse outputs bit for bit."""
+@dataclass(frozen=True)
+class Decisions:
+    """Decision errors of a record, each kind counted as decisions() says."""
+
+    wrong_way: int
+    bubbles: int
+    stale: int
+    stepped_edges: int
+
+    @property
+    def total(self):
+        return self.wrong_way + self.bubbles + self.stale + self.stepped_edges
+
+
+def stepped_transitions(time, clock, low, high):
+    """Times at which the clock crosses midway between low and high, rising or falling, with no sample
+    strictly between low and high in that transition: the solver stepped over it."""
+    time, clock = _finite("time", time, 2), _finite("clock", clock, 2)
+    if clock.shape != time.shape:
+        raise MeasurementError("the clock needs one value for each time")
+    if not low < high:
+        raise MeasurementError(f"the band's low level ({low}) must lie below its high level ({high})")
+    middle = (low + high) / 2
+    index = np.nonzero((clock[1:] > middle) != (clock[:-1] > middle))[0]
+    before, after = clock[index], clock[index + 1]
+    over = np.where(after > before, (before <= low) & (after >= high), (before >= high) & (after <= low))
+    index = index[over]
+    part = (middle - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + part * (time[index + 1] - time[index])
+
+
+def decisions(time, clock, decided, held, preamplifiers, vdd, period, windows, margin):
+    """Decision errors at the rising clock edges within the windows. decided lists the comparator outputs
+    from the highest threshold to the lowest, held the drivers' pulse outputs in the same order, and
+    preamplifiers the (OP, ON) pair ahead of each latch, whose bit is high for OP above ON. wrong_way counts
+    bits, read 0.45 of a period after the edge, that OP - ON at the edge contradicts by more than the margin;
+    bubbles, edges whose code is no thermometer code; stale, edges at which a pulse output at three quarters
+    of a period differs from its bit or either lies between vdd/4 and 3 vdd/4; stepped_edges, clock
+    transitions from each counted edge to its pulse without a sample between 0.1 and 0.9 vdd."""
     time, clock = _finite("time", time, 2), _finite("clock", clock, 2)
     if clock.shape != time.shape or np.any(np.diff(time) <= 0):
         raise MeasurementError("the clock needs one value for each rising time")
-    if not decided or len(decided) != len(held):
-        raise MeasurementError(f"give one pulse output for each comparator output, got {len(decided)} and {len(held)}")
-    waves = [_finite("bit", wave, 2) for wave in [*decided, *held]]
-    if any(wave.shape != time.shape for wave in waves):
-        raise MeasurementError("each bit needs one value for each time")
+    count = len(decided)
+    if not count or len(held) != count or len(preamplifiers) != count:
+        raise MeasurementError(f"give one pulse output and one preamplifier for each comparator output, got {count}, {len(held)} and {len(preamplifiers)}")
+    if any(len(pair) != 2 for pair in preamplifiers):
+        raise MeasurementError("each preamplifier needs its OP and its ON")
+    if not (np.isfinite(margin) and margin >= 0 and np.isfinite(period) and period > 0 and np.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"the margin ({margin}) must be finite and not negative, the period ({period}) and vdd ({vdd}) finite and positive")
+    bits = [_finite("bit", wave, 2) for wave in [*decided, *held]]
+    outputs = [_finite("preamplifier output", wave, 2) for pair in preamplifiers for wave in pair]
+    if any(wave.shape != time.shape for wave in [*bits, *outputs]):
+        raise MeasurementError("each bit and each preamplifier output needs one value for each time")
+    if not windows or any(len(window) != 2 or not window[0] < window[1] for window in windows):
+        raise MeasurementError(f"each window needs a start before its stop, got {windows}")
     rising = edges(time, clock, vdd / 2, rising=True)
     inside = np.zeros(rising.size, dtype=bool)
     for start, stop in windows:
@@ -169,9 +222,17 @@ def latch_flips(time, clock, decided, held, vdd, period, windows):
     decision, pulse = rising + 0.45 * period, rising + 0.75 * period
     if np.any(sample(time, clock, decision) < 0.75 * vdd) or np.any(sample(time, clock, pulse) > 0.25 * vdd):
         raise MeasurementError("the clock is not high 0.45 of a period after its rising edges and low at three quarters")
-    levels = np.array([sample(time, wave, decision) for wave in waves[:len(decided)]] + [sample(time, wave, pulse) for wave in waves[len(decided):]])
+    levels = np.array([sample(time, wave, decision) for wave in bits[:count]] + [sample(time, wave, pulse) for wave in bits[count:]])
+    high = levels > vdd / 2
+    difference = np.array([sample(time, outputs[2 * bit], rising) - sample(time, outputs[2 * bit + 1], rising) for bit in range(count)])
+    wrong = (high[:count] & (difference < -margin)) | (~high[:count] & (difference > margin))
+    # comparator 1 has the highest threshold, so a high bit needs every later bit high
+    bubble = np.any(high[:count - 1] & ~high[1:count], axis=0)
     # a bit between the logic levels is no decision, so its edge counts against the latches
     undecided = np.any(np.abs(levels - vdd / 2) < vdd / 4, axis=0)
-    high = levels > vdd / 2
-    differs = np.any(high[:len(decided)] != high[len(decided):], axis=0)
-    return int(np.count_nonzero(differs | undecided))
+    differs = np.any(high[:count] != high[count:], axis=0)
+    over = stepped_transitions(time, clock, 0.1 * vdd, 0.9 * vdd)
+    # the rising edge itself is found by the same interpolation, so a small slack keeps it
+    latest = np.searchsorted(rising - period / 100, over, side="right") - 1
+    counted = (latest >= 0) & (over <= rising[np.maximum(latest, 0)] + 0.75 * period)
+    return Decisions(int(np.count_nonzero(wrong)), int(np.count_nonzero(bubble)), int(np.count_nonzero(differs | undecided)), int(np.count_nonzero(counted)))

@@ -14,7 +14,7 @@ SAMPLE_RATE = 128e3
 BAND = 4e3
 TONE = 1e3
 AMPLITUDE = 8.9e-3
-SETTLE = 32
+SETTLE = 16
 RECORD = 512
 NAMES = ["v(clk)", "v(rst_n)", "v(code2)", "v(code1)", "v(code0)", "v(vdd)", "v(refp)", "v(refn)", "i(vsupply)", "i(vrefp)", "i(vrefn)"]
 
@@ -56,14 +56,18 @@ def main():
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
         vdd = float(blocks.environment("SIGNOFF_VDD"))
-        parameters, _, block_figures = blocks.shared_measure(folder, noisy=False, reach=20)
-        blocks.run_all(WHOLE, folder)
-        record = waves.load("tone.txt", NAMES + waves.DECIDED + waves.HELD, folder=folder)
+        parameters, _, block_figures = blocks.measure(folder, noisy=False, reach=10, codes=False)
+        accepted = blocks.accepted_points(blocks.run_all(WHOLE, folder)["tone"])
+        record = waves.load("tone.txt", NAMES + waves.DECISION_VECTORS, folder=folder)
         found = figures(record, vdd)
-        found["latch_flips"] = waves.flips(record, vdd, [(waves.rising(record, "v(rst_n)", vdd / 2)[0], record["time"][-1])])
+        releases = waves.rising(record, "v(rst_n)", vdd / 2)
+        if releases.size != 1:
+            raise MeasurementError(f"expected one reset release, found {releases.size}")
+        found.update(waves.decision_figures(record, vdd, [(releases[0], record["time"][-1])]))
         codes = recorded_codes(record, vdd)[1]
         predicted = model_codes(parameters)
         found["model_sndr_db"] = measure.sndr(predicted, SAMPLE_RATE, BAND, TONE)
+        found["accepted_points"] = accepted
     except (MeasurementError, ValueError) as error:
         print(f"error: tone: {error}")
         return 1

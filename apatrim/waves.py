@@ -5,11 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, edges, latch_flips, sample
+from .measure import MeasurementError, decisions, edges, sample
 
 PERIOD = 7.8125e-6
 DECIDED = [f"v(xdut.t{bit})" for bit in range(7)]
 HELD = [f"v(xdut.p{bit})" for bit in range(7)]
+PREAMPLIFIERS = [(f"v(xdut.xcmp{k}.op)", f"v(xdut.xcmp{k}.on)") for k in range(1, 8)]
+# every vector that decision_errors reads
+DECISION_VECTORS = ["v(clk)", *DECIDED, *HELD, *(name for pair in PREAMPLIFIERS for name in pair)]
+# the strongarm's offset at OP - ON is 15 mV sigma at ff, its worst corner: 6 sigma, rounded up (design notes)
+MARGIN = 0.1
 
 
 def load(name, wanted, scale="time", folder=None):
@@ -64,6 +69,22 @@ def falling(waves, name, threshold):
     return edges(waves["time"], waves[name], threshold, rising=False)
 
 
-def flips(record, vdd, windows):
-    """Latch flips of a whole-circuit record: comparator outputs against the drivers' pulse outputs."""
-    return latch_flips(record["time"], record["v(clk)"], [record[name] for name in DECIDED], [record[name] for name in HELD], vdd, PERIOD, windows)
+def decision_errors(record, vdd, windows, margin=MARGIN):
+    """Decision errors of a whole-circuit record (measure.decisions) at the rising clock edges within the windows."""
+    missing = [name for name in ["time", *DECISION_VECTORS] if name not in record]
+    if missing:
+        raise MeasurementError(f"the record lacks {', '.join(missing)}")
+    return decisions(record["time"], record["v(clk)"], [record[name] for name in DECIDED], [record[name] for name in HELD],
+                     [(record[plus], record[minus]) for plus, minus in PREAMPLIFIERS], vdd, PERIOD, windows, margin)
+
+
+def decision_figures(record, vdd, windows):
+    """The decision count of a record as a bench prints it: the total and each kind."""
+    found = decision_errors(record, vdd, windows)
+    return {
+        "decision_errors": found.total,
+        "wrong_way_bits": found.wrong_way,
+        "bubble_codes": found.bubbles,
+        "stale_codes": found.stale,
+        "stepped_edges": found.stepped_edges,
+    }

@@ -1,5 +1,6 @@
 Apatrim agreement bench: the whole circuit with calibration bypassed
 .include ../top/apatrim.spice
+.include clock.spice
 
 .param vdd=1.8 refp=1.025 refn=0.775 vcm=0.9 vin_mv=0
 .param period=7.8125u ramp=10u
@@ -18,8 +19,11 @@ rinp sp inp 1k
 rinn sn inn 1k
 
 * clock and reset through kit cells; the override holds the trim pins' code 64 from the start
-vclock clocksource 0 pulse(0 {vdd} {ramp + period/2} 2n 2n {period/2 - 2n} {period})
+xclocksource clocksource 0 bench_clock start={ramp + period/2} level={vdd}
 xclock clocksource 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+* 200 um of route from the chip's clock buffer; the bare pin swings less charge than the solver's
+* charge tolerance, and at ss the solver then stepped over its falling edges
+croute clk 0 20f
 vreset resetsource 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
 xreset resetsource 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 xoverride vbench 0 0 vbench vbench trim_ovr sky130_fd_sc_hd__buf_1
@@ -40,10 +44,13 @@ set num_threads=1
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-* comparator and pulse bits for the latch-flip count
-save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
-* 16 clocks of reset, 32 to settle, 256 to convert and two for the logic's synchroniser: stop at 2.41 ms
-tran 1u 2.41m 0 1u
-wrdata agree.txt v(clk) v(rst_n) v(code2) v(code1) v(code0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
+* comparator bits, their preamplifier outputs and the pulse bits for the decision count
+save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.xcmp1.op) v(xdut.xcmp1.on) v(xdut.xcmp2.op) v(xdut.xcmp2.on) v(xdut.xcmp3.op) v(xdut.xcmp3.on) v(xdut.xcmp4.op) v(xdut.xcmp4.on) v(xdut.xcmp5.op) v(xdut.xcmp5.on) v(xdut.xcmp6.op) v(xdut.xcmp6.on) v(xdut.xcmp7.op) v(xdut.xcmp7.on)
+* 16 clocks of reset, 16 to settle, 256 to convert and two for the logic's synchroniser: stop at 2275.6 us
+tran 1u 2.276m 0 1u
+wrdata agree.txt v(clk) v(rst_n) v(code2) v(code1) v(code0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.xcmp1.op) v(xdut.xcmp1.on) v(xdut.xcmp2.op) v(xdut.xcmp2.on) v(xdut.xcmp3.op) v(xdut.xcmp3.on) v(xdut.xcmp4.op) v(xdut.xcmp4.on) v(xdut.xcmp5.op) v(xdut.xcmp5.on) v(xdut.xcmp6.op) v(xdut.xcmp6.on) v(xdut.xcmp7.op) v(xdut.xcmp7.on)
+rusage all
+let accepted_points = length(time)
+print accepted_points
 .endc
 .end

@@ -1,14 +1,13 @@
 Apatrim convert bench
 .include ../top/apatrim.spice
+.include clock.spice
 
 .param vdd=1.8 refp=1.025 refn=0.775 vcm=0.9
 .param period=7.8125u ramp=10u
-.param release1={ramp + 16*period}
-.param assert2={release1 + 76*period}
-.param release2={assert2 + 4*period}
-.param zero={release2 + 256*period}
+.param release={ramp + 16*period}
+* the input returns to zero a clock after CAL_DONE, 247 clocks from the release
+.param zero={release + 248*period}
 .param step={zero + 72*period}
-.param stop={step + 73*period}
 .param calmv=8.9m fullmv=8.9m
 
 * supplies and references ramp together
@@ -18,18 +17,21 @@ vrefp refp 0 pwl(0 0 {ramp} {refp})
 vrefn refn 0 pwl(0 0 {ramp} {refn})
 
 * bridge through its 1 kohm arms; calibration runs with the input held off zero
-vinp sp 0 pwl(0 {vcm} {assert2 - period} {vcm} {assert2 - period + 1u} {vcm + calmv/2} {zero} {vcm + calmv/2} {zero + 1u} {vcm} {step} {vcm} {step + 1u} {vcm + fullmv/2})
-vinn sn 0 pwl(0 {vcm} {assert2 - period} {vcm} {assert2 - period + 1u} {vcm - calmv/2} {zero} {vcm - calmv/2} {zero + 1u} {vcm} {step} {vcm} {step + 1u} {vcm - fullmv/2})
+vinp sp 0 pwl(0 {vcm + calmv/2} {zero} {vcm + calmv/2} {zero + 1u} {vcm} {step} {vcm} {step + 1u} {vcm + fullmv/2})
+vinn sn 0 pwl(0 {vcm - calmv/2} {zero} {vcm - calmv/2} {zero + 1u} {vcm} {step} {vcm} {step + 1u} {vcm - fullmv/2})
 rinp sp inp 1k
 rinn sn inn 1k
 
-* clock, reset and override through kit cells
-vclock clocksource 0 pulse(0 {vdd} {ramp + period/2} 2n 2n {period/2 - 2n} {period})
+* clock, reset and override through kit cells; the offset before calibration is read from the
+* search's first window, at code 64 with the input shorted
+xclocksource clocksource 0 bench_clock start={ramp + period/2} level={vdd}
 xclock clocksource 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
-vreset resetsource 0 pwl(0 0 {release1} 0 {release1 + 2n} {vdd} {assert2} {vdd} {assert2 + 2n} 0 {release2} 0 {release2 + 2n} {vdd})
+* 200 um of route from the chip's clock buffer; the bare pin swings less charge than the solver's
+* charge tolerance, and at ss the solver then stepped over its falling edges
+croute clk 0 20f
+vreset resetsource 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
 xreset resetsource 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
-voverride overridesource 0 pwl(0 {vdd} {assert2} {vdd} {assert2 + 2n} 0)
-xoverride overridesource 0 0 vbench vbench trim_ovr sky130_fd_sc_hd__buf_1
+xoverride 0 0 0 vbench vbench trim_ovr sky130_fd_sc_hd__buf_1
 vtrimhigh trimhigh 0 {vdd}
 
 * trim pins at code 64
@@ -56,10 +58,13 @@ if parity = 0
 end
 set wr_singlescale
 set wr_vecnames
-* comparator and pulse bits for the latch-flip count
-save v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) i(vsupply) i(vrefp) i(vrefn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
-* stop is 3892.8 us
-tran 1u 3.893m 0 1u
-wrdata convert.txt v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
+* comparator bits, their preamplifier outputs and the pulse bits for the decision count
+save v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) i(vsupply) i(vrefp) i(vrefn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.xcmp1.op) v(xdut.xcmp1.on) v(xdut.xcmp2.op) v(xdut.xcmp2.on) v(xdut.xcmp3.op) v(xdut.xcmp3.on) v(xdut.xcmp4.op) v(xdut.xcmp4.on) v(xdut.xcmp5.op) v(xdut.xcmp5.on) v(xdut.xcmp6.op) v(xdut.xcmp6.on) v(xdut.xcmp7.op) v(xdut.xcmp7.on)
+* stop is 3205.3 us
+tran 1u 3.206m 0 1u
+wrdata convert.txt v(clk) v(rst_n) v(cal_done) v(code2) v(code1) v(code0) v(xdut.x2p) v(xdut.x2n) v(sp) v(sn) v(xdut.s6) v(xdut.s5) v(xdut.s4) v(xdut.s3) v(xdut.s2) v(xdut.s1) v(xdut.s0) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.xcmp1.op) v(xdut.xcmp1.on) v(xdut.xcmp2.op) v(xdut.xcmp2.on) v(xdut.xcmp3.op) v(xdut.xcmp3.on) v(xdut.xcmp4.op) v(xdut.xcmp4.on) v(xdut.xcmp5.op) v(xdut.xcmp5.on) v(xdut.xcmp6.op) v(xdut.xcmp6.on) v(xdut.xcmp7.op) v(xdut.xcmp7.on)
+rusage all
+let accepted_points = length(time)
+print accepted_points
 .endc
 .end

@@ -1,4 +1,5 @@
 feedback dac alone: unit current of the drawn array
+.include clock.spice
 
 .param period=7.8125u
 
@@ -10,7 +11,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 862.5n
 
 * clock through a kit buffer; low first, high from half a period
-vclock clocksource 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+xsource clocksource 0 bench_clock start={period/2} level={vdd}
 xclock clocksource 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * code: unit 0 alone, then none, then all but unit 0; changes fall in the middle of clk high

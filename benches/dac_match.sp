@@ -1,4 +1,5 @@
 feedback dac unit current
+.include clock.spice
 
 .param period=7.8125u
 
@@ -20,7 +21,7 @@ xltrim itrim itrim 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 p
 xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 
 * clock through a kit buffer; low first, high from half a period
-vclock clocksource 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+xsource clocksource 0 bench_clock start={period/2} level={vdd}
 xclock clocksource 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
 * code: unit 0 alone, then none, then all but unit 0; changes fall in the middle of clk high

@@ -1,5 +1,6 @@
 Apatrim tone bench
 .include ../top/apatrim.spice
+.include clock.spice
 
 .param vdd=1.8 refp=1.025 refn=0.775 vcm=0.9
 .param period=7.8125u ramp=10u
@@ -17,8 +18,11 @@ vinn sn 0 sin({vcm} {-amplitude/2} {tone} {release})
 rinp sp inp 1k
 rinn sn inn 1k
 
-vclock clocksource 0 pulse(0 {vdd} {ramp + period/2} 2n 2n {period/2 - 2n} {period})
+xclocksource clocksource 0 bench_clock start={ramp + period/2} level={vdd}
 xclock clocksource 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+* 200 um of route from the chip's clock buffer; the bare pin swings less charge than the solver's
+* charge tolerance, and at ss the solver then stepped over its falling edges
+croute clk 0 20f
 vreset resetsource 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
 xreset resetsource 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 vtrimhigh trimhigh 0 {vdd}
@@ -40,10 +44,13 @@ set num_threads=1
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-* comparator and pulse bits for the latch-flip count
-save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
-* stop is release plus 546 periods, 4400.6 us
-tran 1u 4.401m 0 1u
-wrdata tone.txt v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6)
+* comparator bits, their preamplifier outputs and the pulse bits for the decision count
+save v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.xcmp1.op) v(xdut.xcmp1.on) v(xdut.xcmp2.op) v(xdut.xcmp2.on) v(xdut.xcmp3.op) v(xdut.xcmp3.on) v(xdut.xcmp4.op) v(xdut.xcmp4.on) v(xdut.xcmp5.op) v(xdut.xcmp5.on) v(xdut.xcmp6.op) v(xdut.xcmp6.on) v(xdut.xcmp7.op) v(xdut.xcmp7.on)
+* stop is release plus 530 periods, 4275.6 us
+tran 1u 4.276m 0 1u
+wrdata tone.txt v(clk) v(rst_n) v(code2) v(code1) v(code0) v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.xcmp1.op) v(xdut.xcmp1.on) v(xdut.xcmp2.op) v(xdut.xcmp2.on) v(xdut.xcmp3.op) v(xdut.xcmp3.on) v(xdut.xcmp4.op) v(xdut.xcmp4.on) v(xdut.xcmp5.op) v(xdut.xcmp5.on) v(xdut.xcmp6.op) v(xdut.xcmp6.on) v(xdut.xcmp7.op) v(xdut.xcmp7.on)
+rusage all
+let accepted_points = length(time)
+print accepted_points
 .endc
 .end

@@ -47,9 +47,18 @@ def test_convert_fails_without_cal_done():
         convert.figures(record, synthetic.VDD)
 
 
-def test_convert_fails_with_one_reset():
+def test_convert_fails_with_a_second_reset():
     record = synthetic.convert_record(offset=0, residual=0, gain=1, node2_peak=0.1)
-    record["v(rst_n)"] = np.where(record["time"] > 1e-4, synthetic.VDD, 0.0)
+    time = record["time"]
+    record["v(rst_n)"] = np.where((time > 30 * synthetic.PERIOD) & (time < 34 * synthetic.PERIOD), 0.0, record["v(rst_n)"])
+    with pytest.raises(MeasurementError):
+        convert.figures(record, synthetic.VDD)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -4.2e-3])
+def test_convert_fails_where_the_logic_decided_otherwise(offset):
+    record = synthetic.convert_record(offset=offset, residual=0, gain=1, node2_peak=0.1)
+    record["v(xdut.s6)"] = synthetic.VDD - record["v(xdut.s6)"]
     with pytest.raises(MeasurementError):
         convert.figures(record, synthetic.VDD)
 
@@ -75,7 +84,8 @@ def test_convert_main_round_trip(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["offset_before_uv"]) == pytest.approx(2000, abs=15)
     assert int(printed["cal_cycles"]) == 248
-    assert int(printed["latch_flips"]) == 0
+    assert int(printed["decision_errors"]) == 0
+    assert int(printed["stepped_edges"]) == 0
 
 
 def test_convert_main_fails_without_latch_bits(tmp_path, monkeypatch, capsys):
@@ -98,7 +108,7 @@ def test_convert_main_fails_without_supply(tmp_path, monkeypatch, capsys):
 
 def tone_record(amplitude, supply_current):
     from tests_support import second_order_codes
-    cycles = 16 + 32 + 512 + 2
+    cycles = 16 + tone.SETTLE + 512 + 2
     time, clock = synthetic.clock_record(cycles)
     instants = np.arange(cycles) * synthetic.PERIOD
     codes = [3] * 16 + list(second_order_codes(amplitude * np.sin(2 * np.pi * 1e3 * (instants[16:] - instants[16]))))
@@ -119,3 +129,4 @@ def test_tone_figures_of_a_known_record():
     assert found["p_uw"] == pytest.approx(1.8 * 60 + 1.025 * 4 - 0.775 * 4, rel=0.01)
     assert 50 < found["sndr_db"] < 80
     assert tone.figures(tone_record(0.35, 60e-6), 1.8)["sndr_db"] < found["sndr_db"] - 3
+

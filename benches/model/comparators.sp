@@ -1,4 +1,5 @@
 Comparator thresholds for the model
+.include ../clock.spice
 
 .param period=7.8125u
 .param edge={period/2}
@@ -24,8 +25,10 @@ xldac1 idac1 idac1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 p
 xldac2 idac2 idac2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xltrim itrim itrim 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-vclock clocksource 0 pulse(0 {vdd} {edge} 2n 2n {period/2-2n} {period})
+xsource clocksource 0 bench_clock start={edge} level={vdd}
 xclocksource clocksource 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+* the route from the chip's clock buffer, as in the whole-circuit benches
+croute clk 0 20f
 xclock clk 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
 
 * each comparator gets its own input about node 2's common mode in the loop, from the dac pulse

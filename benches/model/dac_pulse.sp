@@ -1,7 +1,11 @@
 Feedback DAC pulses and the nodes' common mode for the model
+.include ../clock.spice
 
 .param period=7.8125u
 .param edge={period/2}
+* 24 clocks of codes as the loop applies them, or none where only the elements are wanted
+.param code_clocks=24
+.csparam stop={edge + (20 + code_clocks)*period + 0.4*period}
 
 vdd vdd 0 {vdd}
 vsdac1 vdd sdac1 0
@@ -14,8 +18,10 @@ xladder refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 
 
 * clock through a bench buffer and the top level's clock buffer; rising edges at (n + 1/2) periods
-vclock clocksource 0 pulse(0 {vdd} {edge} 2n 2n {period/2-2n} {period})
+xsource clocksource 0 bench_clock start={edge} level={vdd}
 xclocksource clocksource 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+* the route from the chip's clock buffer, as in the whole-circuit benches
+croute clk 0 20f
 xclock clk 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
 
 * the comparator bits change 5 ns after a rising edge, as the sr latches do: all low for four
@@ -198,9 +204,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clki) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) i(vdac1p) i(vdac1n) i(vdac2p) i(vdac2n) i(vsdac1) i(vsdac2) i(vsdrivers) v(x1p) v(x1n) v(x2p) v(x2n)
-* stop 0.4 of a period after the forty-fifth rising edge
+* stop 0.4 of a period after the forty-fifth rising edge, or the twenty-first without the codes
 * a 200 ns largest step reads every element within 0.015 % of a 20 ns run, at 0.4 of its cpu
-tran 5n 350.8u 0 200n
+tran 5n $&stop 0 200n
 * currents into each node pair, (iP - iN) / 2
 let dac1 = (i(vdac1p) - i(vdac1n)) / 2
 let dac2 = (i(vdac2p) - i(vdac2n)) / 2
