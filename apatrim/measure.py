@@ -96,6 +96,31 @@ def sndr_of_levels(levels, sample_rate, band, tone):
     return float(10 * np.log10(signal / noise))
 
 
+def harmonics(codes, sample_rate, band, tone, orders=(2, 3)):
+    """Each harmonic of a coherent tone in dB below the tone, from the same Hann-windowed spectrum as sndr:
+    the power of the three bins about the harmonic over that of the three about the tone. Noise in those
+    bins counts as harmonic, so a figure near the noise floor bounds the harmonic from above."""
+    levels = codes_to_levels(codes)
+    count = levels.size
+    resolution = sample_rate / count
+    tone_bin = tone / resolution
+    if abs(tone_bin - round(tone_bin)) > 1e-6:
+        raise MeasurementError(f"the tone at {tone} Hz is not on a bin of {resolution} Hz")
+    tone_bin, band_bins = int(round(tone_bin)), int(np.floor(band / resolution))
+    if tone_bin < 3 or max(orders) * tone_bin + 1 > band_bins:
+        raise MeasurementError(f"harmonic {max(orders)} of bin {tone_bin} does not lie in the band of {band_bins} bins")
+    window = np.hanning(count + 1)[:count]
+    power = np.abs(np.fft.rfft((levels - levels.mean()) * window)) ** 2
+    signal = power[tone_bin - 1:tone_bin + 2].sum()
+    if signal <= 0:
+        raise MeasurementError("the record has no tone")
+    found = {}
+    for order in orders:
+        centre = order * tone_bin
+        found[order] = float(10 * np.log10(power[centre - 1:centre + 2].sum() / signal))
+    return found
+
+
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees at the first unity crossing, with the phase taken from 0 at DC for
     negative feedback and from -180 for positive feedback, so a positive-feedback loop reads at most 0."""

@@ -133,3 +133,29 @@ def step_edge(record, instant):
     found["v(clk)"] = clock
     return found
 
+
+def calibrated_tone_record(trim_code=46, amplitude=0.5, third=0.0, node1_peak=0.12, lead=252, settle=8, record=512, done_at=247):
+    """A calibrated tone run: one reset release, CAL_DONE done_at clocks later with the trim bits at trim_code,
+    then from lead clocks after the release a tone on bin 5 of the record (1.25 kHz) with an added third
+    harmonic, converted by a second-order loop, and node 1 swinging to node1_peak."""
+    from tests_support import second_order_codes
+
+    timeline = [3] * 20
+    release = len(timeline)
+    timeline += [3] * lead
+    time_index = np.arange(settle + record + 4)
+    phase = 2 * np.pi * 1.25e3 * PERIOD * (time_index + 0.5)
+    timeline += list(second_order_codes(amplitude * np.sin(phase) + amplitude * third * np.sin(3 * phase)))
+    time, clock = clock_record(len(timeline) + 1)
+    timeline += [3]
+    found = {"time": time, "v(clk)": clock}
+    found |= code_columns(time, timeline)
+    found["v(rst_n)"] = np.where(time > release * PERIOD - PERIOD / 4, VDD, 0.0)
+    found["v(cal_done)"] = np.where(time > (release + done_at) * PERIOD + PERIOD / 4, VDD, 0.0)
+    searching = time < (release + done_at) * PERIOD
+    for bit in range(7):
+        found[f"v(xdut.s{bit})"] = np.where(searching, VDD * (bit == 6), VDD * ((trim_code >> bit) & 1))
+    swing = 0.5 * node1_peak * np.sin(2 * np.pi * time / (7.3 * PERIOD))
+    found["v(xdut.x1p)"] = 0.85 + swing
+    found["v(xdut.x1n)"] = 0.85 - swing
+    return found

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from apatrim import convert, tone, waves
+from apatrim import convert, tone, tone_calibrated, waves
 from apatrim.measure import MeasurementError
 
 
@@ -130,3 +130,42 @@ def test_tone_figures_of_a_known_record():
     assert 50 < found["sndr_db"] < 80
     assert tone.figures(tone_record(0.35, 60e-6), 1.8)["sndr_db"] < found["sndr_db"] - 3
 
+
+def test_calibrated_tone_figures_of_a_known_record():
+    record = synthetic.calibrated_tone_record(trim_code=46, third=0.01, node1_peak=0.12)
+    found, codes = tone_calibrated.figures(record, synthetic.VDD)
+    assert found["trim_code"] == 46
+    assert codes.size == 512
+    assert found["hd3_dbc"] == pytest.approx(-40, abs=1.5)
+    assert found["hd2_dbc"] < found["hd3_dbc"] - 10
+    assert found["node1_peak_mv"] == pytest.approx(120, rel=0.01)
+    assert found["sndr_db"] < 42
+
+
+def test_calibrated_tone_reads_the_trim_code_bit_for_bit():
+    for code in (1, 64, 93):
+        record = synthetic.calibrated_tone_record(trim_code=code)
+        assert tone_calibrated.figures(record, synthetic.VDD)[0]["trim_code"] == code
+
+
+def test_calibrated_tone_fails_without_cal_done_and_before_it():
+    record = synthetic.calibrated_tone_record()
+    record["v(cal_done)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasurementError):
+        tone_calibrated.figures(record, synthetic.VDD)
+    with pytest.raises(MeasurementError):
+        tone_calibrated.figures(synthetic.calibrated_tone_record(done_at=262), synthetic.VDD)
+
+
+def test_calibrated_tone_fails_where_the_trim_moves_in_the_record():
+    record = synthetic.calibrated_tone_record(trim_code=46)
+    time = record["time"]
+    record["v(xdut.s0)"] = np.where(time > 500 * synthetic.PERIOD, synthetic.VDD, record["v(xdut.s0)"])
+    with pytest.raises(MeasurementError):
+        tone_calibrated.figures(record, synthetic.VDD)
+
+
+def test_calibrated_tone_fails_on_a_short_record():
+    record = synthetic.calibrated_tone_record(record=400)
+    with pytest.raises(MeasurementError):
+        tone_calibrated.figures(record, synthetic.VDD)

@@ -144,3 +144,27 @@ def test_garbled_codes_fail(codes):
 def test_off_bin_tone_fails():
     with pytest.raises(measure.MeasurementError):
         measure.sndr(np.zeros(512, dtype=int) + 3, 128e3, 4e3, 1.1e3)
+
+
+@pytest.mark.parametrize("second, third", [(0.03, 0.01), (0.004, 0.05)])
+def test_harmonics_of_a_distorted_tone(second, third):
+    """A second-order loop of 4096 codes at 1.25 kHz (bin 40) with the harmonics added at the input, each read
+    to within half a dB of its ratio to the tone."""
+    rate, count = 128e3, 4096
+    time = np.arange(64 + count) / rate
+    phase = 2 * np.pi * 1.25e3 * time
+    signal = 0.5 * np.sin(phase) + 0.5 * second * np.sin(2 * phase) + 0.5 * third * np.sin(3 * phase)
+    found = measure.harmonics(second_order_codes(signal)[64:], rate, 4e3, 1.25e3)
+    assert found[2] == pytest.approx(20 * np.log10(second), abs=0.5)
+    assert found[3] == pytest.approx(20 * np.log10(third), abs=0.5)
+
+
+def test_harmonics_refuse_an_order_beyond_the_band_and_a_tone_off_its_bin():
+    rate, count = 128e3, 512
+    time = np.arange(count) / rate
+    codes = second_order_codes(0.5 * np.sin(2 * np.pi * 1.25e3 * time))
+    with pytest.raises(measure.MeasurementError):
+        measure.harmonics(codes, rate, 4e3, 1.25e3, orders=(2, 3, 4))
+    with pytest.raises(measure.MeasurementError):
+        measure.harmonics(codes, rate, 4e3, 1.3e3)
+    assert set(measure.harmonics(codes, rate, 4e3, 1.25e3)) == {2, 3}
