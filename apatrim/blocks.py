@@ -120,6 +120,15 @@ def printed(text, names):
     return values
 
 
+# each node's sweep is fitted to fifth order within its reach, and its departure from a line read within the
+# node's differential swing while the loop converts a -1 dBFS tone (node 2 between the sampling edges)
+BEND_ORDER = 5
+BEND1_REACH = 0.2
+BEND1_SWING = 0.15
+BEND2_REACH = 0.6
+BEND2_SWING = 0.4
+
+
 def fit_line(x, y, reach):
     """Slope and intercept of y over |x| <= reach."""
     inside = np.abs(x) <= reach * (1 + 1e-9)
@@ -147,16 +156,23 @@ def loop_filter(folder):
     v1, v2 = node1["v-sweep"], node2["v-sweep"]
     load1 = node1["gm1"] + node1["c1"] + node1["gm3"] + node1["trim"]
     load2 = node2["gm2"] + node2["c2"]
-    g1 = -fit_line(v1, load1, 0.1)[0]
-    if np.max(np.abs(v2)) < 0.6 * (1 - 1e-9):
-        raise MeasurementError("the node 2 sweep does not reach 0.6 V")
+    if np.max(np.abs(v1)) < BEND1_REACH * (1 - 1e-9):
+        raise MeasurementError(f"the node 1 sweep does not reach {BEND1_REACH} V")
+    if np.max(np.abs(v2)) < BEND2_REACH * (1 - 1e-9):
+        raise MeasurementError(f"the node 2 sweep does not reach {BEND2_REACH} V")
+    # each node's own current as a line and its bend, the terms above the line
+    g1, bend1 = node_curve(v1, load1, BEND1_REACH)
+    g2, bend2 = node_curve(v2, load2, BEND2_REACH)
     # the lines are fitted where node 2 is sampled, and read against the whole sweep to its swing between edges
     leak2, leak2_offset = fit_line(v2, load2, 0.3)
-    g2 = -leak2
     gm2, gm2_offset = fit_line(v1, node1["gm2"], 0.15)
     gm3, gm3_offset = fit_line(v2, node2["gm3"], 0.3)
     return {
         "gm1": gm1,
+        "bend1": bend1,
+        "bend2": bend2,
+        "node1_bend_na": line_departure(v1, load1, BEND1_SWING) * 1e9,
+        "node2_bend_na": line_departure(v2, load2, BEND2_SWING) * 1e9,
         "trim": float(np.mean(inputs["trim"])),
         "trim_table": codes["trim"],
         "g1": g1,
@@ -170,6 +186,21 @@ def loop_filter(folder):
         "g2_dev_pct": line_deviation(v2, load2, leak2, leak2_offset),
         "gm3_dev_pct": line_deviation(v2, node2["gm3"], gm3, gm3_offset),
     }, supply
+
+
+def node_curve(x, y, reach):
+    """A node's conductance and bend: the slope at zero of a fifth-order fit within reach, negated, and the
+    fit's terms above the line."""
+    within = np.abs(x) <= reach * (1 + 1e-9)
+    curve = np.polynomial.polynomial.polyfit(x[within], y[within], BEND_ORDER)
+    return -float(curve[1]), np.concatenate([[0.0, 0.0], curve[2:]])
+
+
+def line_departure(x, y, reach):
+    """Largest departure of y from its least-squares line within reach."""
+    slope, intercept = fit_line(x, y, reach)
+    within = np.abs(x) <= reach * (1 + 1e-9)
+    return float(np.max(np.abs(y[within] - (slope * x[within] + intercept))))
 
 
 def line_deviation(x, y, slope, intercept):
@@ -430,6 +461,10 @@ def measure(folder, noisy=True, reach=40, codes=True):
         noise_corner=corner,
         hysteresis=hysteresis,
         lag=float(lags.mean()),
+        bend1=filter_values["bend1"],
+        bend1_reach=BEND1_REACH,
+        bend2=filter_values["bend2"],
+        bend2_reach=BEND2_REACH,
     )
     figures = {
         "gm1_us": float(filter_values["gm1"][1] * 1e6),
@@ -438,6 +473,8 @@ def measure(folder, noisy=True, reach=40, codes=True):
         "c1_pf": filter_values["c1"] * 1e12,
         "c2_pf": filter_values["c2"] * 1e12,
         "gain1": float(filter_values["gm1"][1] / filter_values["g1"]),
+        "node1_bend_na": filter_values["node1_bend_na"],
+        "node2_bend_na": filter_values["node2_bend_na"],
         "gain2": filter_values["gm2"] / filter_values["g2"],
         "dac1_unit_na": float(np.mean(dac1["step"]) / 2 * 1e9),
         "dac1_spread_pct": float(np.std(dac1["step"], ddof=1) / np.mean(dac1["step"]) * 100),

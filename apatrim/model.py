@@ -28,10 +28,12 @@ class Parameters:
     """The loop in differential quantities, v = vP - vN and i = (iP - iN)/2 into a node whose capacitance is
     C + Cg/2 for a floating C and Cg from each side to ground:
 
-        c1 dv1/dt = gm1(u) + gm3_offset + gm3 v2 - g1 v1 + trim + idac1 + inoise
-        c2 dv2/dt = gm2_offset + gm2 v1 - g2 v2 + idac2
+        c1 dv1/dt = gm1(u) + gm3_offset + gm3 v2 - g1 v1 + bend1(v1) + trim + idac1 + inoise
+        c2 dv2/dt = gm2_offset + gm2 v1 - g2 v2 + bend2(v2) + idac2
 
-    gm1 holds ascending polynomial coefficients in u (A, A/V, A/V^2 ...). The quantiser sees node 2 through the
+    gm1 holds ascending polynomial coefficients in u (A, A/V, A/V^2 ...), and bend1 and bend2 those of each
+    node's own current beyond its line -g v, with no constant or linear term; each bend is read within its reach
+    and held at its end values beyond it. The quantiser sees node 2 through the
     comparators' preamplifier lag,
 
         lag dvq/dt = v2 - vq            (vq = v2 when lag is 0)
@@ -66,6 +68,10 @@ class Parameters:
     noise_corner: float
     hysteresis: np.ndarray = field(default_factory=lambda: np.zeros(ELEMENTS))
     lag: float = 0.0
+    bend1: np.ndarray = field(default_factory=lambda: np.zeros(1))
+    bend1_reach: float = 0.2
+    bend2: np.ndarray = field(default_factory=lambda: np.zeros(1))
+    bend2_reach: float = 0.6
 
     def __post_init__(self):
         self.gm1 = np.array(self.gm1, dtype=float)
@@ -73,8 +79,16 @@ class Parameters:
         self.dac2_step = np.array(self.dac2_step, dtype=float)
         self.thresholds = np.array(self.thresholds, dtype=float)
         self.hysteresis = np.array(self.hysteresis, dtype=float)
+        self.bend1 = np.array(self.bend1, dtype=float)
+        self.bend2 = np.array(self.bend2, dtype=float)
         if self.gm1.ndim != 1 or not 1 <= self.gm1.size <= 6:
             raise ValueError(f"gm1 needs 1 to 6 coefficients, got shape {self.gm1.shape}")
+        for name in ("bend1", "bend2"):
+            bend = getattr(self, name)
+            if bend.ndim != 1 or not 1 <= bend.size <= 8 or np.any(bend[:2] != 0):
+                raise ValueError(f"{name} needs 1 to 8 coefficients with no constant or linear term, got {bend}")
+        if not (self.bend1_reach > 0 and self.bend2_reach > 0):
+            raise ValueError("each bend's reach must be positive")
         for name in ("dac1_step", "dac2_step", "thresholds", "hysteresis"):
             if getattr(self, name).shape != (ELEMENTS,):
                 raise ValueError(f"{name} needs {ELEMENTS} values, got shape {getattr(self, name).shape}")
@@ -197,11 +211,9 @@ def _dac_currents(idle, step, off, order):
     return np.append(idle + high, off)
 
 
-def _clock_map(params, frequency, cosine, sine, constant):
-    """One clock as x(t_n+1) = M x(t_n) + drive[previous code, code] + noise[0] w(2n) + noise[1] w(2n+1),
-    with x = [v1, v2, vq, cos(w t), sin(w t), ... cos(m w t), sin(m w t)] (vq only with a lag) and w the input
-    noise voltage of each half clock. The tone's harmonics are oscillator states, so the system is linear and
-    autonomous between events and M, drive and noise are exact products of matrix exponentials."""
+def _system(params, frequency, cosine, sine):
+    """dx/dt = a x + b [i1, i2] with x = [v1, v2, vq, cos(w t), sin(w t), ... cos(m w t), sin(m w t)] (vq only with
+    a lag), the tone's harmonics through gm1 as oscillator states, and the scale that brings b to order one."""
     harmonics = cosine.size if frequency > 0 else 0
     first = _first_harmonic(params)
     size = first + 2 * harmonics
@@ -216,14 +228,28 @@ def _clock_map(params, frequency, cosine, sine, constant):
         a[row + 1, row] = 2 * np.pi * (m + 1) * frequency
     b = np.zeros((size, 2))
     b[0, 0], b[1, 1] = 1 / params.c1, 1 / params.c2
-    scale = min(params.c1, params.c2) / params.period
+    return a, b, min(params.c1, params.c2) / params.period
 
+
+def _node_currents(params, constant):
+    """The constant currents into node 1 and node 2 for each DAC source, previous code and code: shape
+    (sources, previous, code, 2)."""
     order = np.argsort(params.thresholds, kind="stable")
     dac1 = _dac_currents(params.dac1_idle, params.dac1_step, params.dac1_off, order)
     dac2 = _dac_currents(params.dac2_idle, params.dac2_step, params.dac2_off, order)
     previous, present = np.indices((measure.LEVELS + 1, measure.LEVELS))
     sources = {PRESENT: present, PREVIOUS: previous, OFF: np.full(present.shape, NO_CODE)}
     fixed1 = constant + params.gm3_offset + params.trim
+    return {source: np.stack([fixed1 + dac1[index], params.gm2_offset + dac2[index]], axis=-1) for source, index in sources.items()}
+
+
+def _clock_map(params, frequency, cosine, sine, constant):
+    """One clock as x(t_n+1) = M x(t_n) + drive[previous code, code] + noise[0] w(2n) + noise[1] w(2n+1),
+    with x as in _system and w the input noise voltage of each half clock. The system is linear and
+    autonomous between events, so M, drive and noise are exact products of matrix exponentials."""
+    a, b, scale = _system(params, frequency, cosine, sine)
+    size = a.shape[0]
+    currents = _node_currents(params, constant)
     slope = polynomial.polyval(0.0, polynomial.polyder(params.gm1))
 
     propagators = {}
@@ -236,12 +262,46 @@ def _clock_map(params, frequency, cosine, sine, constant):
             propagators[length] = _propagator(a, b, length, scale)
         step, gain = propagators[length]
         gain = after @ gain
-        index = sources[source]
-        currents = np.stack([fixed1 + dac1[index], params.gm2_offset + dac2[index]], axis=-1)
-        drive += currents @ gain.T
+        drive += currents[source] @ gain.T
         noise[half] += gain[:, 0] * slope
         after = after @ step
     return after, drive, noise
+
+
+def _substeps(params, frequency, cosine, sine, constant, pieces=4):
+    """One clock as a sequence of short steps x <- step x + drive[previous code, code] + columns [i1, i2], where
+    i1 and i2 are currents into node 1 and node 2 held over the step, and half is the half clock that the step
+    lies in; each segment of _segments is cut into steps of at most an eighth of a clock."""
+    a, b, scale = _system(params, frequency, cosine, sine)
+    currents = _node_currents(params, constant)
+    propagators, found = {}, []
+    for start, end, source, half in _segments(params):
+        count = max(1, int(np.ceil((end - start) / (params.period / (2 * pieces)) - 1e-9)))
+        length = (end - start) / count
+        if length not in propagators:
+            propagators[length] = _propagator(a, b, length, scale)
+        step, gain = propagators[length]
+        found += [(step, currents[source] @ gain.T, gain, half)] * count
+    return found
+
+
+def _bent_clock(state, substeps, previous, code, params, noise_current):
+    """One clock with the nodes' bends, each step taken by Heun's rule: the bends at the step's start, then the
+    mean of those and the bends at the predicted end. noise_current is the input noise's current into node 1 in
+    each half clock."""
+
+    def bends(nodes):
+        return np.array([
+            polynomial.polyval(min(max(nodes[0], -params.bend1_reach), params.bend1_reach), params.bend1),
+            polynomial.polyval(min(max(nodes[1], -params.bend2_reach), params.bend2_reach), params.bend2),
+        ])
+
+    for step, drive, columns, half in substeps:
+        linear = step @ state + drive[previous, code] + columns[:, 0] * noise_current[half]
+        early = bends(state)
+        predicted = linear + columns @ early
+        state = linear + columns @ (early + bends(predicted)) / 2
+    return state
 
 
 def _first_harmonic(params):
@@ -276,6 +336,9 @@ def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=T
         amplitude = 0.0
     constant, cosine, sine = _harmonics(params.gm1, dc, amplitude)
     step, drive, noise_gain = _clock_map(params, frequency, cosine, sine, constant)
+    bent = bool(np.any(params.bend1 != 0) or np.any(params.bend2 != 0))
+    substeps = _substeps(params, frequency, cosine, sine, constant) if bent else None
+    slope = polynomial.polyval(0.0, polynomial.polyder(params.gm1))
     first = _first_harmonic(params)
     state = np.zeros(step.shape[0])
     begin = (0.0, 0.0) if start is None else tuple(start)
@@ -288,9 +351,9 @@ def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=T
     quantiser = 2 if first == 3 else 1
     if noise and params.noise_white > 0:
         series = _input_noise(params, 2 * clocks, seed).reshape(clocks, 2)
-        kicks = series[:, :1] * noise_gain[0] + series[:, 1:] * noise_gain[1]
     else:
-        kicks = np.zeros((clocks, step.shape[0]))
+        series = np.zeros((clocks, 2))
+    kicks = series[:, :1] * noise_gain[0] + series[:, 1:] * noise_gain[1]
     order = np.argsort(params.thresholds, kind="stable")
     # the thresholds in force after each code: the bits of the code's lowest thresholds were high
     rank = np.arange(ELEMENTS)
@@ -306,7 +369,10 @@ def run(params, clocks, dc=0.0, amplitude=0.0, frequency=0.0, seed=None, noise=T
         nodes[n] = state[0], state[1], state[quantiser]
         code = bisect.bisect_left(shifted[previous], state[quantiser])
         codes[n] = code
-        state = step @ state + drive[previous, code] + kicks[n]
+        if bent:
+            state = _bent_clock(state, substeps, previous, code, params, series[n] * slope)
+        else:
+            state = step @ state + drive[previous, code] + kicks[n]
         previous = code
     return Run(codes, nodes[:, 0], nodes[:, 1], nodes[:, 2])
 
@@ -365,11 +431,15 @@ def tone_sndr(params, clocks=2**15, seed=1, noise=True):
 
 def idealised(params, keep=()):
     """The loop without the impairments not named in keep: "gm1" (the terms above the slope at u = 0),
-    "dac" (the spread of the element currents about their mean), "comparators" (the thresholds' spread about
-    their straight line, and their hysteresis), "noise" (the input noise). Timing, finite gain, offsets and RC stay."""
+    "nodes" (the nodes' bends), "dac" (the spread of the element currents about their mean), "comparators" (the
+    thresholds' spread about their straight line, and their hysteresis), "noise" (the input noise). Timing,
+    finite gain, offsets and RC stay."""
     changes = {}
     if "gm1" not in keep:
         changes["gm1"] = np.pad(params.gm1, (0, 1))[:2]
+    if "nodes" not in keep:
+        changes["bend1"] = np.zeros(1)
+        changes["bend2"] = np.zeros(1)
     if "dac" not in keep:
         changes["dac1_step"] = np.full(ELEMENTS, params.dac1_step.mean())
         changes["dac2_step"] = np.full(ELEMENTS, params.dac2_step.mean())
@@ -393,6 +463,7 @@ def budget(params, seed=1, clocks=2**15):
         "quantisation": idealised(params),
         "noise": idealised(params, ("noise",)),
         "gm1": idealised(params, ("gm1",)),
+        "nodes": idealised(params, ("nodes",)),
         "dac": idealised(params, ("dac",)),
         "comparators": idealised(params, ("comparators",)),
         "all": params,

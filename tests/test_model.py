@@ -42,8 +42,10 @@ def reference(params, clocks, dc, amplitude, frequency, start):
     def currents(time, nodes, high1, high2):
         u = dc + amplitude * np.sin(2 * np.pi * frequency * time)
         v1, v2, vq = nodes
-        i1 = polynomial.polyval(u, params.gm1) + params.gm3_offset + params.gm3 * v2 - params.g1 * v1 + params.trim + high1
-        i2 = params.gm2_offset + params.gm2 * v1 - params.g2 * v2 + high2
+        bend1 = polynomial.polyval(np.clip(v1, -params.bend1_reach, params.bend1_reach), params.bend1)
+        bend2 = polynomial.polyval(np.clip(v2, -params.bend2_reach, params.bend2_reach), params.bend2)
+        i1 = polynomial.polyval(u, params.gm1) + params.gm3_offset + params.gm3 * v2 - params.g1 * v1 + bend1 + params.trim + high1
+        i2 = params.gm2_offset + params.gm2 * v1 - params.g2 * v2 + bend2 + high2
         return [i1 / params.c1, i2 / params.c2, (v2 - vq) / params.lag if params.lag > 0 else 0.0]
 
     nodes, codes, sampled = np.array([*start, start[1]], dtype=float), [], []
@@ -163,6 +165,44 @@ def test_quantiser_lags_a_ramp_by_the_lag(lag, slope):
     assert found.node2[-1] - found.quantiser[-1] == pytest.approx(slope * lag, rel=1e-6)
 
 
+def test_bent_nodes_match_solve_ivp():
+    """Node 1's bend is a few times the cubic found at the slow corner, about 8 nA at 0.12 V, and node 2's a
+    cubic of 20 nA/V^3, so that over the record node 1 departs from the lines' run by about 20 mV and node 2 by
+    75 mV; Heun's steps of an eighth of a clock follow the exact solution to about a seventh of a percent of that."""
+    params = replace(impaired(), bend1=np.array([0.0, 0.0, -0.3e-6, -2e-6]), bend2=np.array([0.0, 0.0, 1e-9, -20e-9]), lag=0.9e-6)
+    arguments = dict(dc=1.5e-3, amplitude=9e-3, frequency=2.5e3, start=(0.12, 0.15))
+    found = model.run(params, 12, noise=False, **arguments)
+    straight = model.run(replace(params, bend1=np.zeros(1), bend2=np.zeros(1)), 12, noise=False, **arguments)
+    codes, nodes = reference(params, 12, **arguments)
+    assert list(found.codes) == list(codes)
+    assert found.node1 == pytest.approx(nodes[:, 0], abs=20e-6)
+    assert found.node2 == pytest.approx(nodes[:, 1], abs=200e-6)
+    assert np.abs(straight.node1 - nodes[:, 0]).max() > 15e-3
+    assert np.abs(straight.node2 - nodes[:, 1]).max() > 50e-3
+
+
+def test_a_vanishing_bend_steps_as_the_exact_clock_does():
+    params = replace(impaired(), lag=0.7e-6)
+    arguments = dict(clocks=64, amplitude=8e-3, frequency=1.5e3, seed=2)
+    exact = model.run(params, **arguments)
+    stepped = model.run(replace(params, bend1=np.array([0.0, 0.0, 0.0, 1e-30])), **arguments)
+    assert np.array_equal(exact.codes, stepped.codes)
+    assert stepped.node1 == pytest.approx(exact.node1, abs=1e-12)
+    assert stepped.quantiser == pytest.approx(exact.quantiser, abs=1e-12)
+
+
+def test_the_bend_is_held_beyond_its_reach():
+    params = replace(model.ideal(), bend1=np.array([0.0, 0.0, 0.0, -3e-6]), bend1_reach=0.05)
+    wider = replace(params, bend1_reach=0.5)
+    start = (0.3, 0.0)
+    held = model.run(params, 1, noise=False, start=start)
+    moved = model.run(params, 2, noise=False, start=start)
+    free = model.run(wider, 2, noise=False, start=start)
+    # beyond the reach the bend is -3e-6 0.05^3 at most, and within it the free cubic is 216 times larger
+    assert abs(moved.node1[1] - free.node1[1]) > 100 * 3e-6 * 0.05**3 * model.PERIOD / params.c1
+    assert held.node1[0] == pytest.approx(0.3)
+
+
 def test_a_pulse_that_ends_before_the_sampling_instant_matches_solve_ivp():
     params = replace(impaired(), pulse_on=0.45 * model.PERIOD, pulse_off=-0.05 * model.PERIOD)
     arguments = dict(dc=-2e-3, amplitude=0.0, frequency=0.0, start=(-0.03, -0.1))
@@ -228,6 +268,23 @@ def test_budget_puts_a_nonlinear_gm1_in_its_own_row():
     for name in ("noise", "dac", "comparators"):
         assert found[name]["sndr_db"] == pytest.approx(found["quantisation"]["sndr_db"], abs=1.5)
         assert found[name]["added_v"] < 0.5 * found["quantisation"]["rms_v"]
+
+
+def test_budget_puts_a_bent_node_1_in_its_own_row():
+    params = replace(model.ideal(1.27), bend1=np.array([0.0, 0.0, 0.0, -3e-6]))
+    found = model.budget(params, clocks=2**13)
+    assert found["nodes"]["added_v"] > 5e-6
+    assert found["all"]["sndr_db"] == pytest.approx(found["nodes"]["sndr_db"], abs=0.5)
+    assert found["gm1"]["added_v"] < 0.5 * found["quantisation"]["rms_v"]
+
+
+def test_parameters_refuse_a_bend_with_a_constant_or_linear_term():
+    with pytest.raises(ValueError):
+        replace(model.ideal(), bend1=np.array([0.0, 1e-9, 1e-6]))
+    with pytest.raises(ValueError):
+        replace(model.ideal(), bend2=np.array([1e-9, 0.0, 1e-6]))
+    with pytest.raises(ValueError):
+        replace(model.ideal(), bend2_reach=0.0)
 
 
 def test_spectrum_holds_the_tone_power():

@@ -131,7 +131,8 @@ let gm1 = (i(vgm1p) - i(vgm1n)) / 2
 let trim = (i(vtrimp) - i(vtrimn)) / 2
 wrdata input_sweep.txt gm1 trim
 
-dc vnode1 -120m 120m 20m
+* node 1 swings up to about 0.14 v differential while the loop converts
+dc vnode1 -200m 200m 10m
 let gm1 = (i(vgm1p) - i(vgm1n)) / 2
 let c1 = (i(vc1p) - i(vc1n)) / 2
 let gm3 = (i(vgm3p) - i(vgm3n)) / 2
