@@ -13,8 +13,8 @@ HELD = [f"v(xdut.p{bit})" for bit in range(7)]
 PREAMPLIFIERS = [(f"v(xdut.xcmp{k}.op)", f"v(xdut.xcmp{k}.on)") for k in range(1, 8)]
 # every vector that decision_errors reads
 DECISION_VECTORS = ["v(clk)", *DECIDED, *HELD, *(name for pair in PREAMPLIFIERS for name in pair)]
-# the strongarm's offset at OP - ON is 15 mV sigma at ff, its worst corner: 6 sigma, rounded up (design notes)
-MARGIN = 0.1
+# the strongarm's offset at OP - ON is 10.4 mV sigma at ff, its worst corner: about 7 sigma (design notes)
+MARGIN = 0.07
 
 
 def load(name, wanted, scale="time", folder=None):

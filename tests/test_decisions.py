@@ -194,3 +194,12 @@ def test_the_bubble_of_a_convert_run():
     assert waves.decision_errors(record, VDD, whole, margin=0.7).wrong_way == 2
     assert waves.decision_errors(record, VDD, whole, margin=0.9).wrong_way == 0
     assert waves.decision_errors(record, VDD, [(edge + PERIOD / 2, record["time"][-1])]) == Decisions(0, 0, 0, 0)
+
+
+def test_the_benches_margin_counts_a_bit_80_mv_the_wrong_way_and_not_one_50_mv():
+    decided = synthetic.thermometer([4] * 12)
+    for lean, counted in [(0.08, 1), (0.05, 0)]:
+        difference = np.where(decided, 0.3, -0.3)
+        difference[6, 3] = -lean
+        record = synthetic.decision_record(decided, difference=difference)
+        assert waves.decision_errors(record, VDD, [(0, record["time"][-1])]).wrong_way == counted
