@@ -33,7 +33,7 @@ def main():
         vdd = float(blocks.environment("SIGNOFF_VDD"))
         vin = float(blocks.environment("SIGNOFF_VIN_MV")) * 1e-3
         # thresholds without mismatch lie within 2.5 mV of the ladder's, so the ramps reach 10 mV
-        parameters, _, figures = blocks.measure(folder, noisy=False, reach=10, codes=False)
+        parameters, _, figures = blocks.measure(folder, noisy=False, reach=10, codes=False, trims=False)
         accepted = blocks.accepted_points(blocks.run_all(WHOLE, folder)["agree"])
         codes, decisions = transistor_codes(folder, vdd)
         predicted = model.simulate(parameters, SETTLE + RECORD, dc=vin, noise=False)[SETTLE:]

@@ -138,16 +138,19 @@ def fit_line(x, y, reach):
     return float(slope), float(intercept)
 
 
-def loop_filter(folder):
+def loop_filter(folder, trims=True):
     supply = printed((Path(folder) / "supply.txt").read_text(), [f"{name}_ua" for name in SUPPLIES])
     capacitance = printed((Path(folder) / "capacitance.txt").read_text(), ["c1_pf", "c2_pf"])
     names = ["gm1", "trim"]
     inputs = waves.load("input_sweep.txt", names, scale="v-sweep", folder=folder)
     node1 = waves.load("node1_sweep.txt", ["gm1", "c1", "gm3", "trim", "gm2"], scale="v-sweep", folder=folder)
     node2 = waves.load("node2_sweep.txt", ["gm2", "c2", "gm3"], scale="v-sweep", folder=folder)
-    codes = waves.load("trim_sweep.txt", ["trim"], scale="v-sweep", folder=folder)
-    if not np.array_equal(np.round(codes["v-sweep"]), np.arange(128)):
-        raise MeasurementError("the trim sweep does not hold the codes 0 to 127")
+    trim_table = None
+    if trims:
+        codes = waves.load("trim_sweep.txt", ["trim"], scale="v-sweep", folder=folder)
+        if not np.array_equal(np.round(codes["v-sweep"]), np.arange(128)):
+            raise MeasurementError("the trim sweep does not hold the codes 0 to 127")
+        trim_table = codes["trim"]
 
     vin = inputs["v-sweep"]
     inside = np.abs(vin) <= 15.01e-3
@@ -174,7 +177,7 @@ def loop_filter(folder):
         "node1_bend_na": line_departure(v1, load1, BEND1_SWING) * 1e9,
         "node2_bend_na": line_departure(v2, load2, BEND2_SWING) * 1e9,
         "trim": float(np.mean(inputs["trim"])),
-        "trim_table": codes["trim"],
+        "trim_table": trim_table,
         "g1": g1,
         "g2": g2,
         "gm2": gm2,
@@ -415,11 +418,12 @@ def noise(folder, text):
     return float(white), float(flicker / white), printed(text, ["vn_uv"])["vn_uv"]
 
 
-def measure(folder, noisy=True, reach=40, codes=True):
+def measure(folder, noisy=True, reach=40, codes=True, trims=True):
     """Run every block bench in folder and return the model's parameters (trim at code 64), the trim DAC's
     current at each code and the benches' own figures. Without noisy the noise bench is not run and the
     model has no input noise; reach is the comparator ramps' half span in mV, at 1 mV a clock; without codes
-    the DAC pulse bench applies no code sequence, which the model does not read."""
+    the DAC pulse bench applies no code sequence, which the model does not read; without trims the loop
+    filter deck does not sweep the trim code, and no trim currents are returned."""
     folder = Path(folder)
     vdd = float(environment("SIGNOFF_VDD"))
     # the dac pulse bench finds the nodes' common mode in the loop, and the others hold the nodes there
@@ -428,10 +432,11 @@ def measure(folder, noisy=True, reach=40, codes=True):
     common = [
         f".param node1_cm={dacs['node1_cm']:.6f} node2_cm={dacs['node2_cm']:.6f}",
         f".param span={2 * reach}m clocks={2 * reach}",
+        f".param trim_sweep={int(trims)}",
     ]
     rest = {name: deck for name, deck in DECKS.items() if name != "dac_pulse" and (noisy or name != "noise")}
     texts.update(run_all(rest, folder, common))
-    filter_values, supply = loop_filter(folder)
+    filter_values, supply = loop_filter(folder, trims)
     thresholds, hysteresis, lags, resolution, comparators_ua = comparators(folder, vdd, 2 * reach)
     white, corner, noise_uv = noise(folder, texts["noise"]) if noisy else (0.0, 0.0, 0.0)
     dac1, dac2 = dacs["dac1"], dacs["dac2"]
@@ -504,7 +509,8 @@ def measure(folder, noisy=True, reach=40, codes=True):
         figures.update({"dac1_code_pct": dac1["code_departure"] * 100, "dac2_code_pct": dac2["code_departure"] * 100, "dac1_history_pct": dac1["code_spread"] * 100})
     supply.update({"dac1_ua": dacs["dac1_ua"], "dac2_ua": dacs["dac2_ua"], "drivers_ua": dacs["drivers_ua"], "comparators_ua": comparators_ua})
     figures.update({f"supply_{name}": value for name, value in supply.items()})
-    figures["trim_step_na"] = float((filter_values["trim_table"][0] - filter_values["trim_table"][127]) / 127 * 1e9)
+    if trims:
+        figures["trim_step_na"] = float((filter_values["trim_table"][0] - filter_values["trim_table"][127]) / 127 * 1e9)
     return parameters, filter_values["trim_table"], figures
 
 

@@ -18,7 +18,8 @@ def main():
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        measured, trim_currents, figures = blocks.measure(folder)
+        # the samples' thresholds lie within 8.5 mV of their levels, so the ramps reach 20 mV
+        measured, trim_currents, figures = blocks.measure(folder, reach=20)
         # the specification's sndr is the calibrated converter's, so the model calibrates first
         code = model.calibrate(measured, trim_currents, seed=seed)
         parameters = replace(measured, trim=float(trim_currents[code]))

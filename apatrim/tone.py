@@ -56,7 +56,7 @@ def main():
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
         vdd = float(blocks.environment("SIGNOFF_VDD"))
-        parameters, _, block_figures = blocks.measure(folder, noisy=False, reach=10, codes=False)
+        parameters, _, block_figures = blocks.measure(folder, noisy=False, reach=10, codes=False, trims=False)
         accepted = blocks.accepted_points(blocks.run_all(WHOLE, folder)["tone"])
         record = waves.load("tone.txt", NAMES + waves.DECISION_VECTORS, folder=folder)
         found = figures(record, vdd)

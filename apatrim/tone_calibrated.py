@@ -25,8 +25,8 @@ LEAD = 252
 SETTLE = 8
 RECORD = 512
 MODEL_SETTLE = 64
-# comparator ramps of +-25 mV reach the thresholds of the mismatch samples run
-REACH = 25
+# the samples' thresholds lie within 8.5 mV of their levels, so the ramps reach 15 mV
+REACH = 15
 CODE_BITS = ["v(code2)", "v(code1)", "v(code0)"]
 TRIM_BITS = [f"v(xdut.s{bit})" for bit in range(6, -1, -1)]
 NAMES = ["v(rst_n)", "v(cal_done)", *CODE_BITS, "v(xdut.x1p)", "v(xdut.x1n)", *TRIM_BITS]

@@ -82,3 +82,13 @@ def test_loop_filter_fails_on_a_short_node_1_sweep(tmp_path):
     write_loop_filter(tmp_path, node1_reach=0.12)
     with pytest.raises(MeasurementError):
         blocks.loop_filter(tmp_path)
+
+
+def test_loop_filter_without_the_trim_sweep_reads_no_trim_table(tmp_path):
+    write_loop_filter(tmp_path)
+    (tmp_path / "trim_sweep.txt").unlink()
+    found, _ = blocks.loop_filter(tmp_path, trims=False)
+    assert found["trim_table"] is None
+    assert found["g1"] == pytest.approx(20e-9, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        blocks.loop_filter(tmp_path)

@@ -41,6 +41,9 @@ einn gn vcmin vin 0 -0.5
 
 * both nodes held about the common mode at which the dac pulse bench finds the loop
 .param node1_cm=0.9 node2_cm=0.9
+* the trim code's sweep, which only the calibration search reads, takes half the deck's time
+.param trim_sweep=1
+.csparam sweep_trim={trim_sweep}
 vhold1 hold1 0 {node1_cm}
 vhold2 hold2 0 {node2_cm}
 vnode1 o1 0 dc 0 ac 1
@@ -132,7 +135,7 @@ let trim = (i(vtrimp) - i(vtrimn)) / 2
 wrdata input_sweep.txt gm1 trim
 
 * node 1 swings up to about 0.14 v differential while the loop converts
-dc vnode1 -200m 200m 10m
+dc vnode1 -200m 200m 20m
 let gm1 = (i(vgm1p) - i(vgm1n)) / 2
 let c1 = (i(vc1p) - i(vc1n)) / 2
 let gm3 = (i(vgm3p) - i(vgm3n)) / 2
@@ -147,9 +150,11 @@ let c2 = (i(vc2p) - i(vc2n)) / 2
 let gm3 = (i(vgm3p) - i(vgm3n)) / 2
 wrdata node2_sweep.txt gm2 c2 gm3
 
-dc vcode 0 127 1
-let trim = (i(vtrimp) - i(vtrimn)) / 2
-wrdata trim_sweep.txt trim
+if $&sweep_trim > 0
+  dc vcode 0 127 1
+  let trim = (i(vtrimp) - i(vtrimn)) / 2
+  wrdata trim_sweep.txt trim
+end
 
 * each node's capacitance from the imaginary part of its admittance at 10 khz; the dacs'
 * and comparators' share is not in it
