@@ -165,6 +165,36 @@ def model_spectrum(folder):
     return figure
 
 
+def spectrum_dbfs(codes):
+    """Amplitude spectrum of a record of codes in dBFS against 10 mV, Hann window, with its frequencies."""
+    levels = measure.codes_to_levels(codes)
+    window = np.hanning(levels.size + 1)[:levels.size]
+    amplitude = 2 * np.abs(np.fft.rfft((levels - levels.mean()) * window)) / window.sum()
+    frequency = np.arange(amplitude.size) * SAMPLE_RATE / levels.size
+    return frequency, 20 * np.log10(np.maximum(amplitude * measure.SPAN_V / FULL_SCALE_V, 1e-12))
+
+
+def calibrated_tone(folder):
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] * 1.3), dpi=DPI)
+    for axis, corner in zip(axes, ("ss", "tt")):
+        run = run_folder(folder, "tone_calibrated", f"{corner}_sample_1")
+        found = read_json(run / "tone_calibrated.json", ["transistor_codes", "model_codes", "sndr_db", "model_sndr_db"])
+        transistor, model = (np.asarray(found[key], dtype=float) for key in ("transistor_codes", "model_codes"))
+        if transistor.size != model.size or transistor.size < 64:
+            raise MeasurementError(f"{run / 'tone_calibrated.json'} holds records of {transistor.size} and {model.size} codes")
+        for codes, colour, label in ((transistor, "C0", f"transistors, {float(found['sndr_db']):.1f} dB"), (model, "C1", f"model, {float(found['model_sndr_db']):.1f} dB")):
+            frequency, dbfs = spectrum_dbfs(codes)
+            inside = (frequency > 0) & (frequency <= 2 * BAND)
+            axis.plot(frequency[inside] / 1e3, dbfs[inside], "o-", color=colour, markersize=2, label=label)
+        axis.axvline(BAND / 1e3, color="C2", linestyle="--", linewidth=0.7)
+        axis.set_ylim(-110, 5)
+        axis.set_ylabel(f"{corner}, sample 1\ndBFS a bin")
+        axis.legend(loc="upper right", frameon=False)
+        axis.grid(alpha=0.3)
+    axes[-1].set_xlabel("frequency (kHz)")
+    return figure
+
+
 def dc_transfer(folder):
     bench = folder / "spec" / "agree"
     runs = sorted(bench.glob("*_vin_mv_*")) if bench.is_dir() else []
@@ -206,6 +236,7 @@ PLOTS = {
     "trim_transfer": trim_transfer,
     "model_spectrum": model_spectrum,
     "dc_transfer": dc_transfer,
+    "calibrated_tone": calibrated_tone,
 }
 
 

@@ -78,3 +78,23 @@ def test_a_garbled_code_file_fails(tmp_path):
     path.write_text(path.read_text().replace("3\n", "8\n", 1))
     with pytest.raises(MeasurementError, match="code"):
         plots.model_spectrum(tmp_path)
+
+
+def write_calibrated_tone(folder, corner, count=512):
+    run = folder / "spec" / "tone_calibrated" / f"{corner}_sample_1"
+    run.mkdir(parents=True)
+    codes = np.round(3.5 + 3 * np.sin(2 * np.pi * 5 * np.arange(count) / count)).astype(int).tolist()
+    (run / "tone_calibrated.json").write_text(json.dumps({"transistor_codes": codes, "model_codes": codes, "sndr_db": 55.0, "model_sndr_db": 56.0}))
+
+
+def test_calibrated_tone_is_drawn_at_both_corners(tmp_path, monkeypatch):
+    for corner in ("ss", "tt"):
+        write_calibrated_tone(tmp_path, corner)
+    assert draw(monkeypatch, tmp_path, tmp_path, "calibrated_tone") == 0
+    assert (tmp_path / "calibrated_tone.png").stat().st_size > 1000
+
+
+def test_calibrated_tone_fails_without_the_typical_run(tmp_path, monkeypatch, capsys):
+    write_calibrated_tone(tmp_path, "ss")
+    assert draw(monkeypatch, tmp_path, tmp_path, "calibrated_tone") == 1
+    assert "spec/tone_calibrated/tt_sample_1" in capsys.readouterr().out
