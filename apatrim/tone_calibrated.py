@@ -49,7 +49,7 @@ def figures(record, vdd):
     done = done[done > start]
     if done.size == 0:
         raise MeasurementError("CAL_DONE never rose after the reset release")
-    # the first rising edge after the tone's start is the LEAD-th after the release
+    # the first rising edge after the tone's start is edge LEAD after the release, counting from 0
     instants = waves.window(waves.rising(record, "v(clk)", half), start, LEAD + SETTLE, RECORD)
     if instants[0] <= done[0]:
         raise MeasurementError("the record starts before CAL_DONE")
