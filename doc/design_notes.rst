@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA (run at 86.25 nA, see below) and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the clean-clone run of commit 4da9854.
+The loop is built as the plan gives it, with node 1 at 0.1 V a unit of x1 and the quantiser's outer level at 0.21875 V differential. The values that follow from the coefficients are C1 = 31.3 pF, Gm1 = 25 uS, Gm2 = 2.8 uS, Gm3 = 23.5 nS, C2 = 10 pF, a DAC1 unit of 88 nA (run at 86.25 nA, see below) and a DAC2 unit of 112 nA. Figures below are from the schematic at tt unless a corner is named, each from ``signoff sim`` of the bench named while designing; the whole-circuit figures are in the README, from the clean-clone run of commit e1c7a45.
 
 Departures from the plan
 ------------------------
@@ -14,7 +14,9 @@ Gm3 has balanced 1:80 PMOS and NMOS mirror outputs, so it puts no common-mode cu
 
 DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and three NMOS devices of the same W/L and no dummies. A DAC2 unit error enters at the second integrator, so it reaches the input through the first integrator's derivative: with the loop coefficients it counts (k2/k1)(2 pi f/fs) of a DAC1 error, a fifth of it as an rms over the band. Its units read 0.31 % sigma over four samples at tt (DAC1: 0.12 % over 40), from ``signoff sim`` of a scratch copy of the dac_match deck with the two DACs swapped, which is not committed, which adds about 0.06 % of DAC1 equivalent mismatch, and it removes 111 devices from every whole-circuit time point.
 
-The Gm1 input pair sits in its own p-well with its body on its source. With the body at VSS, Gm1 was 1/(nR + 2/gm) with n near 1.18 rising at ff and 70 C, and 2/gm of the pair (about 4.9 kohm, moderate inversion rather than the plan's weak inversion) is about 13 % of 1/Gm1 and does not follow the resistors. The degeneration is 52 um a half for 24.97 uS, and DAC1 runs at 0.96 of the input scale (0.8625 uA of reference), which centres the remaining 2/gm spread between ss and ff. Each half's p-well meets the deep n-well at VDD in a junction of 1340 um2 and 151 um, a 47.5 by 28.2 um well around the half's 45.9 by 25 um of diffusion with its gate contacts and tap ring. The junction is the kit's pw2dn card without its series resistance, read in place from the kit's ngspice library (see the pw2dn failure below). At the sources' level it holds 0.39 pF and leaks 13 fA at tt, and 3.8 pA at ff and 70 C (scratch operating points of the gm1_lin deck), so against 17.3 kohm of half degeneration it adds a zero near 24 MHz. Its capacitance stays at the typical value at every corner, 0.39 pF at ss and ff against the 0.47 and 0.30 pF of the kit's corners, because the card's multipliers are fixed: referring to the combined library's pw2dn parameter makes ngspice draw that parameter's random term again, which moved every mismatch sample (with the multipliers referred to it and no junction in the cell, trim_transfer's step at tt, sample 1, read 129.84 against 133.87 uV). With it, and against the same runs without it, gm1_lin reads 24.974, 22.750 and 27.621 uS at tt, ss and ff, each as before within 1.3 ppm, with dev_pct 0.0081, 0.0059 and 0.0242 %; noise at ss reads 4.0360 uV as before; pm_cmfb1 at ff reads 56.62 against 56.65 deg and cmfb1's DC gain 69.04 against 69.06 dB; trim_transfer at tt reads a step of 133.867 and 130.650 uV, a span of 8.501 and 8.296 mV and a DNL of 0.425 and 0.120 step in samples 1 and 2, as before to six digits (``signoff sim signoff/apatrim.toml`` gm1_lin, noise, stability and trim_transfer with two samples, on the schematic).
+The Gm1 input pair sits in its own p-well with its body on its source. With the body at VSS, Gm1 was 1/(nR + 2/gm) with n near 1.18 rising at ff and 70 C, and 2/gm of the pair (about 4.9 kohm, moderate inversion rather than the plan's weak inversion) is about 13 % of 1/Gm1 and does not follow the resistors. The degeneration is 50.9 um a half for 24.85 uS, and DAC1 runs at 0.96 of the input scale (0.8625 uA of reference), which centres the remaining 2/gm spread between ss and ff. Each half's p-well meets the deep n-well at VDD in a junction of 1340 um2 and 151 um, a 47.5 by 28.2 um well around the half's 45.9 by 25 um of diffusion with its gate contacts and tap ring. The junction is the kit's pw2dn card without its series resistance, read in place from the kit's ngspice library (see the pw2dn failure below). At the sources' level it holds 0.39 pF and leaks 13 fA at tt, and 3.8 pA at ff and 70 C (scratch operating points of the gm1_lin deck), so against 17.3 kohm of half degeneration it adds a zero near 24 MHz. Its capacitance stays at the typical value at every corner, 0.39 pF at ss and ff against the 0.47 and 0.30 pF of the kit's corners, because the card's multipliers are fixed: referring to the combined library's pw2dn parameter makes ngspice draw that parameter's random term again, which moved every mismatch sample (with the multipliers referred to it and no junction in the cell, trim_transfer's step at tt, sample 1, read 129.84 against 133.87 uV). When the junction went in, against the same runs without it, gm1_lin read 24.974, 22.750 and 27.621 uS at tt, ss and ff, each as before within 1.3 ppm, with dev_pct 0.0081, 0.0059 and 0.0242 %; noise at ss read 4.0360 uV as before; pm_cmfb1 at ff read 56.62 against 56.65 deg and cmfb1's DC gain 69.04 against 69.06 dB; trim_transfer at tt read a step of 133.867 and 130.650 uV, a span of 8.501 and 8.296 mV and a DNL of 0.425 and 0.120 step in samples 1 and 2, as before to six digits (``signoff sim signoff/apatrim.toml`` gm1_lin, noise, stability and trim_transfer with two samples, on the schematic).
+
+Gm1's NMOS cascode gate comes from a replica of the cascode stacked on 150 um of res_high_po above a follower at the pair's current density, whose gate is at VCMREF and whose body is on its source, as the pair's is. The pair's drain therefore sits 0.10, 0.11 and 0.11 V above its source at ss, tt and ff (scratch operating points without mismatch, not committed), and the resistor's drop follows the bias resistor. The common-mode feedback's load replica has its own cascode, so its drain sits where the loads' do, its resistor is 100.6 um, which gives the loads' ratio of 3.745 with the end resistance, and the tail and the common-mode tails are fingers of the reference's 4 um. In the loop node 1 then sits at 0.867 to 0.895 V (the DAC pulse deck at ss, tt and ff, both samples), so by these figures the cascode keeps at least 0.14 V across it over node 1's swing of about 70 mV a side. The degeneration was shortened from 52 um, because the pair's smaller drain voltage took Gm1 down by 1.6 to 1.8 %. The design failures below give the bent output current that this replaced.
 
 The trim DAC is one 8/12 um NMOS cell used as separate instances, so each drawn device has its own mismatch draw: 36 in the reference, one to 32 in parallel for elements 1 to 6 and two in series for element 0. Each element is one cascoded sink steered to either output at the reference's drain voltage, so flipping an element moves the output difference by twice its current, as the source-and-sink pair of half the current did, and the logic's code sense and the nominal value at code 64 are unchanged. The reference takes 0.24 uA from four bias units in series.
 
@@ -92,7 +94,7 @@ Design failures
      - The source reference is ten source legs fed by ten sink legs, as the sink reference is, so ten unit currents charge the node for about twice the gate load. The unit source became four 3.2/20 segments, the same W/L over the stack in 256 um2 instead of 400, because the kit's statistical models stop at L = 20 um and a drawn unit splits into two mirrored halves of two segments. ``startup`` now reads 64.2 us at tt, 71.3 us at ss and 58.1 us at ff (``signoff sim signoff/apatrim.toml startup`` at each corner), and a reference of four legs, with the earlier source of five 4/20 segments, read 108 us at tt and 119 us at ss. ``dac_sigma`` moved from 0.116 % to 0.180 % (40 samples at tt), against 0.3 %; the source reference adds 0.79 uA.
    * - The model's first loop-filter deck, with both DACs, the drivers and the comparators on the held nodes, took 155 s at tt, and its ``.dc`` sweeps read hundreds of uA in every block beyond 0.12 V on node 1 and 0.2 V on node 2.
      - The operating points of the latches and the extracted DAC1 needed gmin stepping at each point, and beyond those levels ngspice returned points that no block can carry, such as 18 uA through the open reset switches.
-     - The loop-filter deck holds only Gm1, Gm2, Gm3, the trim DAC, the capacitors and the reset switches, over +-0.12 V on node 1 and +-0.3 V on node 2; the DACs' currents come from their own transient. It takes about 7 s.
+     - The loop-filter deck holds only Gm1, Gm2, Gm3, the trim DAC, the capacitors and the reset switches, over +-0.12 V on node 1 and +-0.3 V on node 2; the DACs' currents come from their own transient. It takes about 7 s. Its sweeps now reach +-0.2 V on node 1 and +-0.6 V on node 2, for the nodes' bends, with every block within its own currents.
    * - The model's comparator deck read decisions that came out wrong on some edges at up to 10 mV beyond the threshold, and with mismatch some comparators never changed over a +-12 mV ramp.
      - At ngspice's default trtol of 7 the StrongARM latches settle in their other state on some edges, as in the whole circuit before trtol was lowered; the deck has no bridge to set it to 1. Mismatch puts thresholds up to 26 mV off the ladder's ideal.
      - ``.options trtol=1`` in the deck, 16 clocks for the bias to settle, and ramps over +-40 mV in 1 mV steps, up and down. The comparator bench of that time got trtol 1 as well; it has since been folded into this deck.
@@ -105,6 +107,9 @@ Design failures
    * - The model's SNDR at ss read 55.1 and 53.9 dB once the nodes sat at the loop's common mode and the comparators' hysteresis was in (commit 55ff38e).
      - The comparators' thresholds lay up to 26 mV (0.4 LSB) from the ladder's ideal in the mismatch samples, with 4 to 9 mV of hysteresis; the model put 6.8 and 9.8 uV of in-band error on them, against a 10 uV total for 56 dB. Most of the offset came from the preamplifier's 1/4 um lvt loads, whose gm was above the input pairs' and whose area was 4 um2.
      - The loads are 1/16 um (diode) and 0.75/16 um (cross-coupled), and the input pairs 1/20 um instead of 0.5/16 um: 56.7 and 55.9 dB with the loads alone, 56.4 and 56.2 dB with both (the model section). In the clean-clone run of 53ee7db loop_stable read 4.95 LSB at ff (4.90 before), convert_gain 3.66 % at ff, tone_sndr 58.6 dB, and offset_after at most 58.0 uV, which now meets the 60 uV stretch row.
+   * - The whole-circuit tone after the logic's own calibration read 55.07 and 57.25 dB at ss and 57.11 and 59.75 dB at tt in samples 1 and 2 (``signoff sim signoff/apatrim.toml tone_calibrated --corner ss,tt`` on the tree of 10a6706, -1 dBFS at 1.25 kHz over 512 clocks, every decision right), with the third harmonic at -59.3 to -62.6 dBc and, in ss sample 1, the second at -57.9 dBc.
+     - Gm1's output current bent with node 1. Its NMOS cascode's gate came from a replica stacked on a 2/8 um diode, which held the pair's drain near 0.72 V at every corner, and the common-mode feedback left node 1 at 0.82 to 0.85 V in the loop, 50 to 80 mV below its reference: the load replica's drain sat about 0.4 V from the loads', its resistor ratio left out the end resistance, and the tail mirrors had other finger widths than the reference. With node 1 at about 70 mV a side the cascode's drain came within 30 mV of its source. The loop filter deck, swept to +-0.2 V, read node 1's current 0.87 nA off its line over +-0.15 V at ss and 0.48 to 0.59 nA at tt, a cubic near -0.7 uA/V^3, where DAC1, Gm3 and the trim DAC stay within tens of pA of theirs. The model with that bend read the third harmonic at -55.3 to -67.5 dBc on the same records.
+     - The cascode's replica stands on 150 um of res_high_po above a follower of the pair's source, the load replica has its own cascode and a 100.6 um resistor, the tails are 4 um fingers, and the degeneration is 50.9 um (Gm1 above). Node 1 sits at 0.867 to 0.895 V in the loop and its current lies 0.014 to 0.029 nA off its line at ss and tt and 0.056 and 0.097 nA at ff (``model_sndr`` at every corner, both samples). The calibrated tone reads 61.97 and 61.22 dB at tt, with the third harmonic at -68.0 and -64.6 dBc, but 55.52 and 52.43 dB at ss, so its row still misses there (the calibrated tone section below).
 
 Drawn DAC
 ---------
@@ -263,7 +268,7 @@ The start-up, noise and stability benches build their own top level and carry no
      - Not taken. In the model's comparator deck at ss, sample 2 (scratch), the tails and their bias diode at 1.25/20 um moved comparator 6 from -207.5 to -202 mV at a common mode of 0.9 V, but in the loop's common mode the longer tails' higher saturation voltage spread the outer thresholds outward by 4 to 13 mV; 8/8 um tails moved it to -205.5 mV at the loop's common mode. Three other scratch variants were not taken either: input pairs at 0.5/40 um for a wider range did not run, since the kit's LVT models have no bin at L = 40 um; tails at twice the current lowered the preamplifier's output common mode and took the latch's resolution time from about 2 to 37 to 53 ns at ss; and input pairs at 0.42/20 um put the input pair's tail near triode (5.97 to 4.71 uA for the seven comparators). The outer comparators' spread comes from the preamplifier's range and the two common modes, and stays as it is.
    * - A single comparator on a slow ramp in a scratch deck with the whole-circuit decks' tolerances (``.options trtol=3``, a 1 us largest step, ff sample 1) decided wrongly on edges up to 17 mV from its threshold, and alternated between +8 and +12 mV.
      - The default charge tolerance of 1e-14 C is about a volt on the latch's 10 fF nodes, so the truncation-error check does not see the regeneration, and the step taken across the clock edge can decide the latch. At trtol 1, as the model's comparator deck runs, or at trtol 3 with ``chgtol=1e-15``, the same deck read one clean crossing.
-     - Not mended in the whole-circuit decks, and listed. In the profile's 100-clock cut of the convert deck at tt (below), no decision with node 2 more than 15 mV from a nominal threshold was wrong at trtol 3 (judged on node 2 through a 1 us lag), but two codes out of thermometer order appeared in the same cut at trtol 2 and at trtol 3 with ``chgtol=1e-15``, and the latter costs 37 % more CPU (475 against 348 s). The tone bench at ff, on the tree with the clock-gated latch (``signoff sim signoff/apatrim.toml tone --corner ff``), read 58.16 dB on the transistors against 60.16 dB for the model on the same record, the same sign and size of gap as at tt (60.0 against 61.9 dB in the clean-clone run of ad59696). The composed deck of that run with ``chgtol=1e-15`` added, run straight in ngspice (2892 s of CPU, on a host about three times slower than on the day of the profile below), read 61.66 dB with the same mean code and no latch flip, 3.5 dB above the same deck at the default charge tolerance. On the landed tree the tone bench at ff read 65.93 dB on the transistors and 58.28 dB for the model; a 512-clock record spreads by about 2 dB with a 20 uV change of input, and this one by more, so these two runs say that the decks' tolerance costs the transistor tone about 3.5 dB at ff, and not how well the model follows the transistors there.
+     - The whole-circuit decks stay at trtol 3 and the default charge tolerance, and every bench now counts each decision against its own preamplifier output (whole-circuit decks below), which reads 0 in every run on the present tree; the row is no longer listed. In the profile's 100-clock cut of the convert deck at tt (below), no decision with node 2 more than 15 mV from a nominal threshold was wrong at trtol 3 (judged on node 2 through a 1 us lag), but two codes out of thermometer order appeared in the same cut at trtol 2 and at trtol 3 with ``chgtol=1e-15``, and the latter costs 37 % more CPU (475 against 348 s). The tone bench at ff, on the tree with the clock-gated latch (``signoff sim signoff/apatrim.toml tone --corner ff``), read 58.16 dB on the transistors against 60.16 dB for the model on the same record, the same sign and size of gap as at tt (60.0 against 61.9 dB in the clean-clone run of ad59696). The composed deck of that run with ``chgtol=1e-15`` added, run straight in ngspice (2892 s of CPU, on a host about three times slower than on the day of the profile below), read 61.66 dB with the same mean code and no latch flip, 3.5 dB above the same deck at the default charge tolerance. On the landed tree the tone bench at ff read 65.93 dB on the transistors and 58.28 dB for the model; a 512-clock record spreads by about 2 dB with a 20 uV change of input, and this one by more, so these two runs say that the decks' tolerance costs the transistor tone about 3.5 dB at ff, and not how well the model follows the transistors there.
    * - dac_match's ``source_pct`` read +1.02 % at ss, -0.02 % at tt and -0.93 % at ff (DAC1 extracted, no mismatch), the source units above the sinks at ss, where the review had put them below on the copy's cascode.
      - Each reference device was one device of ten fingers (W = 15 um, nf = 10, and so on). The kit's model takes its bin from one finger's width, but its wrapper scales the corner's threshold shift by the total width, so at ss and ff the references moved less than the single-finger units: in operating points at ss DAC1's sinks carried 1.63 % less than their reference and its sources 0.45 % less than theirs, +1.30 and +0.37 % at ff, within 0.01 % at tt. In DAC2 the shift moves the sinks and the copy alike, a gain error of -3.5 % at ss and +3.0 % at ff; DAC2's source error is its copy's headroom, three devices with 0.305 V against the reference's 0.387 V at ss, 1.06 % low.
      - Not mended. References written as ten unit devices (the kit's ``m=10`` with ``mult=10``, the extraction's fingers merged the same way) and a follower that lifts DAC2's copy drain to 0.94 V read -0.18, -0.02 and -0.01 % at ss, tt and ff (``signoff sim signoff/apatrim.toml dac_match --samples 0``), and ``signoff run signoff/dac.toml`` passed with dac_sigma 0.184 %. They also took DAC2's gain at ff 3 % down, where the loop had run with it 3 % up, and ``signoff sim signoff/apatrim.toml convert --corner ff`` then read loop_stable 5.15 and 4.78 LSB in its two samples against the locked 5 LSB (gain 2.90 %, no latch flips, with the comparators before their latch change and trtol 2). The change was taken back; it waits for a loop with margin at ff. Listed in ``signoff/pending``.
@@ -271,9 +276,9 @@ The start-up, noise and stability benches build their own top level and carry no
 Model
 -----
 
-The model (``apatrim/model.py``) is the loop in differential quantities: node 1 and node 2 with their measured capacitances and DC conductances, Gm1 as a fifth-order polynomial of its measured curve over +-15.5 mV, Gm2 and Gm3 as lines with offsets, the trim DAC's current at its code, the pulse charge of each DAC1 and DAC2 element in each state with one pulse width and centre, each comparator's threshold and hysteresis, the comparators' mean lag as a first-order state between node 2 and the quantiser, and the front end's input noise as a white floor and a flicker corner fitted to the noise bench's density. Between the sampling instant, the end of the last pulse and the start of the next one the linear part is advanced by matrix exponentials, with the tone's harmonics through Gm1's polynomial as oscillator states, so only the noise is held over each half clock. The model_sndr bench runs the calibration search on the model before the tone, as the logic does on the circuit; the agree bench holds the trim at code 64 as the override pins do.
+The model (``apatrim/model.py``) is the loop in differential quantities: node 1 and node 2 with their measured capacitances, each node's own current as a conductance and a bend (the terms of a fifth-order fit above the line, node 1 within +-0.2 V and node 2 within +-0.6 V, held beyond), Gm1 as a fifth-order polynomial of its measured curve over +-15.5 mV, Gm2 and Gm3 as lines with offsets, the trim DAC's current at its code, the pulse charge of each DAC1 and DAC2 element in each state with one pulse width and centre, each comparator's threshold and hysteresis, the comparators' mean lag as a first-order state between node 2 and the quantiser, and the front end's input noise as a white floor and a flicker corner fitted to the noise bench's density. Between the sampling instant, the end of the last pulse and the start of the next one the linear part is advanced by matrix exponentials, with the tone's harmonics through Gm1's polynomial as oscillator states, so only the noise is held over each half clock. With a bend each of those intervals is cut into steps of at most an eighth of a clock, each taken by Heun's rule with the bends held over the step; ``tests/test_model.py`` holds it to an ODE solver's run within about a seventh of a percent of what the bend moves. The model_sndr bench runs the calibration search on the model before the tone, as the logic does on the circuit; the agree bench holds the trim at code 64 as the override pins do.
 
-The parameters come from four decks that each model bench runs in its own folder, with the corner's models and the sample's mismatch, through ``apatrim/blocks.py``: ``benches/model/dac_pulse.sp`` (DAC1, DAC2 and the drivers over 21 clocks, every element alone, with Gm1, Gm2, Gm3, C1, C2 and the trim DAC on the nodes and each node held at zero difference by a floating source), ``benches/model/loop_filter.sp`` (``.dc`` sweeps of Gm1's input, of each node and of the trim code, and the nodes' admittance at 10 kHz), ``benches/model/comparators.sp`` (the seven comparators on slow ramps up and down across their thresholds, then on triangles at 30 mV/us whose peaks and troughs step through each threshold at the rising edges, for the lag and the decision delay) and ``benches/noise.sp``. The last three hold the nodes at the common mode that the first finds. The DAC1 array is its extraction, and every deck carries the top level's estimated wire loads on the nets it builds. The DAC pulse deck also applies 24 codes a clock at a time, as the loop does, and checks their charge against the bit-alone steps (``dac1_code_pct``, ``dac2_code_pct``, ``dac1_history_pct``).
+The parameters come from four decks that each model bench runs in its own folder, with the corner's models and the sample's mismatch, through ``apatrim/blocks.py``: ``benches/model/dac_pulse.sp`` (DAC1, DAC2 and the drivers over 21 clocks, every element alone, with Gm1, Gm2, Gm3, C1, C2 and the trim DAC on the nodes and each node held at zero difference by a floating source), ``benches/model/loop_filter.sp`` (``.dc`` sweeps of Gm1's input, of node 1 over +-0.2 V and node 2 over +-0.6 V, and of the trim code, and the nodes' admittance at 10 kHz), ``benches/model/comparators.sp`` (the seven comparators on slow ramps up and down across their thresholds, then on triangles at 30 mV/us whose peaks and troughs step through each threshold at the rising edges, for the lag and the decision delay) and ``benches/noise.sp``. The last three hold the nodes at the common mode that the first finds. The DAC1 array is its extraction, and every deck carries the top level's estimated wire loads on the nets it builds. The DAC pulse deck also applies 24 codes a clock at a time, as the loop does, and checks their charge against the bit-alone steps (``dac1_code_pct``, ``dac2_code_pct``, ``dac1_history_pct``).
 
 The sndr row (at least 56 dB at ss, both samples) took these runs of ``signoff sim signoff/apatrim.toml model_sndr --corner ss``, each with two mismatch samples; the model's parameters come from the schematic with DAC1 extracted.
 
@@ -301,10 +306,72 @@ The sndr row (at least 56 dB at ss, both samples) took these runs of ``signoff s
    * - the SR latch's NAND inputs at the bottom of their stacks (clean-clone run of eaaa176)
      - 57.1 dB
      - 57.5 dB
+   * - Gm1's cascode held saturated, which redraws the samples, and the nodes' bends in the model (clean-clone run of e1c7a45)
+     - 56.2 dB
+     - 57.6 dB
 
 In the third run the model put 6.8 and 9.8 uV of the 11.1 and 12.7 uV of noise and distortion on the comparators, whose thresholds lay up to 26 mV (0.4 LSB) off the ladder's ideal with 4 to 4.5 mV of hysteresis at ss (7 to 9 mV at tt). 56 dB is 10.0 uV for the -1 dBFS tone, and quantisation and noise alone take 8.5 and 8.7 uV of it at ss, where the RC product is 1.27 and the NTF zeros sit near 1.8 kHz. The preamplifier's diode and cross-coupled loads were the largest share of the offset: at L = 16 um their gm and their threshold spread both halve. With the input pairs grown as well the thresholds lie within 8.5 mV with 2 mV of hysteresis, and the row is met with 0.2 dB to spare in sample 2. The plan's C1 and C2 trim, which takes out the RC spread, is the step that would give margin.
 
 The clean-clone runs of ``.ci/run`` on commits 53ee7db and ffbc99b read the same 56.42 and 56.22 dB. Its agree bench read at most 0.42 % at tt (-8 mV), 0.14 % at ss (+8 mV), 0.28 and 0.14 % at ff for -8 and 0 mV (0.14 % at -8 mV in the run of ffbc99b, whose comparator ramps were shorter), and 0.84 % at ff and +8 mV, where the transistors read a mean code of 5.637 and the model 5.613. That miss is on ``signoff/pending`` with its runs: the model's gain at ff is 0.6 % below the transistors', and the node-1 charge balance of a scratch copy of that deck, which saved the nodes (not committed), leaves 1.3 nA between Gm1's measured current and DAC1's measured charge once the transistors' own mean node voltages are put in. A copy of the DAC pulse deck with 75 mV on node 1 moved DAC1's charge by under 0.2 nA, Gm3 is linear to 0.5 V on node 2, and the same deck without device bypass read the same codes; in the transistor loop node 2 is 20 mV lower at the sampling edges than in the model, and if its mean moved as much the Gm3 term would move by about 0.6 nA.
+
+Whole-circuit decks
+-------------------
+
+The convert, tone, calibrated tone and agree decks clock the circuit from a PWL source that ``python3 -m apatrim.clock`` writes into ``benches/clock.spice`` for 2200 clocks, with every corner of every edge listed: a PULSE source loses the breakpoint at the end of some rises, and the solver then stepped over the 2 ns edge (tool notes). CLK carries 20 fF for 200 um of route from the chip's clock buffer, because the bare pin swung less charge than the solver's charge tolerance and at ss the solver stepped over its falling edges. The decks run at trtol 3, KLU and device bypass, with a 1 us largest step.
+
+Each of these decks saves every comparator's bit, its preamplifier outputs OP and ON and the drivers' pulse bits, and its bench counts, at every rising clock edge from the reset release on, the bits read 0.45 of a period after the edge that OP - ON at the edge contradicts by more than 70 mV, the codes that are no thermometer code, the edges at which a pulse bit at three quarters of a period differs from its decided bit or lies between a quarter and three quarters of VDD, and the clock transitions crossed without a time point between 10 and 90 % of VDD (``decision_errors`` and its four parts). The margin is about seven times the StrongARM latch's own offset: the latch alone, its inputs on a slow differential ramp about the preamplifier's 0.64 V common mode, switched at 8.7, 8.9 and 10.4 mV sigma at tt, ss and ff over 20 mismatch samples each, at most 25.5 mV (a scratch deck with the bench clock and trtol 1, not committed). On the records of the calibrated tone at ss and tt and of convert at every corner on the tree of 2836912, both samples, no bit went against its preamplifier by more than 13.7 mV (read from the saved waveforms by a scratch script, not committed). A bench's figures count only where its count reads 0, and it read 0 in every whole-circuit run on the trees of 2836912 and later that these notes name.
+
+The convert deck releases the reset once and reads the offset before calibration from the search's first window, which holds the trim at code 64 with the input shorted; its bench checks that the logic kept the top trim bit as that window's sum says. The agree and tone decks settle for 16 clocks after the release before their records.
+
+Tests
+-----
+
+Every Python package is pinned to an exact version in ``requirements.txt``, and ``make test`` runs the tests three times: with numpy's own choice of vector unit, with its AVX-512 paths switched off and with its AVX2 paths switched off too (``NPY_DISABLE_CPU_FEATURES``), because a delta-sigma loop turns a difference in the last digit into another code path. In the clean-clone run of e1c7a45 all 118 tests passed in each of the three; that host has AVX2 and no AVX-512, so its first two ran the same code. The tests hold what the code guarantees, not equal SNDR figures from two separately simulated loops.
+
+Calibrated tone
+---------------
+
+The calibrated tone bench (``benches/tone_calibrated.sp``, ``apatrim/tone_calibrated.py``) releases the reset with the bridge at balance, lets the logic search the trim, and 252 clocks after the release starts a -1 dBFS tone at 1.25 kHz, bin 5 of the 512-clock record that begins 8 clocks later, so that the second and third harmonics fall in the band at 2.5 and 3.75 kHz. It reads the SNDR and each harmonic from the same Hann-windowed spectrum, the trim code held through the record, node 1's largest difference and the decision count, and runs the model on the same record after the model's own calibration. The block decks draw a mismatch sample in their own device order, so the model's sample 1 is another draw from the same statistics as the whole circuit's sample 1 (the two calibrate to different codes); its figures compare with the transistors' as another part of the same spread. ``tone_sndr_calibrated`` holds the transistors' SNDR to 56 dB at ss and tt with two samples, and ``decisions_tone_calibrated`` the count to 0. The tone has no device noise.
+
+The runs, each ``signoff sim signoff/apatrim.toml tone_calibrated --corner ss,tt`` with two samples or, where a setting or a tone was changed, the composed deck of that run changed and run straight in ngspice; the model is on the same record after its own calibration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree and setting
+     - ss, samples 1 and 2
+     - tt, samples 1 and 2
+     - Third harmonic
+     - Model
+   * - 10a6706, Gm1 before its change
+     - 55.07, 57.25 dB
+     - 57.11, 59.75 dB
+     - -62.6, -59.3; -61.5, -61.4 dBc
+     - 58.65, 52.96; 61.01, 65.01 dB (with the bend)
+   * - 2836912, Gm1's cascode held saturated (attempt 1)
+     - 55.52, 52.43 dB
+     - 61.97, 61.22 dB
+     - -60.5, -55.0; -68.0, -64.6 dBc
+     - 56.23, 56.92; 62.56, 65.44 dB
+   * - the same deck at gear and trtol 1 (attempt 2)
+     - 53.04, 52.71 dB
+     - not run
+     - -56.0, -54.3 dBc
+     -
+   * - Gm3 at 1:72.5, a scratch tree (attempt 3)
+     - 49.52, 57.01 dB
+     - not run
+     - -51.2, -58.8 dBc
+     - 57.58, 56.75 dB
+   * - the deck of attempt 1 with the tone at 750 Hz (bin 3)
+     - 51.07, 52.64 dB
+     - not run
+     - -63.0, -71.5 dBc
+     -
+
+Every record read a decision count of 0, and the gear records took 180,000 time points against 83,000. At 1.25 kHz the third harmonic lies at 3.75 kHz, where the slow corner's quantisation noise is highest, so at ss its figure reads mostly noise: with the tone at 750 Hz it falls to -63.0 and -71.5 dBc, and the SNDR stays at 51.1 and 52.6 dB, with the noise from 3.25 to 4 kHz at -56 to -64 dBc a bin. Node 1's bend is no longer what limits the slow corner.
+
+The slow corner's miss is the loop's own quantisation noise with the NTF zeros at 1.71 kHz, and more noise at the band edge in the transistors than in the model. The model with the parameters of attempt 1, on this record over 24 input offsets of 0 to 46 uV, reads 55.57 dB with a spread of 2.47 dB in sample 1 and 56.98 with 2.69 dB in sample 2 (12 and 5 of the 24 records under 56 dB), against 60.89 and 62.16 dB at tt (none under 56 dB); over 8192 clocks it reads 56.38 and 58.43 dB at ss. The six transistor records at ss of attempts 1 to 3 average 53.4 dB, about 2.5 dB under the model, and the excess lies from 2.75 to 4 kHz. Gm3 raised by 10 % or 20 % moves the model's mean by under 0.5 dB. Scratch runs of the DAC pulse deck with node 2 held at +-0.3 V and node 1 at +-0.12 V moved DAC2's pulse current by 0.34 nA and DAC1's by 0.15 nA, linear, and with node 2's bend in the model as well its budget over 16384 clocks puts nothing on the nodes' bends at ss, so neither the DACs nor Gm2 explain the excess. The row is listed with these attempts; the trim of C1 and C2, which takes out the RC spread, is the step that would give the slow corner margin.
 
 Calibration logic
 -----------------
@@ -354,6 +421,8 @@ Every row judged there is met. dac_match reads 88 nA at every crossing, which sh
 
 ``make crossing`` now also runs convert at ff_lowv with two mismatch samples, where node 2 swings furthest with the least headroom. With the cascode bias diodes of 1.4/5 um (Gm2) and 1.4/10 um (Gm1), which were taken back afterwards (design failures above), ``signoff sim signoff/crossing.toml convert --corner ff_lowv --samples 2`` read loop_stable 4.48 and 4.74 LSB, convert_gain 4.01 and 4.20 %, offset_after 6.8 and 34.1 uV, offset_before 284.6 and 1000.5 uV, cal_cycles 247 and no latch flips (whole circuit, DAC1 extracted). With the 1.4/20 um diodes of the present tree (commit 7165ce3) the same run read loop_stable 4.69 and 4.57 LSB, convert_gain 3.97 and 4.43 %, offset_after 23.9 and 10.2 uV, offset_before 1007 and 332 uV, cal_cycles 247 and no latch flips in samples 1 and 2: every locked row of the convert bench is met at ff_lowv. The other crossing benches have not been run since the cascode, wire-load and comparator-deck changes, and the comparator bench that they listed is gone: the model_sndr bench, whose block decks print the comparators' figures, takes its place in ``make crossing``.
 
+With Gm1's cascode held saturated (the tree of 2836912), ``signoff sim signoff/crossing.toml`` of each bench at ff_lowv, ss_rclow and ff_rchigh without mismatch read gm1_lin 0.091, 0.063 and 0.052 %, noise 3.48, 3.74 and 3.84 uV, pm_cmfb1 54.3, 57.4 and 59.0 deg (cmfb1's DC gain 47.9, 62.3 and 69.4 dB), pm_cmfb2 58.6, 66.2 and 61.7 deg, pm_bias 84.4, 83.4 and 84.3 deg, startup 61.2, 60.6 and 73.3 us, and trim steps of 134.9, 133.1 and 132.8 uV with DNL at most 0.11 step: every row is met. model_sndr read 59.96, 58.91 and 57.00 dB. Node 1's current lies 0.42 nA off its line at ff_lowv (0.71 nA on the tree before, model_sndr at ff_lowv), 0.066 nA at ss_rclow and 0.076 nA at ff_rchigh: at ff_lowv, with 1.62 V and fast devices, node 1's higher common mode leaves Gm1's PMOS cascode the least room (the cascode-headroom row above), and cmfb1's DC gain there reads 47.9 against 52.1 dB before. No whole-circuit run was made at the crossings on this tree.
+
 CPU time
 --------
 
@@ -365,9 +434,9 @@ The cuts after the run of 610dc1a, each compared with the run before it:
    * - Cut
      - Saving
      - Figures before and after
-   * - The agree bench's three inputs and the tone bench at typical read the model's block benches once per corner (``blocks.shared_measure``): the first run measures and stores its result under ``build/blocks``, keyed by a digest of the decks, the cells, the corner's header without the agree input (which no block deck reads) and the measurement code, and the others wait for it and read it.
-     - Ten block-bench runs become three, out of nine agree runs and the tone run.
-     - The same decks at the same corner give the same figures; ``tests/test_blocks.py`` checks that the key leaves out only an unread swept parameter and that the stored parameters come back whole.
+   * - The agree bench's three inputs and the tone bench at typical read the model's block benches once per corner (``blocks.shared_measure``), through a store under ``build/blocks``. Taken back: benches share no results, and every agree and tone run now measures its own blocks.
+     - Ten block-bench runs had become three, out of nine agree runs and the tone run.
+     - The same decks at the same corner gave the same figures.
    * - The DAC pulse deck's largest step from 20 to 200 ns.
      - 204 against 517 s of CPU for the deck (model_sndr's deck at tt, sample 1, run straight in ngspice; 250 ns).
      - Every element step within 0.015 % of the 20 ns run, the idle charge, width and centre within 0.001 %, the code departure 0.077 against 0.050 % and the superposition -0.011 against -0.007 %; 100 and 250 ns read alike to 1e-5, so the 20 ns run differs by its own step.
@@ -380,142 +449,84 @@ The cuts after the run of 610dc1a, each compared with the run before it:
    * - CI runs a simulation a core (``signoff run -j $(nproc)``) in place of one for every two cores.
      - Wall time only.
      - None change.
+   * - convert has one reset and reads the offset before calibration from the search's first window at code 64; agree and tone settle 16 clocks in place of 32; agree's comparator ramps reach +-10 mV in place of +-20 mV, and agree and tone's DAC pulse deck applies no code sequence.
+     - convert 410 clocks in place of 498, agree 290 in place of 307, tone 530 in place of 546.
+     - The figures of the clean-clone run below; no run of the same tree before and after was made.
+   * - model_sndr ramps its comparators over +-20 mV in place of +-40 mV and the calibrated tone over +-15 mV in place of +-25 mV; the loop filter deck sweeps the trim code only where a calibration search reads it; node 1's sweep runs in 20 mV steps.
+     - About 30 s a model_sndr run, 20 s a calibrated tone run, 11 s an agree or tone run and 3.6 s a loop filter deck, about 500 s over a clean-clone run.
+     - On the block decks of the clean-clone run of 9f77d35: model_sndr at ss, sample 1, read every threshold as before but comparator 4's (0.5 against 1.0 mV, half a step of the ramp) and a lag of 1071.6 against 1074.7 ns; the calibrated tone at ss, sample 2, read every threshold as before and a lag of 1107.5 against 1098.4 ns; node 1's conductance at tt read 10.7416 against 10.7413 nS.
 
 Two cuts were measured and not taken. The comparator deck at trtol 2 saved 7 % of its CPU and moved one threshold by 0.5 mV and one hysteresis by 0.5 mV. The DAC pulse deck with ``.options klu bypass=1`` found an operating point with 128 mA in VDD and was stopped. The benches' own time-outs are gone: the block decks had a 900 s limit of their own, which the agree and tone decks passed on a slow host, so a deck's cost is now its count of clocks and only signoff's bench time-outs stand, set for a host four times slower than a quiet one.
 
-The clean-clone run of ``.ci/run`` on commit eaaa176, with an empty HOME, took 83.0 minutes of wall time and 532.2 CPU-minutes (31761.2 s user and 171.4 s system from ``/usr/bin/time``) with ``signoff run -j 8`` on eight cores, for its first eight minutes beside two scratch tone runs. That day the 100-clock cut of the convert deck at tt, with the same 11361 accepted points, took 294 s of CPU against the profile's 92 s, measured before the run beside two to four other simulations; scaled by that ratio the run would be about 166 CPU-minutes, an estimate. The measured figure is over the 150 CPU-minutes allowed, and listed. Both configurations ended in SIGNOFF PASS. The run time of each bench in that run, from the first to the last file of each run's folder:
+CI's cost is counted in reference cuts: the first 100 clocks of the convert deck of commit 14c5f75 at tt, sample 1, with its PULSE clock and its settings, which ``make cut`` takes from git and runs alone on the host just before the run it measures. At most 140 cuts are allowed.
+
+The clean-clone run of ``.ci/run`` on commit e1c7a45, with an empty HOME and ``signoff run -j 8`` on eight cores, took 44.6 minutes of wall time and 16611.6 s of CPU (16482.9 s user and 128.6 s system from ``/usr/bin/time``). The reference cut took 107.5 s of CPU just before it (106.7 s user, 9628 accepted points), so the run cost 154.5 cuts, over the 140 allowed, and listed. The clean-clone run of 9f77d35 the same morning, before the last cuts in the table above, took 17794.5 s against a reference cut of 125.2 s, 142.2 cuts: the cut, run alone, moved by 14 % between the two mornings and the run under eight simulations by 7 %, so the count carries a few cuts of the host's own spread. The calibrated tone bench costs about 37 of them. apatrim ended in SIGNOFF OPEN, with the calibrated tone's row at ss listed, and dac in SIGNOFF PASS. Each bench in the run of e1c7a45, with the time from the first to the last file of each run's folder, which for a single-threaded simulation is close to its CPU:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
+     - Clocks a run
+     - Accepted points, all runs
      - Each, s
      - Total, min
+   * - tone_calibrated
+     - 4
+     - 790
+     - 330454
+     - 1134 to 1204
+     - 78.2
    * - agree
      - 9
-     - 1032 to 1574
-     - 186.2
+     - 290
+     - 279553
+     - 434 to 595
+     - 73.0
    * - convert
      - 6
-     - 1390 to 2094
-     - 169.7
+     - 409
+     - 261748
+     - 379 to 590
+     - 48.3
    * - model_sndr
      - 6
-     - 513 to 700
-     - 57.4
+     - block decks only
+     -
+     - 207 to 228
+     - 21.5
    * - tone
      - 1
-     - 2298
-     - 38.3
-   * - stability
-     - 3
-     - 465 to 512
-     - 24.6
-   * - startup
-     - 3
-     - 87 to 573
-     - 12.6
-   * - dac_match
-     - 40
-     - 12 to 22
-     - 10.4
-   * - flow, trim_transfer, noise, gm1_lin, logic
-     - 14
-     - 1 to 217
-     - 8.4
-
-The agree runs' spans hold the time that some of them waited for the shared block benches, so their sum is not their CPU. The faults took 782 s.
-
-On the day of the run below the host was slow: the 100-clock cut of the convert deck at tt, unchanged since the profile below and with the same 11361 accepted points, took 445 s of CPU against the profile's 92 s, and a pure Python loop of 20 million additions took 3.0 s of user time for 5.5 s of wall time. Seconds of CPU on such a day count the host's contention as well as the work, so the run's CPU-minutes are given as measured and, beside them, scaled by that deck's ratio, which is an estimate.
-
-The clean-clone run of ``.ci/run`` on commit ad59696, with an empty HOME, took 89.7 minutes of wall time and 552.0 CPU-minutes (32940.2 s user and 177.7 s system from ``/usr/bin/time``) with ``signoff run -j 8`` on eight cores, beside another worker's simulations for its first 20 minutes. Scaled by the 100-clock cut's ratio (92 against 445 s) it would be about 114 CPU-minutes on the profile's day, which is an estimate. The measured figure is over the 150 CPU-minutes allowed, and listed. The run time of each bench in that run, from the first to the last file of each run's folder:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Each, s
-     - Total, min
-   * - agree
-     - 9
-     - 1079 to 1617
-     - 207.5
-   * - convert
-     - 6
-     - 1556 to 2287
-     - 187.3
-   * - model_sndr
-     - 6
-     - 511 to 784
-     - 60.1
-   * - tone
-     - 1
-     - 2538
-     - 42.3
-   * - stability
-     - 3
-     - 532 to 659
-     - 29.1
-   * - startup
-     - 3
-     - 82 to 657
+     - 546
+     - 57973
+     - 843
      - 14.1
-   * - dac_match
-     - 40
-     - 16 to 21
-     - 11.8
-   * - flow, trim_transfer, noise, gm1_lin, logic
-     - 14
-     - 1 to 254
-     - 10.0
-
-The agree runs' spans hold the time that six of them waited for the shared block benches, so their sum is not their CPU. The faults took 694 s, one of them unrun (its patch no longer applied), and signoff/dac.toml about 100 s. The whole-circuit runs were 498 clocks (convert), 307 (agree) and 563 (tone).
-
-The clean-clone run of ``.ci/run`` on commit 610dc1a, with an empty HOME, took 62.4 minutes of wall time and 224.8 CPU-minutes (13379.5 s user and 108.8 s system from ``/usr/bin/time``) with ``signoff run -j 4`` on eight cores, for part of the time beside two to four other simulations. It is over the 150 CPU-minutes allowed, and listed. The run time of each bench in that run, from the first to the last file of each run's folder:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Each, s
-     - Total, min
-   * - agree
-     - 9
-     - 518 to 617
-     - 85.9
-   * - convert
-     - 6
-     - 418 to 1016
-     - 65.0
-   * - model_sndr
-     - 6
-     - 248 to 276
-     - 26.0
-   * - tone
-     - 1
-     - 861
-     - 14.4
    * - stability
      - 3
-     - 139 to 198
-     - 8.2
-   * - dac_match
-     - 40
-     - 9 to 11
-     - 6.7
+     -
+     -
+     - 174 to 225
+     - 10.4
    * - startup
      - 3
-     - 24 to 170
+     -
+     -
+     - 32 to 307
+     - 6.3
+   * - dac_match
+     - 40
+     -
+     -
+     - 5 to 6
      - 3.6
    * - flow, trim_transfer, noise, gm1_lin, logic
-     - 12
-     - 0 to 104
-     - 3.5
+     - 14
+     -
+     -
+     - 1 to 118
+     - 4.2
 
-The faults took 547 s and signoff/dac.toml 115 s besides. In each agree run the block decks took about 95 s and the whole circuit about 305 s for 307 clocks at tt (``signoff sim signoff/apatrim.toml agree --corner tt --at vin_mv=0``, 400 s of CPU in all, before the DAC pulse deck's code section and the comparator deck's triangles, which add about 50 and 19 s).
+The faults took 315 s of the run's wall time (model_sndr at ss with two samples, stability at three corners and the logic bench) and signoff/dac.toml about 40 s. In each agree run the whole circuit takes about 400 s and the block decks about 100 s (DAC pulse, loop filter and comparator decks); in the calibrated tone about 940 s and 140 s.
 
 A 100-clock cut of the convert deck at tt (the first 100 clocks of commit 3484719's deck, run straight in ngspice with ``rusage all``, five other simulations on the eight cores) took 92 s of CPU: 11361 accepted and 3541 rejected time points and 76533 Newton iterations over 5240 equations, with 61 % of the time in loading the devices, 22 % in KLU's factorisation and 6 % in the solves. The circuit holds 921 MOSFETs: 205 in the extracted DAC1, 203 in the seven comparators, 137 in the trim DAC, 104 in DAC2 and 90 in the drivers. About 80 % of the accepted points fall in the 244 ns after each clock edge, 39 after the rising edge and 42 after the falling one, with about 12 over the rest of the clock. The same cut at trtol 3 took 14 % fewer iterations (9452 accepted points), and with ``method=gear`` 28 % more; at trtol 3 the codes took another path from the fourth clock after reset with the same mean code, as a delta-sigma loop does for any small change, so its figures can be compared only at the rows' own level. trtol was left at 2: the saving is about a tenth of the whole-circuit runs and was not reached with figures to compare before the clean-clone run.
 

@@ -97,12 +97,12 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``loop_stable`` and ``convert_gain`` at tt, ss and ff; convert at ff_lowv with two samples in ``make crossing``; ``g2_dev_pct`` and ``gm3_dev_pct`` from the model benches.
    * - The NTF zeros sit at 2.20 kHz at tt, because C1 and C2 carry 32.7 and 10.6 pF against 31.3 and 10 pF, and move with the RC product (1.71 kHz at ss, 2.85 kHz at ff).
      - serious
-     - Not mended. Gm3 raised 10 % by its output mirrors (1:72.5) read loop_stable 5.25 LSB at ff against its 5 LSB, so the zeros wait for a trim of C1 and C2. Listed in ``signoff/pending``.
+     - Not mended. Gm3 raised 10 % by its output mirrors (1:72.5) read loop_stable 5.25 LSB at ff against its 5 LSB on an earlier tree; with node 1 held at its reference it read 4.66 LSB, but the calibrated tone at ss did not improve, so the zeros wait for a trim of C1 and C2. Listed in ``signoff/pending``.
      - ``ntf_zero_khz`` printed by the model benches at every corner.
    * - The whole-circuit benches saved no comparator bits, so a latch that settled the wrong way would have fed a wrong code back unseen.
      - moderate
      - The convert, tone and agree benches save the comparator bits and the drivers' outputs and count the edges at which the code carried at mid-pulse differs from the code decided. Each NAND of the SR latch has its low-threshold input at the bottom of its stack, so its load on the latch outputs does not follow the state; on top it gave the comparators 3.4 to 4.4 mV of hysteresis at ff (design notes).
-     - ``latch_flips_convert`` (tt, ss, ff, two samples), ``latch_flips_tone`` (tt) and ``latch_flips_agree`` (every corner and input), each at most 0. In the clean-clone run of 610dc1a convert counted one flip at ss, sample 2: the StrongARM's standard-threshold input pair sat near its threshold at ss and regenerated in 10 to 44 ns, longer than the solver's steps after the edge, and the SR latch read a latch held at its balance point as low on both sides. The pair is now LVT (about 2 ns) and the SR latch's threshold sits below the balance point, and in the clean-clone run of ad59696 all three rows read 0 at every corner, sample and input.
+     - ``decisions_convert`` (tt, ss, ff, two samples), ``decisions_tone`` (tt), ``decisions_tone_calibrated`` (ss, tt, two samples) and ``decisions_agree`` (every corner and input), each at most 0: every bit against its own preamplifier output with a 70 mV margin, every code against thermometer order, the drivers' pulse bits against the decided ones, and every clock edge for a time point inside it. The latch-flip rows that they replace counted one flip at ss in the clean-clone run of 610dc1a, from a StrongARM pair that regenerated slower than the solver's steps; the pair is now LVT and the SR latch's threshold sits below the latch's balance point (design notes).
    * - The DAC source-reference copies put an LVT cascode over an eight-device stack whose drain sits near 0.3 V at 1.62 V, and the source units were thought to run 1 to 3 % below the sinks.
      - moderate
      - Found, not mended. ``dac_match`` prints ``source_pct``, which reads +1.02 % at ss, -0.02 % at tt and -0.93 % at ff. The cause is mostly not the copy: each reference is one device of ten fingers, whose corner threshold shift the kit scales by the total width, so the reference moves less than the single-finger units at ss and ff; DAC2's copy also lacks headroom at ss. References of ten unit devices and a follower under DAC2's copy read -0.18, -0.02 and -0.01 %, but took DAC2's gain at ff 3 % down and loop_stable at ff to 5.15 LSB, so they were taken back (design notes). Listed in ``signoff/pending``.
@@ -117,5 +117,9 @@ The plan was reviewed before any circuit was drawn, by reading and by calculatio
      - ``loop_stable`` at ff with two samples; ``ntf_zero_khz`` at every corner.
    * - CI could not stay under its CPU bound with the planned additions (185 CPU-minutes before them).
      - serious
-     - A per-bench table of runs, clocks and seconds in the design notes, from the clean-clone run. The whole-circuit clock was profiled, and the cuts taken with their figures before and after are in the design notes: the block benches once per corner for the agree inputs and the tone bench, a 200 ns largest step in the DAC pulse and DAC match decks, trtol 3 in the whole-circuit decks, and a simulation a core in CI. At trtol 3 with the default charge tolerance a comparator can decide wrongly near its threshold, which the figures compared before and after did not show (design notes, listed).
-     - The clean-clone CPU figure and the per-bench table in the design notes; listed in ``signoff/pending`` while over the bound.
+     - CI's cost is counted in reference cuts, the first 100 clocks of the convert deck of 14c5f75 at tt run alone before the run (``make cut``), with a per-bench table of runs, clocks and time points in the design notes. The cuts taken with their figures before and after are in the design notes: a 200 ns largest step in the DAC pulse and DAC match decks, trtol 3 in the whole-circuit decks with every decision counted, one reset in convert, 16 clocks of settling in agree and tone, and a simulation a core in CI. The block benches no longer run once per corner for several benches, since benches share no results.
+     - The clean-clone cost in cuts and the per-bench table in the design notes; listed in ``signoff/pending`` while over the bound.
+   * - The calibrated whole-circuit tone read 55.1 dB at ss: Gm1's cascode neared triode over node 1's swing, bending its current 0.87 nA.
+     - serious
+     - Cascode bias tracks the pair's source, node 1 sits at its reference. ss still misses, listed.
+     - ``tone_sndr_calibrated``, ``node1_bend_na``

@@ -20,37 +20,40 @@ DAC1's seven elements, two dummy units and thirty reference fingers form a commo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit eaaa176 (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`. The commits after eaaa176 change documents and the pending list. The whole-circuit benches (convert, tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e1c7a45 (empty HOME, CI=true), which calls `signoff run signoff/apatrim.toml` and `signoff run signoff/dac.toml`; the commits after it change documents, the pending list's reasons and the datasheet's curves. The whole-circuit benches (convert, tone, the calibrated tone and the transistor half of agree) simulate DAC1 from its extracted layout and every other block from its schematic with the estimated wire loads, and co-simulate the calibration logic; the noise, stability and startup benches and the model's block benches also take DAC1 from its extraction with the wire loads of the nets they build, dac_match takes it without them, and the gm1_lin and trim_transfer benches are schematic. The worst value over the corners and mismatch samples is given with where it fell.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks | at least 56 dB | 61.4 dB (model on the same record 60.9 dB) | tt | whole circuit, DAC1 extracted | met |
-| power while converting | at most 250 uW | 151.7 uW | tt | whole circuit, DAC1 extracted | met |
-| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 57.12 dB (57.53 dB in sample 2) | ss, sample 1 | model | met; the 62 dB stretch row is missed |
-| sndr_tt (own row) | at least 56 dB | 60.96 dB (61.00 dB in sample 2) | tt, sample 1 | model | met |
-| sndr_ff (own row) | at least 56 dB | 57.27 dB (58.55 dB in sample 1) | ff, sample 2 | model | met |
-| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | 0.28 % | ff, +8 mV (at most 0.14 % elsewhere) | model against whole circuit, DAC1 extracted | met |
-| offset_after | at most 150 uV | 58.0 uV (37.5 uV at tt) | ss, sample 2 | whole circuit, DAC1 extracted | met, and the 60 uV stretch row too |
+| tone_sndr, -1 dBFS 1 kHz tone over 512 clocks, trim at code 64 | at least 56 dB | 61.82 dB (model on the same record 63.82 dB) | tt | whole circuit, DAC1 extracted | met |
+| power while converting | at most 250 uW | 147.7 uW | tt | whole circuit, DAC1 extracted | met |
+| tone_sndr_calibrated (own row), -1 dBFS 1.25 kHz tone over 512 clocks after the logic's own calibration | at least 56 dB | 52.43 dB (55.52 dB in sample 1; 61.97 and 61.22 dB at tt) | ss, sample 2 | whole circuit, DAC1 extracted | missed at ss, listed after three attempts |
+| sndr, -1 dBFS in-band tone, calibrated | at least 56 dB | 56.24 dB (57.64 dB in sample 2) | ss, sample 1 | model | met; the 62 dB stretch row is missed |
+| sndr_tt (own row) | at least 56 dB | 60.14 dB (61.51 dB in sample 2) | tt, sample 1 | model | met |
+| sndr_ff (own row) | at least 56 dB | 58.01 dB (58.09 dB in sample 2) | ff, sample 1 | model | met |
+| model_agree, mean code at -8, 0 and +8 mV | at most 0.5 % of 10 mV | 0.42 % | ff, 0 mV (0.14 % elsewhere) | model against whole circuit, DAC1 extracted | met |
+| offset_after | at most 150 uV | 47.7 uV (44.3 uV at tt) | ff, sample 1 | whole circuit, DAC1 extracted | met, and the 60 uV stretch row too |
 | cal_cycles | at most 256 | 247 | every corner | whole circuit, DAC1 extracted | met |
-| offset_before | at most 8000 uV | 1198 uV | ss, sample 1 | whole circuit, DAC1 extracted | met |
-| convert_gain | at most 5 % | 3.96 % (1.28 % at tt) | ss, sample 1 | whole circuit, DAC1 extracted | met |
-| loop_stable | at most 5 LSB | 4.41 LSB (3.47 LSB at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
-| latch_flips_convert, latch_flips_agree, latch_flips_tone (own rows) | 0 edges | 0 edges | every corner, sample and input (convert, agree), tt (tone) | whole circuit, DAC1 extracted | met |
-| noise, estimate from .noise | at most 6 uV | 4.04 uV (3.46 uV at tt) | ss | schematic, DAC1 extracted | met |
-| gm1_linearity | at most 1 % | 0.024 % | ff | schematic | met |
+| offset_before | at most 8000 uV | 1909 uV, the largest of two mismatch samples at each corner; not a bound on the spread over parts | ss, sample 1 | whole circuit, DAC1 extracted | met |
+| convert_gain | at most 5 % | 3.82 % (0.52 % at tt) | ff, sample 2 | whole circuit, DAC1 extracted | met |
+| loop_stable | at most 5 LSB | 4.33 LSB (3.58 LSB at tt) | ff, sample 1 | whole circuit, DAC1 extracted | met |
+| decisions_convert, decisions_agree, decisions_tone, decisions_tone_calibrated (own rows) | 0 errors | 0 errors | every corner, sample and input of each bench | whole circuit, DAC1 extracted | met |
+| noise, estimate from .noise | at most 6 uV | 4.03 uV (3.45 uV at tt) | ss | schematic, DAC1 extracted | met |
+| gm1_linearity | at most 1 % | 0.059 % | ff | schematic | met |
 | dac_sigma, 40 samples | at most 0.3 % | 0.190 % | tt | extracted layout | met |
-| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 56.6, 57.6, 83.5 deg | ff | schematic, DAC1 extracted on node 1, DAC2 on node 2 | met |
-| startup | at most 100 us | 74.3 us (66.8 us at tt, 60.5 us at ff) | ss | schematic, DAC1 extracted | met |
-| trim_step, trim_span, trim_dnl, trim_monotonic (own rows) | 113.4 to 138.6 uV, at least 8 mV, at most 0.5 step, above 0 | 129.9 to 135.5 uV, 8.25 mV, 0.44 step, 0.56 step | ss | schematic | met |
+| pm_cmfb1, pm_cmfb2, pm_bias | at least 45 deg | 52.9, 57.8, 83.5 deg | ff | schematic, DAC1 extracted on node 1, DAC2 on node 2 | met |
+| startup | at most 100 us | 74.3 us (66.8 us at tt, 60.4 us at ff) | ss | schematic, DAC1 extracted | met |
+| trim_step, trim_span, trim_dnl, trim_monotonic (own rows) | 113.4 to 138.6 uV, at least 8 mV, at most 0.5 step, above 0 | 131.3 to 136.0 uV, 8.34 mV, 0.17 step, 0.83 step | ff and ss | schematic | met |
 | logic_bench, failed checks | 0 | 0 | no corner | register-level simulation | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | no corner | register-level simulation | met |
 | flow_violations, routing DRC and antenna | 0 | 0 | routed logic | placed and routed logic | met |
 | flow_setup, 5 % derate | at least 0 ns | 1934.2 ns | ss, -40 C, 1.60 V | placed and routed logic | met |
 | flow_hold, 5 % derate | at least 0 ns | 0.109 ns | ff, 100 C, 1.95 V | placed and routed logic | met |
 
-Both configurations ended in SIGNOFF PASS: every row was met, the three planted faults of apatrim (caught by logic_bench, sndr and pm_cmfb1) and the one of dac (by LVS) were caught, and the sndr stretch row was printed as missed. The project's own rows on `signoff/pending` gate nothing and stay open with their runs.
+apatrim ended in SIGNOFF OPEN and dac in SIGNOFF PASS. Every locked row was met, and the four planted faults were caught: the search's sign reversed, by logic_bench (103 failed checks); Gm1's degeneration drawn a tenth as long, by sndr (9.49 dB at ss); Gm1's common-mode feedback inputs swapped, by pm_cmfb1 (-128.1 deg at ff); and a DAC cascode strap left out, by LVS. The one failed row is the project's own tone_sndr_calibrated: the whole-circuit tone after the logic's own calibration fails at ss, at 55.52 and 52.43 dB against 56 dB, while it reads 61.97 and 61.22 dB at tt, and it stays on `signoff/pending` after three recorded attempts (design notes, calibrated tone). The sndr stretch row was printed as missed. Only a last line of SIGNOFF PASS is signed off, so apatrim is not signed off.
 
-The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser. The SNDR is judged by the specification at ss; the project's own rows hold it to 56 dB at tt and ff too, and it is met with at least 1.1 dB to spare at every corner. On the tone bench's own 512-clock record the model reads 60.9 dB at tt against the transistors' 61.4 dB in this run. Outside CI, `signoff sim signoff/apatrim.toml tone --corner ff` with the comparator of eaaa176 read 65.9 dB on the transistors (whole circuit, DAC1 extracted) against the model's 58.3 dB on the same record; a 512-clock record spreads by about 2 dB with a small change of input, and this one by more. The whole-circuit decks run at trtol 3 with the default charge tolerance, at which a comparator can decide wrongly near its threshold: the whole-circuit tone at ff on an earlier tree read 3.5 dB higher with `chgtol=1e-15`, from its composed deck run straight in ngspice (design notes). The NTF zeros sit at 2.19 to 2.20 kHz at tt, 1.71 to 1.72 kHz at ss and 2.85 to 2.86 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, the decks' decision accuracy and CI's CPU are on `signoff/pending` with their runs. The whole run took 83.0 minutes of wall time and 532.2 CPU-minutes with a simulation a core on eight cores, the first eight minutes beside two other simulations, on a host about 3.2 times slower than on the day of the design notes' profile (the same 100-clock deck took 294 s of CPU against 92 s, measured before the run); scaled by that ratio it is about 166 CPU-minutes, an estimate, and the measured figure is over the 150 that CI allows (design notes, CPU time).
+Gm1's NMOS cascode takes its gate from a replica of the input pair's source, so the pair's drain sits 0.1 V above the source at every corner, and the common-mode feedback holds node 1 at 0.87 to 0.90 V in the loop, near its 0.9 V reference. Node 1's own current now lies at most 0.02 nA off its line over its swing at ss and tt and 0.07 nA at ff (model_sndr's block decks), where Gm1's cascode near triode had bent it by 0.87 nA at ss, and the calibrated tone's third harmonic at tt reads -68.0 and -64.6 dBc.
+
+The model takes its parameters from block benches run at the same corner and mismatch sample, with the comparators' measured lag ahead of its quantiser and each node's measured bend. The specification judges SNDR at ss on the model, where it reads 56.24 and 57.64 dB, 0.24 dB above the limit in sample 1; the project's own rows hold the model to 56 dB at tt and ff too. The block decks draw a sample's mismatch in their own device order, so the model's sample is another part from the same spread as the whole circuit's; on the calibrated tone's record over 24 input offsets at ss the model reads 55.6 and 57.0 dB with a spread of 2.5 dB, and the transistors' six records at ss in the design notes average about 2.5 dB lower, from noise at the band edge that the model does not show. At tt the two agree within a record's spread. The whole-circuit benches count every comparator decision against its own preamplifier output, every code against thermometer order, the drivers' pulse bits and every clock edge for a time point inside it, and every count read 0. The NTF zeros sit at 2.18 to 2.20 kHz at tt, 1.70 to 1.72 kHz at ss and 2.82 to 2.84 kHz at ff, below the plan's 2.31 kHz; they, the cascode headroom at 1.62 V, the DAC's reference fingers and source copy, the calibrated tone at ss and CI's cost are on `signoff/pending` with their runs. The whole run took 44.6 minutes of wall time and 16611.6 s of CPU with a simulation a core on eight cores; the reference cut (`make cut`, run alone just before) took 107.5 s, so the run cost 154.5 cuts against the 140 allowed (design notes, CPU time).
 
 ## Set-up and use
 
@@ -59,4 +62,4 @@ Two commands do all the set-up on a fresh machine. The first builds the logic an
     make convert
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`; `make` installs numpy, scipy, matplotlib, pytest and gdstk into `.venv`. `signoff run signoff/apatrim.toml` runs every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/dac.toml` signs off the drawn DAC, and `.ci/run` does both. `make crossing` runs each block's bench at the crossings of the supply, temperature and passive ranges, outside CI. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`; `make` installs numpy, scipy, matplotlib, pytest and gdstk into `.venv`, at the exact versions of `requirements.txt`. `signoff run signoff/apatrim.toml` runs every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/dac.toml` signs off the drawn DAC, and `.ci/run` does both. `make crossing` runs each block's bench at the crossings of the supply, temperature and passive ranges, outside CI, and `make cut` runs the reference cut that CI's cost is counted in. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
