@@ -16,7 +16,7 @@ DAC2 is its own cell, ``dac2``, with the unit stacks of DAC1 cut to two PMOS and
 
 The Gm1 input pair sits in its own p-well with its body on its source. With the body at VSS, Gm1 was 1/(nR + 2/gm) with n near 1.18 rising at ff and 70 C, and 2/gm of the pair (about 4.9 kohm, moderate inversion rather than the plan's weak inversion) is about 13 % of 1/Gm1 and does not follow the resistors. The degeneration is 50.9 um a half for 24.85 uS, and DAC1 runs at 0.96 of the input scale (0.8625 uA of reference), which centres the remaining 2/gm spread between ss and ff. Each half's p-well meets the deep n-well at VDD in a junction of 1340 um2 and 151 um, a 47.5 by 28.2 um well around the half's 45.9 by 25 um of diffusion with its gate contacts and tap ring. The junction is the kit's pw2dn card without its series resistance, read in place from the kit's ngspice library (see the pw2dn failure below). At the sources' level it holds 0.39 pF and leaks 13 fA at tt, and 3.8 pA at ff and 70 C (scratch operating points of the gm1_lin deck), so against 17.3 kohm of half degeneration it adds a zero near 24 MHz. Its capacitance stays at the typical value at every corner, 0.39 pF at ss and ff against the 0.47 and 0.30 pF of the kit's corners, because the card's multipliers are fixed: referring to the combined library's pw2dn parameter makes ngspice draw that parameter's random term again, which moved every mismatch sample (with the multipliers referred to it and no junction in the cell, trim_transfer's step at tt, sample 1, read 129.84 against 133.87 uV). When the junction went in, against the same runs without it, gm1_lin read 24.974, 22.750 and 27.621 uS at tt, ss and ff, each as before within 1.3 ppm, with dev_pct 0.0081, 0.0059 and 0.0242 %; noise at ss read 4.0360 uV as before; pm_cmfb1 at ff read 56.62 against 56.65 deg and cmfb1's DC gain 69.04 against 69.06 dB; trim_transfer at tt read a step of 133.867 and 130.650 uV, a span of 8.501 and 8.296 mV and a DNL of 0.425 and 0.120 step in samples 1 and 2, as before to six digits (``signoff sim signoff/apatrim.toml`` gm1_lin, noise, stability and trim_transfer with two samples, on the schematic).
 
-Gm1's NMOS cascode gate comes from a replica of the cascode stacked on 150 um of res_high_po above a follower at the pair's current density, whose gate is at VCMREF and whose body is on its source, as the pair's is. The pair's drain therefore sits 0.10, 0.11 and 0.11 V above its source at ss, tt and ff (scratch operating points without mismatch, not committed), and the resistor's drop follows the bias resistor. The common-mode feedback's load replica has its own cascode, so its drain sits where the loads' do, its resistor is 100.6 um, which gives the loads' ratio of 3.745 with the end resistance, and the tail and the common-mode tails are fingers of the reference's 4 um. In the loop node 1 then sits at 0.867 to 0.895 V (the DAC pulse deck at ss, tt and ff, both samples), so by these figures the cascode keeps at least 0.14 V across it over node 1's swing of about 70 mV a side. The degeneration was shortened from 52 um, because the pair's smaller drain voltage took Gm1 down by 1.6 to 1.8 %. The design failures below give the bent output current that this replaced.
+Gm1's NMOS cascode gate comes from a replica of the cascode stacked on 150 um of res_high_po above a follower at the pair's current density, whose gate is at VCMREF and whose body is on its source, as the pair's is. The pair's drain therefore sits 0.10, 0.11 and 0.11 V above its source at ss, tt and ff (scratch operating points without mismatch, not committed), and the resistor's drop follows the bias resistor. The common-mode feedback's load replica has its own cascode, so its drain sits where the loads' do, its resistor is 100.6 um, which gives the loads' ratio of 3.745 with the end resistance, and the tail and the common-mode tails are fingers of the reference's 4 um. In the loop node 1 then sits at 0.867 to 0.895 V (the DAC pulse deck at ss, tt and ff, both samples, in the clean-clone run of e1c7a45), so by these figures the cascode keeps at least 0.14 V across it over node 1's swing of about 70 mV a side. The degeneration was shortened from 52 um, because the pair's smaller drain voltage took Gm1 down by 1.6 to 1.8 %. The design failures below give the bent output current that this replaced. The tail devices now drawn in 4 um fingers (the tail, the common-mode tails and the follower's sink) and the follower keep source and drain areas and perimeters estimated as for one diffusion row, which overstates the junctions at those nodes, all at DC or common mode, by up to about twice; they were not recomputed for the fingers.
 
 The trim DAC is one 8/12 um NMOS cell used as separate instances, so each drawn device has its own mismatch draw: 36 in the reference, one to 32 in parallel for elements 1 to 6 and two in series for element 0. Each element is one cascoded sink steered to either output at the reference's drain voltage, so flipping an element moves the output difference by twice its current, as the source-and-sink pair of half the current did, and the logic's code sense and the nominal value at code 64 are unchanged. The reference takes 0.24 uA from four bias units in series.
 
@@ -109,7 +109,7 @@ Design failures
      - The loads are 1/16 um (diode) and 0.75/16 um (cross-coupled), and the input pairs 1/20 um instead of 0.5/16 um: 56.7 and 55.9 dB with the loads alone, 56.4 and 56.2 dB with both (the model section). In the clean-clone run of 53ee7db loop_stable read 4.95 LSB at ff (4.90 before), convert_gain 3.66 % at ff, tone_sndr 58.6 dB, and offset_after at most 58.0 uV, which now meets the 60 uV stretch row.
    * - The whole-circuit tone after the logic's own calibration read 55.07 and 57.25 dB at ss and 57.11 and 59.75 dB at tt in samples 1 and 2 (``signoff sim signoff/apatrim.toml tone_calibrated --corner ss,tt`` on the tree of 10a6706, -1 dBFS at 1.25 kHz over 512 clocks, every decision right), with the third harmonic at -59.3 to -62.6 dBc and, in ss sample 1, the second at -57.9 dBc.
      - Gm1's output current bent with node 1. Its NMOS cascode's gate came from a replica stacked on a 2/8 um diode, which held the pair's drain near 0.72 V at every corner, and the common-mode feedback left node 1 at 0.82 to 0.85 V in the loop, 50 to 80 mV below its reference: the load replica's drain sat about 0.4 V from the loads', its resistor ratio left out the end resistance, and the tail mirrors had other finger widths than the reference. With node 1 at about 70 mV a side the cascode's drain came within 30 mV of its source. The loop filter deck, swept to +-0.2 V, read node 1's current 0.87 nA off its line over +-0.15 V at ss and 0.48 to 0.59 nA at tt, a cubic near -0.7 uA/V^3, where DAC1, Gm3 and the trim DAC stay within tens of pA of theirs. The model with that bend read the third harmonic at -55.3 to -67.5 dBc on the same records.
-     - The cascode's replica stands on 150 um of res_high_po above a follower of the pair's source, the load replica has its own cascode and a 100.6 um resistor, the tails are 4 um fingers, and the degeneration is 50.9 um (Gm1 above). Node 1 sits at 0.867 to 0.895 V in the loop and its current lies 0.014 to 0.029 nA off its line at ss and tt and 0.056 and 0.097 nA at ff (``model_sndr`` at every corner, both samples). The calibrated tone reads 61.97 and 61.22 dB at tt, with the third harmonic at -68.0 and -64.6 dBc, but 55.52 and 52.43 dB at ss, so its row still misses there (the calibrated tone section below).
+     - The cascode's replica stands on 150 um of res_high_po above a follower of the pair's source, the load replica has its own cascode and a 100.6 um resistor, the tails are 4 um fingers, and the degeneration is 50.9 um (Gm1 above). Node 1 sits at 0.867 to 0.895 V in the loop and its current lies 0.014 to 0.029 nA off its line at ss and tt and 0.056 and 0.097 nA at ff (``signoff sim signoff/apatrim.toml model_sndr`` at every corner, both samples, on the tree of 2836912; 0.010 to 0.022 and 0.038 and 0.067 nA in the clean-clone run of e1c7a45, whose node-1 sweep steps by 20 mV). The calibrated tone reads 61.97 and 61.22 dB at tt, with the third harmonic at -68.0 and -64.6 dBc, but 55.52 and 52.43 dB at ss, so its row still misses there (the calibrated tone section below).
 
 Drawn DAC
 ---------
